@@ -1,0 +1,40 @@
+# Rimtile: `make` builds every view of the default design; `make test` runs the tests and the sign-off.
+DESIGN  ?= designs/scdac9.py
+NAME    ?= scdac9
+OUT     ?= build/$(NAME)
+VENV    ?= .venv
+PYTHON  ?= python3
+PY      := $(VENV)/bin/python
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all views layout test pytest signoff clean
+all: views
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# every view that exists so far: schematics and symbols (xschem), layouts (Magic)
+views: $(VENV)/.done
+	$(PY) -m rimtile build $(DESIGN) --out $(OUT)
+
+# layouts and schematics only (what a layout fault needs)
+layout: $(VENV)/.done
+	$(PY) -m rimtile build $(DESIGN) --out $(OUT) --views schematic,layout
+
+pytest: $(VENV)/.done
+	$(PY) -m pytest -q
+
+signoff: views
+	$(SIGNOFF) run signoff/$(NAME).toml
+
+test: views
+	$(PY) -m pytest -q
+	$(SIGNOFF) run signoff/$(NAME).toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+"""python -m rimtile COMMAND ...
+
+  build DESIGN.py [--out DIR] [--views schematic,layout]   write the design's views
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .description import DescriptionError
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="rimtile")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="write every view of a design")
+    b.add_argument("design")
+    b.add_argument("--out", default=None, help="folder (default build/NAME)")
+    b.add_argument("--views", default="schematic,layout")
+    args = ap.parse_args(argv)
+    if args.cmd == "build":
+        from .build import build
+        from .description import load_design
+        try:
+            d = load_design(args.design)
+        except (DescriptionError, FileNotFoundError, TypeError) as e:
+            print(f"rimtile: {args.design}: {e}", file=sys.stderr)
+            return 2
+        out = Path(args.out or f"build/{d.name}")
+        views = tuple(v for v in args.views.split(",") if v)
+        unknown = set(views) - {"schematic", "layout"}
+        if unknown:
+            print(f"rimtile: unknown views {sorted(unknown)}", file=sys.stderr)
+            return 2
+        try:
+            build(d, out, views)
+        except Exception as e:  # a failed tool run: say which and stop with an error
+            print(f"rimtile: build of {d.name} failed: {e}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

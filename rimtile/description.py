@@ -1,0 +1,308 @@
+"""The typed description of a switched-capacitor array block.
+
+One frozen dataclass tree holds everything the generators need: element counts, the unit
+capacitor and its split into sub-units, the common-centroid placement, switch and driver
+sizes, and the guard-ring and dummy-ring options. Every generator (Magic layout, xschem
+schematic) reads this description and nothing else, so the views cannot drift apart.
+
+Lengths are in micrometres, capacitance in femtofarads. Validation runs when an object is
+made and raises DescriptionError whose message starts with the dotted name of the field.
+"""
+from __future__ import annotations
+
+import dataclasses
+import importlib.util
+import math
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+from typing import Any, Mapping
+
+from . import tech
+
+
+class DescriptionError(ValueError):
+    """A description that cannot be drawn; the message starts with the field's name."""
+
+    def __init__(self, field_name: str, reason: str):
+        super().__init__(f"{field_name}: {reason}")
+        self.field = field_name
+
+
+def _number(name: str, value: Any, *, integer: bool = False) -> float:
+    # bool is an int in Python; a flag is never a size.
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DescriptionError(name, f"must be a number, got {value!r}")
+    if integer and not isinstance(value, int):
+        raise DescriptionError(name, f"must be a whole number, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise DescriptionError(name, f"must be positive, got {value!r}")
+    return value
+
+
+def _on_grid(name: str, value_um: float, grid_nm: int = tech.GRID) -> None:
+    nm = value_um * 1000.0
+    if abs(nm - round(nm / grid_nm) * grid_nm) > 1e-6:
+        raise DescriptionError(name, f"{value_um} um is off the kit's {grid_nm} nm grid")
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One transistor: total width w over `fingers` equal fingers, length l (um)."""
+
+    w: float
+    l: float
+    fingers: int = 1
+
+    def check(self, name: str, min_w: float, min_l: float) -> None:
+        _number(f"{name}.w", self.w)
+        _number(f"{name}.l", self.l)
+        _number(f"{name}.fingers", self.fingers, integer=True)
+        if self.w / self.fingers < min_w - 1e-9:
+            raise DescriptionError(
+                f"{name}.w", f"{self.w / self.fingers:g} um per finger is under the kit's minimum {min_w} um")
+        if self.l < min_l - 1e-9:
+            raise DescriptionError(f"{name}.l", f"{self.l} um is under the kit's minimum {min_l} um")
+        _on_grid(f"{name}.w", self.w / self.fingers)
+        _on_grid(f"{name}.l", self.l)
+
+    @property
+    def finger_w(self) -> float:
+        return self.w / self.fingers
+
+
+@dataclass(frozen=True)
+class TransmissionGate:
+    """nfet_01v8 and pfet_01v8 in parallel between a plate net and a reference."""
+
+    n: Mos
+    p: Mos
+
+    def check(self, name: str) -> None:
+        self.n.check(f"{name}.n", tech.NFET_MIN_W, tech.NFET_MIN_L)
+        self.p.check(f"{name}.p", tech.PFET_MIN_W, tech.PFET_MIN_L)
+
+
+@dataclass(frozen=True)
+class Switch:
+    """The reference switch pair of one element: TGP to VREFP and TGN to VREFN."""
+
+    tgp: TransmissionGate
+    tgn: TransmissionGate
+
+    def check(self, name: str) -> None:
+        self.tgp.check(f"{name}.tgp")
+        self.tgn.check(f"{name}.tgn")
+
+
+@dataclass(frozen=True)
+class Driver:
+    """Break-before-make driver: ENP = PH2 & D, ENN = PH1 | !D (NAND2 gates and inverters)."""
+
+    inv_n: Mos
+    inv_p: Mos
+    nand_n: Mos
+    nand_p: Mos
+
+    def check(self, name: str) -> None:
+        for part in ("inv", "nand"):
+            getattr(self, f"{part}_n").check(f"{name}.{part}_n", tech.NFET_MIN_W, tech.NFET_MIN_L)
+            getattr(self, f"{part}_p").check(f"{name}.{part}_p", tech.PFET_MIN_W, tech.PFET_MIN_L)
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """Closed p+ tap ring (tap, psdm, licon, li, met1) on VSS around the whole array."""
+
+    width: float
+    contact_pitch: float
+
+    def check(self, name: str) -> None:
+        _number(f"{name}.width", self.width)
+        _number(f"{name}.contact_pitch", self.contact_pitch)
+        _on_grid(f"{name}.width", self.width)
+        _on_grid(f"{name}.contact_pitch", self.contact_pitch)
+        if self.width < tech.TAP_RING_MIN_W / 1000 - 1e-9:
+            raise DescriptionError(f"{name}.width",
+                                   f"{self.width} um is under {tech.TAP_RING_MIN_W / 1000} um, the narrowest tap ring with a contact")
+        if self.contact_pitch < tech.TAP_CONTACT_PITCH_MIN / 1000 - 1e-9:
+            raise DescriptionError(f"{name}.contact_pitch", f"{self.contact_pitch} um is under the contact pitch "
+                                   f"{tech.TAP_CONTACT_PITCH_MIN / 1000} um (mcon 0.17 um plus mcon.2 spacing)")
+
+
+@dataclass(frozen=True)
+class Description:
+    """A matched switched-capacitor array block (the default design is designs/scdac9.py)."""
+
+    name: str
+    levels: int                 # quantiser levels
+    units: int                  # unit elements, N + k
+    osr: int                    # oversampling ratio of the modulator it serves
+    unit_cap: float             # fF per unit element (all its sub-units)
+    split: int                  # sub-units per unit element
+    placement: tuple            # quadrant map: placement[r][c] is the element at core (r, c)
+    switch: Switch
+    driver: Driver
+    guard_ring: GuardRing
+    dummy_rings: int = 1        # full rings of dummy units around the core
+    pitch: float = 7.5          # unit-cell pitch, um
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise DescriptionError("name", f"must be a cell name (letters, digits, _), got {self.name!r}")
+        _number("levels", self.levels, integer=True)
+        _number("units", self.units, integer=True)
+        _number("osr", self.osr, integer=True)
+        _number("unit_cap", self.unit_cap)
+        _number("split", self.split, integer=True)
+        if self.levels < 2:
+            raise DescriptionError("levels", f"needs at least 2 levels, got {self.levels}")
+        if self.split != 4:
+            raise DescriptionError("split", f"must be 4 (one sub-unit per quadrant), got {self.split}")
+        _number("dummy_rings", self.dummy_rings, integer=True)
+        _number("pitch", self.pitch)
+        _on_grid("pitch", self.pitch, 2 * tech.GRID)
+        if self.cap_side_nm < tech.CAPM_MIN_W:
+            raise DescriptionError(
+                "unit_cap", f"{self.unit_cap} fF in {self.split} sub-units is too small to draw: a sub-unit "
+                f"would be {self.cap_side_nm / 1000:.3f} um wide, under capm's minimum {tech.CAPM_MIN_W / 1000} um")
+        need = self.cap_side_nm + 2 * tech.BOT_MARGIN + tech.BOT_PLATE_SPACE
+        if self.pitch * 1000 < need - 1e-6:
+            raise DescriptionError(
+                "pitch", f"{self.pitch} um does not hold a {self.cap_side_nm / 1000:.3f} um sub-unit: "
+                f"it needs {need / 1000:.3f} um (plate margin and plate spacing)")
+        self._check_placement()
+        for name in ("switch", "driver", "guard_ring"):
+            part = getattr(self, name)
+            expected = {"switch": Switch, "driver": Driver, "guard_ring": GuardRing}[name]
+            if not isinstance(part, expected):
+                raise DescriptionError(name, f"must be a {expected.__name__}, got {type(part).__name__}")
+            part.check(name)
+
+    def _check_placement(self) -> None:
+        cells = self.units * self.split
+        side = math.isqrt(cells)
+        if side * side != cells or side % 2:
+            raise DescriptionError("units", f"{self.units} units x {self.split} sub-units do not fill an even square core")
+        q = side // 2
+        rows = self.placement
+        if not isinstance(rows, (tuple, list)) or len(rows) != q or any(
+                not isinstance(r, (tuple, list)) or len(r) != q for r in rows):
+            raise DescriptionError("placement", f"must be {q} rows of {q} elements (the core's quadrant)")
+        flat = [e for r in rows for e in r]
+        if any(isinstance(e, bool) or not isinstance(e, int) for e in flat):
+            raise DescriptionError("placement", f"must hold element numbers, got {flat!r}")
+        if sorted(flat) != list(range(self.units)):
+            raise DescriptionError("placement", f"must name each element 0..{self.units - 1} once, got {flat!r}")
+
+    # ---- derived figures -------------------------------------------------------------
+    @property
+    def sub_cap(self) -> float:
+        """fF per sub-unit."""
+        return self.unit_cap / self.split
+
+    @property
+    def cap_side_nm(self) -> int:
+        """Side of a square sub-unit (nm, on a 10 nm grid so it centres on the 5 nm grid):
+        the kit's model gives C = ca * (w + dw) * (l + dw) at its nominal parameters."""
+        side_um = math.sqrt(self.sub_cap / tech.MIM_CA_FF_UM2) - tech.MIM_DW_UM
+        return int(round(side_um * 100)) * 10 if side_um > 0 else 0
+
+    @property
+    def core_side(self) -> int:
+        return math.isqrt(self.units * self.split)
+
+    @property
+    def grid_side(self) -> int:
+        return self.core_side + 2 * self.dummy_rings
+
+    def element_at(self, r: int, c: int) -> int:
+        """Element at core position (r, c): the quadrant map mirrored in both axes."""
+        n, q = self.core_side, self.core_side // 2
+        rr = r if r < q else n - 1 - r
+        cc = c if c < q else n - 1 - c
+        return self.placement[rr][cc]
+
+    def positions(self, element: int) -> list[tuple[int, int]]:
+        n = self.core_side
+        return [(r, c) for r in range(n) for c in range(n) if self.element_at(r, c) == element]
+
+    def nominal_sub_cap_ff(self) -> float:
+        """The kit's nominal model capacitance of the drawn sub-unit."""
+        s = self.cap_side_nm / 1000 + tech.MIM_DW_UM
+        return tech.MIM_CA_FF_UM2 * s * s
+
+    def top_reset_level(self, vrefp: float, vrefn: float, vcm: float) -> float:
+        """TOP's level while PH1 resets the array (the integrator's top-plate switch).
+
+        A differential DAC of two slices (P at code k, N at code levels-1-k) selects
+        levels-1 units in all, so each side delivers on average (levels-1)/2 units of
+        charge (VREFP - VREFN) Cu per cycle in common mode, which no output common-mode
+        loop removes. With TOP reset to V0 in PH1 and at the virtual ground Vx in PH2, a
+        side's charge is Cu [k (VREFP - VREFN) + units (V0 - Vx)]; its common-mode part is
+        zero at Vx = vcm when V0 = vcm - (levels-1)/(2 units) (VREFP - VREFN).
+        The parasitic capacitance of TOP adds to `units` Cu and moves the balance a little
+        (second review of the plan, case 1).
+        """
+        return vcm - (self.levels - 1) / (2 * self.units) * (vrefp - vrefn)
+
+    # ---- plain data ------------------------------------------------------------------
+    @classmethod
+    def from_dict(cls, data: Mapping[str, Any]) -> "Description":
+        """Build from plain data (a TOML or JSON table); missing and unknown fields are errors."""
+        return _build(cls, data, "")
+
+
+_NESTED = {
+    ("Description", "switch"): Switch,
+    ("Description", "driver"): Driver,
+    ("Description", "guard_ring"): GuardRing,
+    ("Switch", "tgp"): TransmissionGate,
+    ("Switch", "tgn"): TransmissionGate,
+    ("TransmissionGate", "n"): Mos,
+    ("TransmissionGate", "p"): Mos,
+    ("Driver", "inv_n"): Mos,
+    ("Driver", "inv_p"): Mos,
+    ("Driver", "nand_n"): Mos,
+    ("Driver", "nand_p"): Mos,
+}
+
+
+def _build(cls, data, prefix):
+    if not isinstance(data, Mapping):
+        raise DescriptionError(prefix.rstrip(".") or cls.__name__, f"must be a table, got {data!r}")
+    known = {f.name: f for f in fields(cls)}
+    unknown = sorted(set(data) - set(known))
+    if unknown:
+        raise DescriptionError(prefix + unknown[0], "is not a field of " + cls.__name__)
+    kwargs = {}
+    for name, f in known.items():
+        if name not in data:
+            if f.default is dataclasses.MISSING and f.default_factory is dataclasses.MISSING:
+                raise DescriptionError(prefix + name, "is missing")
+            continue
+        value = data[name]
+        sub = _NESTED.get((cls.__name__, name))
+        if sub is not None:
+            value = _build(sub, value, prefix + name + ".")
+        elif name == "placement" and isinstance(value, list):
+            value = tuple(tuple(r) if isinstance(r, list) else r for r in value)
+        kwargs[name] = value
+    return cls(**kwargs)
+
+
+def as_dict(desc) -> dict:
+    return dataclasses.asdict(desc)
+
+
+def load_design(path: str | Path) -> "Description":
+    """The DESIGN object of a design file such as designs/scdac9.py."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no design file {path}")
+    spec = importlib.util.spec_from_file_location(f"rimtile_design_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    design = getattr(module, "DESIGN", None)
+    if not isinstance(design, Description):
+        raise TypeError(f"{path} defines no DESIGN Description")
+    return design

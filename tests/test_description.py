@@ -1,0 +1,151 @@
+"""Validation of the typed description: each limit just past and just inside, garbled
+values and missing fields, each failing with the field named."""
+import dataclasses
+
+import pytest
+
+from rimtile.description import Description, DescriptionError, as_dict
+from conftest import replace
+
+
+def rejects(design, path, value, field=None):
+    with pytest.raises(DescriptionError) as e:
+        replace(design, path, value)
+    assert e.value.field == (field or path), str(e.value)
+    assert str(e.value).startswith((field or path) + ":")
+    return str(e.value)
+
+
+def test_default_design_is_valid(design):
+    assert design.units == 9 and design.levels == 9 and design.split == 4
+    assert design.cap_side_nm == 4850            # 4 x 50 fF at 2 fF/um2 on (w + 0.15)^2
+    assert abs(design.nominal_sub_cap_ff() - 50.0) < 1e-9
+
+
+@pytest.mark.parametrize("path,bad,good", [
+    ("levels", 1, 2),
+    ("dummy_rings", 0, 1),
+    ("switch.tgp.n.w", 0.415, 0.42),
+    ("switch.tgp.p.w", 0.415, 0.42),
+    ("switch.tgn.n.w", 0.415, 0.42),
+    ("switch.tgn.p.w", 0.415, 0.42),
+    ("switch.tgp.n.l", 0.145, 0.15),
+    ("driver.inv_n.w", 0.415, 0.42),
+    ("driver.nand_p.l", 0.145, 0.15),
+    ("guard_ring.width", 0.405, 0.41),
+    ("guard_ring.contact_pitch", 0.355, 0.36),
+])
+def test_limit_just_past_and_inside(design, path, bad, good):
+    rejects(design, path, bad)
+    replace(design, path, good)
+
+
+def test_width_per_finger(design):
+    two = replace(design, "switch.tgp.n.fingers", 2)
+    with pytest.raises(DescriptionError) as e:
+        replace(two, "switch.tgp.n.w", 0.83)      # 0.415 um a finger
+    assert e.value.field == "switch.tgp.n.w"
+    replace(two, "switch.tgp.n.w", 0.84)
+
+
+def test_split_must_be_four(design):
+    for bad in (3, 5, 1):
+        rejects(design, "split", bad)
+
+
+def test_unit_too_small_to_draw(design):
+    # side = sqrt(unit_cap / 4 / 2) - 0.15: 1.00 um is capm's minimum width
+    ok = 4 * 2 * 1.15 ** 2              # 10.58 fF: a 1.00 um sub-unit
+    small = 4 * 2 * 1.14 ** 2           # a 0.99 um sub-unit
+    assert replace(design, "unit_cap", ok).cap_side_nm == 1000
+    msg = rejects(design, "unit_cap", small)
+    assert "too small to draw" in msg
+
+
+def test_pitch_must_hold_the_sub_unit(design):
+    # 4.85 um capm + 2 x 0.45 um plate margin + 1.2 um plate spacing = 6.95 um
+    replace(design, "pitch", 6.95)
+    rejects(design, "pitch", 6.94)
+    rejects(design, "pitch", 7.505)                       # off the 10 nm grid
+
+
+@pytest.mark.parametrize("path,value", [
+    ("unit_cap", -200.0), ("unit_cap", 0), ("unit_cap", "200"), ("unit_cap", float("nan")),
+    ("osr", 64.5), ("osr", "64"), ("levels", True), ("units", 0), ("pitch", None),
+    ("switch.tgp.n.w", "wide"), ("switch.tgn.p.fingers", 1.5), ("guard_ring.width", -0.8),
+])
+def test_non_positive_or_non_numeric(design, path, value):
+    rejects(design, path, value)
+
+
+def test_name_must_be_a_cell_name(design):
+    rejects(design, "name", "scdac 9")
+
+
+def test_placement(design):
+    rejects(design, "placement", ((0, 1, 2), (3, 4, 5), (6, 7, 7)))       # 8 missing, 7 twice
+    rejects(design, "placement", ((0, 1, 2), (3, 4, 5)))                  # not 3 rows
+    rejects(design, "placement", ((0, 1, 2), (3, 4, 5), (6, 7, "8")))
+    swapped = replace(design, "placement", ((8, 1, 2), (3, 4, 5), (6, 7, 0)))
+    assert swapped.element_at(0, 0) == 8
+
+
+def test_units_must_fill_an_even_square(design):
+    rejects(design, "units", 8)
+
+
+def test_common_centroid(design):
+    n = design.core_side
+    for e in range(design.units):
+        pos = design.positions(e)
+        assert len(pos) == design.split
+        assert sum(r for r, _ in pos) * 2 == (n - 1) * len(pos)
+        assert sum(c for _, c in pos) * 2 == (n - 1) * len(pos)
+
+
+def test_from_dict_round_trip(design):
+    assert Description.from_dict(as_dict(design)) == design
+
+
+def test_from_dict_missing_field(design):
+    data = as_dict(design)
+    del data["osr"]
+    with pytest.raises(DescriptionError) as e:
+        Description.from_dict(data)
+    assert e.value.field == "osr" and "missing" in str(e.value)
+    data = as_dict(design)
+    del data["switch"]["tgn"]["p"]["l"]
+    with pytest.raises(DescriptionError) as e:
+        Description.from_dict(data)
+    assert e.value.field == "switch.tgn.p.l"
+
+
+def test_from_dict_garbled_values(design):
+    data = as_dict(design)
+    data["unit_cap"] = "2O0"
+    with pytest.raises(DescriptionError) as e:
+        Description.from_dict(data)
+    assert e.value.field == "unit_cap"
+    data = as_dict(design)
+    data["guard_ring"] = "wide"
+    with pytest.raises(DescriptionError) as e:
+        Description.from_dict(data)
+    assert e.value.field == "guard_ring"
+    data = as_dict(design)
+    data["switch"]["tgp"]["n"]["w"] = "1,0"
+    with pytest.raises(DescriptionError) as e:
+        Description.from_dict(data)
+    assert e.value.field == "switch.tgp.n.w"
+
+
+def test_from_dict_unknown_field(design):
+    data = as_dict(design)
+    data["guard_ring"]["colour"] = "blue"
+    with pytest.raises(DescriptionError) as e:
+        Description.from_dict(data)
+    assert e.value.field == "guard_ring.colour"
+
+
+def test_frozen(design):
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        design.unit_cap = 100.0

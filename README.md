@@ -1,0 +1,58 @@
+# Rimtile
+
+Rimtile is a Python library of SKY130 layout primitives for matched switched-capacitor
+arrays: a MIM unit-capacitor array with a dummy ring and a guard ring, a transmission-gate
+switch pair with its break-before-make driver, and (next) a matched router, and the blocks
+built from them. One typed Python description goes in (`rimtile/description.py`); Python
+writes the Magic Tcl that draws each layout and the xschem schematic and symbol of each
+cell, so every view comes from the same description.
+
+The first block is `scdac9` (`designs/scdac9.py`, the default design): one slice of a
+nine-level switched-capacitor feedback DAC for a third-order delta-sigma modulator, with
+data weighted averaging over nine unit elements (one more than nine levels need).
+
+## Two commands
+
+    make         # sets up .venv on first use, builds every view of designs/scdac9.py into build/scdac9/
+    make test    # the tests (pytest), then `signoff run signoff/scdac9.toml`
+
+`make layout` rebuilds only layouts and schematics. `.ci/run` is what CI runs: it installs
+what the project uses, runs `make test` and prints `signoff/pending`.
+
+## Tools it needs
+
+Magic (layouts, extraction), Netgen (LVS), KLayout (DRC deck, GDS reading), xschem
+(schematics and their SPICE), ngspice (benches), Icarus Verilog (the DWA model), OpenVAF
+(the Verilog-A model), Python 3.10 or newer with numpy and klayout (installed into `.venv`
+by `make`), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and **`signoff`**, the
+project's sign-off. A block counts as signed off only when the last line of
+`signoff run signoff/scdac9.toml` reads `SIGNOFF PASS`; `SIGNOFF OPEN` means what failed
+is all on the pending list `signoff/pending`, which is not signed off.
+
+## Views built now
+
+| cell | what | views |
+|---|---|---|
+| `scdac9_unit` | one cap_mim_m3_1 sub-unit (4.85 um), met3 bottom plate with its via2, met4 VSS shield around the top plate | Magic `.mag`, GDS |
+| `scdac9_array` | 6 x 6 common-centroid core of nine elements x 4 sub-units, one dummy ring (both plates on VSS), closed p+ guard ring on VSS, TOP on met5 spines to a met4 port, BOT0..BOT8 on met1/met2 to the bottom edge | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE |
+| `scdac9_switch` | TGP to VREFP, TGN to VREFN, driver ENP = PH2 & D, ENN = PH1 \| !D, well and substrate taps | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE |
+
+The whole slice `scdac9` (router, top cell, LEF, extracted netlist) comes next; its rows
+stay on `signoff/pending` until then.
+
+## Figures
+
+Each figure names the run that made it.
+
+| figure | value | run |
+|---|---|---|
+| (filled at the end of the session) | | |
+
+## Layout of the project
+
+    rimtile/            the library (description, tech, magic/, circuit, xschem, build, cli)
+    designs/scdac9.py   the default design
+    benches/            ngspice decks and their generators
+    signoff/            scdac9.toml (cells, benches), scdac9.limits.toml (locked copy), pending
+    tests/              pytest
+    docs/               design-review.md, reports/
