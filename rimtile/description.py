@@ -240,8 +240,10 @@ class Description:
         loop removes. With TOP reset to V0 in PH1 and at the virtual ground Vx in PH2, a
         side's charge is Cu [k (VREFP - VREFN) + units (V0 - Vx)]; its common-mode part is
         zero at Vx = vcm when V0 = vcm - (levels-1)/(2 units) (VREFP - VREFN).
-        The parasitic capacitance of TOP adds to `units` Cu and moves the balance a little
-        (second review of the plan, case 1).
+        TOP's other capacitance Cp, reset to the same level, is left out: Vx then settles
+        (levels-1)/(2 units) (VREFP - VREFN) Cp / (units Cu + Cp) below vcm, 22 to 29 mV
+        for the array's extracted 127 fF (report "Common-mode case of the slice pair";
+        second review of the plan, case 1).
         """
         return vcm - (self.levels - 1) / (2 * self.units) * (vrefp - vrefn)
 

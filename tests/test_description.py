@@ -149,3 +149,13 @@ def test_from_dict_unknown_field(design):
 def test_frozen(design):
     with pytest.raises(dataclasses.FrozenInstanceError):
         design.unit_cap = 100.0
+
+
+def test_top_reset_level_cancels_the_pairs_common_mode_charge(design):
+    # hand: 0.9 - (8 / 18) * 0.9 = 0.5 V; per side 4 units of dV against 9 units of (vcm - V0)
+    v0 = design.top_reset_level(vrefp=1.35, vrefn=0.45, vcm=0.9)
+    assert v0 == pytest.approx(0.5, abs=1e-12)
+    assert 4 * (1.35 - 0.45) == pytest.approx(design.units * (0.9 - v0))
+    # the level follows vcm and falls as the reference span grows
+    assert design.top_reset_level(1.35, 0.45, 1.0) == pytest.approx(0.6)
+    assert design.top_reset_level(1.45, 0.35, 0.9) < v0

@@ -46,7 +46,19 @@ Each figure names the run that made it.
 
 | figure | value | run |
 |---|---|---|
-| (filled at the end of the session) | | |
+| `scdac9_array` area | 4277.9 um2 (63.85 um x 67.0 um) | `signoff run signoff/scdac9.toml`, 2026-12-22, figure `scdac9_array.area_um2` |
+| `scdac9_array` wiring capacitance | 421.2 fF, 1462 resistors (rc extraction) | same run, pex item `scdac9_array` |
+| `scdac9_switch` area | 55.3 um2 (7.5 um x 7.375 um) | same run, figure `scdac9_switch.area_um2` |
+| `scdac9_switch` wiring capacitance | 17.8 fF, 265 resistors (rc extraction) | same run, pex item `scdac9_switch` |
+| bare MIM area of the nine units | 9 x 4 x 4.85 um x 4.85 um = 846.8 um2 | hand figure from the description (`Description.cap_side_nm`) |
+| input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, max 50 mV) | 29.06 mV worst (ff_cold), 22.18 mV least (ss_hot), extracted | same run, `spec` check; report *Common-mode case of the slice pair* |
+| `make` from a clean clone (venv set-up, pip install, all views) | 11.8 s wall | `time make` in a fresh clone with an empty HOME, 2026-12-22, 8 cores |
+| `signoff run signoff/scdac9.toml` | 6 min 55 s wall (18 min 45 s CPU; the `cm` bench's three extracted corners in parallel, 5.5 to 7.5 min each) | `time signoff run ...`, 2026-12-22, 8 cores |
+| `.ci/run` (pytest, then signoff run) | see below | clean clone, empty HOME, 2026-12-22 |
+
+CI machines have 2 cores: the three corner runs of the `cm` bench then take two rounds, so
+the signoff run is expected near 15 minutes there (an estimate from the CPU time above, not
+a measurement on 2 cores).
 
 ## Layout of the project
 

@@ -218,3 +218,10 @@ description keeps its rule.
   when the copy was taken. The switch cell's drawing has changed since. Its parasitics
   are on BOT, the references and the clocks, not on TOP, so the figure should not move.
   It has not been rerun.
+
+## Sign-off run on the current cells
+
+`signoff run signoff/scdac9.toml` of 2026-12-22 (8 cores), after the switch cell's last
+change, ran the row on the extracted netlists at all three corners: 29.057 mV worst
+(ff_cold), 22.183 mV least (ss_hot), row met. These are the extracted figures of the
+table above to the last digit printed.
