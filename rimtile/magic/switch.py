@@ -245,7 +245,6 @@ class SwitchGeometry:
         self.width = max(pitch, -(-content // 10) * 10)
         dx = (self.width - content) // 2 // tech.GRID * tech.GRID
         self.cols = {k: v.moved(dx) for k, v in cols.items()}
-        self.centre = nt and self.tgp_nf   # index of the shared BOT column
         self.bot_col = self.cols[f"T.c{self.tgp_nf}"]
 
         # ---- y: rails, tracks, bands ------------------------------------------------------

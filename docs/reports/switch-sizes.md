@@ -2,7 +2,7 @@
 
 The switch generator (`rimtile/magic/switch.py`) takes every size from the description.
 CI signs off only the default design (`signoff run signoff/scdac9.toml`). This note records
-one run of the same checks on a second set of sizes, made by hand on 2026-12-22 on the
+one run of the same checks on a second set of sizes, outside CI, on 2026-12-22 on the
 development machine (8 cores); it is not repeated in CI.
 
 ## What was run
