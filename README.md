@@ -54,11 +54,10 @@ Each figure names the run that made it.
 | input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, max 50 mV) | 29.06 mV worst (ff_cold), 22.18 mV least (ss_hot), extracted | same run, `spec` check; report *Common-mode case of the slice pair* |
 | `make` from a clean clone (venv set-up, pip install, all views) | 11.8 s wall | `time make` in a fresh clone with an empty HOME, 2026-12-22, 8 cores |
 | `signoff run signoff/scdac9.toml` | 6 min 55 s wall (18 min 45 s CPU; the `cm` bench's three extracted corners in parallel, 5.5 to 7.5 min each) | `time signoff run ...`, 2026-12-22, 8 cores |
-| `.ci/run` (pytest, then signoff run) | see below | clean clone, empty HOME, 2026-12-22 |
+| `.ci/run` on 2 cores (venv, `make test`: views, pytest, signoff run) | 11 min 48 s wall; `make test` 708 s, of which the `cm` bench's three extracted corners 692 s; 78 tests passed; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1` (nproc 2), 2026-12-22, commit c9e9a87 |
 
-CI machines have 2 cores: the three corner runs of the `cm` bench then take two rounds, so
-the signoff run is expected near 15 minutes there (an estimate from the CPU time above, not
-a measurement on 2 cores).
+CI machines have 2 cores; the 2-core row above was measured by pinning the run to two cores
+of the 8-core development machine.
 
 ## Layout of the project
 
