@@ -57,3 +57,16 @@ LAYERS = {
     "m3": "m3", "via3": "via3", "m4": "m4", "via4": "via4", "m5": "m5",
     "capm": "mimcap", "capmc": "mimcc",
 }
+
+
+def nm(um: float) -> int:
+    """A length in um as integer nm; a length off the manufacturing grid is an error."""
+    v = int(round(um * 1000))
+    if v % GRID:
+        raise ValueError(f"{um} um is off the {GRID} nm grid")
+    return v
+
+
+def mid(a: int, b: int) -> int:
+    """Midpoint of a and b (nm), on the grid (rounded down)."""
+    return (a + b) // 2 // GRID * GRID

@@ -37,9 +37,7 @@ BAR_H = 2000
 BRIDGE_H = 1000        # dummy tie bridge height
 
 
-def _mid(a: int, b: int) -> int:
-    """Midpoint of a and b, on the grid (rounded down)."""
-    return (a + b) // 2 // tech.GRID * tech.GRID
+_mid = tech.mid
 
 
 def _half(v: int) -> int:
@@ -53,7 +51,7 @@ class ArrayGeometry:
 
     def __init__(self, d: Description):
         self.d = d
-        self.P = int(round(d.pitch * 1000))
+        self.P = tech.nm(d.pitch)
         self.a = d.cap_side_nm
         self.n = d.core_side
         self.dr = d.dummy_rings
@@ -76,7 +74,7 @@ class ArrayGeometry:
         v3 = tech.VIA3
         x1 = self.capm.x0 - 80            # Magic: via3 area 0.08 from capm; its cut then 0.14 (capm.5)
         self.dummy_via3 = Rect(x1 - v3, c - _half(v3), x1, c + _half(v3))
-        ring_w = int(round(d.guard_ring.width * 1000))
+        ring_w = tech.nm(d.guard_ring.width)
         self.ring_w = ring_w
         self.ring_in = Rect(-RING_GAP, -RING_GAP, self.side + RING_GAP, self.side + RING_GAP)
         self.ring_out = self.ring_in.grown(ring_w)
@@ -215,7 +213,7 @@ def _guard_ring(cell: Cell, g: ArrayGeometry) -> None:
         cell.paint("ptap", s)
         cell.paint("li", s)
         cell.paint("m1", s)
-    pitch = int(round(g.d.guard_ring.contact_pitch * 1000))
+    pitch = tech.nm(g.d.guard_ring.contact_pitch)
     # contacts along the ring's centre line
     for s in sides:
         horizontal = s.w > s.h

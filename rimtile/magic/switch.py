@@ -63,16 +63,7 @@ WELL_ABOVE_N = 570          # nMOS band top to the n-well edge (diff/tap.9 0.34,
 PORTS = ("BOT", "VREFP", "VREFN", "D", "PH1", "PH2", "VDD", "VSS")
 
 
-def _nm(um: float) -> int:
-    v = int(round(um * 1000))
-    if v % tech.GRID:
-        raise ValueError(f"{um} um is off the {tech.GRID} nm grid")
-    return v
-
-
-def _mid(a: int, b: int) -> int:
-    """Midpoint of a and b on the grid (rounded down)."""
-    return (a + b) // 2 // tech.GRID * tech.GRID
+_nm, _mid = tech.nm, tech.mid
 
 
 @dataclass(frozen=True)
@@ -182,7 +173,6 @@ class SwitchGeometry:
     """Coordinates of the switch cell, derived from the description only."""
 
     def __init__(self, d: Description):
-        self.d = d
         s, drv = d.switch, d.driver
         for name in ("inv_n", "inv_p", "nand_n", "nand_p"):
             _one_finger(f"driver.{name}", getattr(drv, name))
