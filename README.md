@@ -23,7 +23,7 @@ what the project uses, runs `make test` and prints `signoff/pending`.
 
 Magic (layouts, extraction), Netgen (LVS), KLayout (DRC deck, GDS reading), xschem
 (schematics and their SPICE), ngspice (benches), Icarus Verilog (the DWA model), OpenVAF
-(the Verilog-A model), Python 3.10 or newer with numpy and klayout (installed into `.venv`
+(the Verilog-A model), Python 3.11 or newer with numpy and klayout (installed into `.venv`
 by `make`), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and **`signoff`**, the
 project's sign-off. A block counts as signed off only when the last line of
 `signoff run signoff/scdac9.toml` reads `SIGNOFF PASS`; `SIGNOFF OPEN` means what failed
