@@ -1,46 +1,22 @@
 cm_pair: input common mode of a P/N slice pair on a fully differential integrator
-* Second review of the plan, case 1. Two slices of scdac9 (P at code k, N at 8 - k, each
-* through its own DWA pointer) on one fully differential integrator whose input common
-* mode is free: no source and no resistor holds INP or INN. Each slice is built here from
-* the existing cells (one scdac9_array and nine scdac9_switch), since the slice is not
-* one cell yet. The integrator, its top-plate switches and its common-mode feedback are
-* the bench's ideal model; none of it is part of the block.
-*
-* Figure: vx_cm_dev_mv = |(V(INP) + V(INN))/2 - vcm| at the end of the last PH2 (1 ns before
-* TOP's transfer switch opens), in mV.
-* Also printed, not as figures: the common mode and the differential output at the end of
-* every PH2 (the approach, and the units the codes delivered).
-*
-* Per side and cycle the common-mode charge balance is
-*   (Cint + 9 Cu + Cp) Vx[n+1] = Cint Vx[n] + (9 Cu + Cp) V0 + 4 Cu (VREFP - VREFN)
-* (k + (8 - k) = 8 units in both slices, 4 per side on average, whatever the code), so
-*   Vx -> V0 + 4 Cu (VREFP - VREFN) / (9 Cu + Cp),
-* and the distance to that end value shrinks by Cint / (Cint + 9 Cu + Cp) a cycle. Cp is
-* TOP's capacitance to fixed nodes: none in the schematic netlists (the kit's MIM model has
-* no plate parasitic), the extracted one in an extracted run, or cptop below.
-* Parameters from signoff: vdd vrefp vrefn vcm fs tphase.
 
-* ---- TOP's PH1 reset level -----------------------------------------------------------
-* The rule of Description.top_reset_level (rimtile/description.py):
-*   V0 = vcm - (levels - 1) / (2 units) (VREFP - VREFN), 0.5 V for the default design.
-* Override with vtop (e.g. vtop=0.9 to show the case with TOP reset to vcm).
+* The integrator, its top-plate switches and its common-mode feedback are ideal and belong
+* to the bench. The slices are built from the real cells, one scdac9_array and nine
+* scdac9_switch each, until the slice is one cell.
+
+* TOP's PH1 reset level, Description.top_reset_level (0.5 V for the default design).
+* --at vtop=0.9 shows the case with TOP reset to vcm.
 .param levels=9 units=9
 .param vtop={vcm - (levels-1)/(2*units)*(vrefp-vrefn)}
 
-* ---- the bench's ideal integrator ----------------------------------------------------
-* Cint = 12 Cu (Cu = 200 fF nominal). The code sequence keeps the integrated difference
-* within 8 units, so each output swings at most 8 Cu 0.9 V / (2 Cint) = 0.3 V around vcm
-* (0.35 V with the MIM at its high corner), inside a real amplifier's range at 1.8 V. The
-* common mode's distance to its end value shrinks by Cint / (Cint + 9 Cu) = 0.57 a cycle
-* at nominal Cu (0.54 at ss_hot, 0.61 at ff_cold), so the 0.2 V start below is under
-* 1e-10 V off after the 45 cycles of the stimulus.
+* Integrator. Cint = 12 Cu keeps each output within 0.35 V of vcm for this code sequence.
 .param cu=200f cint={12*cu} aol=1e5
-* The integrator's inputs start 0.2 V below vcm, not at it: at the rule's reset level the
-* common-mode charge is zero every cycle, so a start at vcm would meet the row even if no
-* transfer happened. From vx0 the figure is met only if the transfers bring Vx back.
+
+* The inputs start 0.2 V below vcm. At the rule's reset level a start at vcm would meet the
+* row even if no charge were transferred.
 .param vx0={vcm - 0.2}
-* Extra capacitance from each TOP to VSS (0 for a sign-off run): a what-if for Cp in the
-* schematic runs, e.g. --at cptop=1.27e-13 for the 127 fF of the array's extraction.
+
+* Extra capacitance from each TOP to VSS, 0 in a sign-off run (a what-if for schematic runs)
 .param cptop=0
 .param gap={(1/fs - 2*tphase)/2}
 .param period={1/fs}
@@ -52,13 +28,12 @@ vvrefn vrefn 0 {vrefn}
 vvcm vcm 0 {vcm}
 vvtop vtopr 0 {vtop}
 
-* clocks (Rimtile architecture, section 2.4)
+* clocks
 vph1 ph1 0 PULSE(0 {vdd} 0 1n 1n {tphase-1n} {1/fs})
 vph2 ph2 0 PULSE(0 {vdd} {tphase+gap} 1n 1n {tphase-1n} {1/fs})
 
-* ideal top-plate switches. The reset switch is closed from the start of PH1's rising
-* ramp to the start of its falling ramp; the transfer switch from the start of PH2's
-* rising ramp to the start of its falling ramp (the plan's INL window ends there).
+* top-plate switches, closed from the start of their phase's rising ramp to the start of
+* its falling ramp
 .model swtop sw vt=0.5 vh=0 ron=10 roff=1e13
 vs1c s1c 0 PULSE(0 1 0 10p 10p {tphase-10p} {1/fs})
 vs2c s2c 0 PULSE(0 1 {tphase+gap} 10p 10p {tphase-10p} {1/fs})
@@ -67,18 +42,16 @@ s1n topn vtopr s1c 0 swtop
 s2p topp inp s2c 0 swtop
 s2n topn inn s2c 0 swtop
 
-* fully differential amplifier with ideal output common-mode feedback: the outputs are
-* vcm -/+ aol/2 (V(INP) - V(INN)); the inputs draw no current.
+* amplifier with ideal output common-mode feedback; the inputs draw no current
 eop outp vcm inn inp {aol/2}
 eom outm vcm inp inn {aol/2}
 cip inp outp {cint}
 cin inn outm {cint}
 
-* the what-if parasitic of each TOP (cptop = 0 leaves them out of the balance)
 ctpp topp 0 {cptop}
 ctpn topn 0 {cptop}
 
-* ---- slice P ---------------------------------------------------------------------------
+* slice P
 xap topp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 0 scdac9_array
 xsp0 bp0 vrefp vrefn dp0 ph1 ph2 vdd 0 scdac9_switch
 xsp1 bp1 vrefp vrefn dp1 ph1 ph2 vdd 0 scdac9_switch
@@ -90,7 +63,7 @@ xsp6 bp6 vrefp vrefn dp6 ph1 ph2 vdd 0 scdac9_switch
 xsp7 bp7 vrefp vrefn dp7 ph1 ph2 vdd 0 scdac9_switch
 xsp8 bp8 vrefp vrefn dp8 ph1 ph2 vdd 0 scdac9_switch
 
-* ---- slice N ---------------------------------------------------------------------------
+* slice N
 xan topn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 0 scdac9_array
 xsn0 bn0 vrefp vrefn dn0 ph1 ph2 vdd 0 scdac9_switch
 xsn1 bn1 vrefp vrefn dn1 ph1 ph2 vdd 0 scdac9_switch
@@ -102,10 +75,9 @@ xsn6 bn6 vrefp vrefn dn6 ph1 ph2 vdd 0 scdac9_switch
 xsn7 bn7 vrefp vrefn dn7 ph1 ph2 vdd 0 scdac9_switch
 xsn8 bn8 vrefp vrefn dn8 ph1 ph2 vdd 0 scdac9_switch
 
-* ---- selection: DWA codes, generated by benches/gen_cm_pair.py ---------------------------
+* selection bits, written by benches/gen_cm_pair.py
 .include $ROOT/benches/cm_pair_stim.sp
 
-* the integrator's inputs start at vx0 (both alike, so the outputs start at vcm)
 .ic v(inp)={vx0} v(inn)={vx0}
 
 .param tstop={cm_cycles/fs}
@@ -124,7 +96,7 @@ xsn8 bn8 vrefp vrefn dn8 ph1 ph2 vdd 0 scdac9_switch
 set num_threads=1
 run
 echo "reset_level_v $&cs_vtop start_v $&cs_vx0 cptop_f $&cs_cptop"
-* 1 ns before the end of the last PH2, when TOP's transfer switch opens (off its edge)
+* 1 ns before the last transfer switch opens
 let tmeas = cs_tlast - 1n
 meas tran vxp_end find v(inp) at=$&tmeas
 meas tran vxn_end find v(inn) at=$&tmeas
@@ -134,8 +106,7 @@ let vx_cm_end = (vxp_end + vxn_end) / 2
 let vx_cm_dev_mv = 1000 * abs(vx_cm_end - cs_vcm)
 echo "vx_cm_end_v $&vx_cm_end"
 echo "vx_cm_dev_mv = $&vx_cm_dev_mv"
-* the approach: the common mode and the differential half-output, (V(OUTP) - V(OUTM))/2,
-* at the end of every PH2 (1 ns before TOP's transfer switch opens), on a 0.5 ns grid
+* common mode and differential half-output at the end of every PH2
 linearize v(inp) v(inn) v(outp) v(outm)
 let n = 0
 while n < cs_cycles

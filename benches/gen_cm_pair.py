@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Write the selection stimulus of the cm bench (benches/cm_pair.sp).
-
-Two slices of the differential DAC: P at code k, N at code levels-1-k, each through its
-own DWA pointer (Rimtile architecture, section 5.1: cycle n selects elements p..p+k-1 mod
-units, then p <- p + k mod units; both pointers start at 0). The code sequence is fixed:
-0, 8, 1, 7, 2, 6, 3, 5, 4 repeated. It visits every code, and each code is followed by its
-mirror, so the integrated difference (2k - 8 units) never exceeds 8 units and the ideal
-integrator's outputs stay within a real amplifier's swing.
-
-D edges follow the Rimtile architecture, sections 2.2 and 2.4: D moves inside PH1's
-window, 2 ns after PH1's rise ends on odd cycles and 2 ns before PH1's fall starts on even
-cycles (cycles counted from 0); the 1 ns ramp lies wholly inside the window. All D start
-at 0; cycle 0's selection arrives in cycle 0's PH1. Times are written as expressions in
-{fs} and {tphase}, so the stimulus follows the deck's parameters.
-
-    python3 benches/gen_cm_pair.py [--cycles N] [-o benches/cm_pair_stim.sp]
-"""
+"""Selection stimulus of the cm bench (benches/cm_pair.sp)."""
 from __future__ import annotations
 
 import argparse
@@ -23,8 +7,26 @@ from pathlib import Path
 
 LEVELS = 9
 UNITS = 9
+
+# Every code once, each followed by its mirror, so the integrated difference stays within
+# 8 units and the ideal integrator's outputs stay inside a real amplifier's swing.
 SEQUENCE = (0, 8, 1, 7, 2, 6, 3, 5, 4)
-CYCLES = 45
+
+# Cycles to run. The common mode's distance to its end value shrinks by
+# r = Cint / (Cint + 9 Cu + Cp) each cycle. The slowest case is ff_cold's Cu of 171.3 fF
+# with Cp = 0 (r = 0.609). The start lies 0.2 V below vcm and a passing end value lies
+# within 50 mV of it, so the distance starts under 0.25 V. 13 cycles bring it under
+# 0.5 mV, 1% of the row's limit.
+CINT_FF = 2400.0
+SLOWEST_CU_FF = 171.3
+START_DISTANCE_V = 0.25
+RESIDUAL_V = 0.01 * 0.050
+CYCLES = 13
+
+
+def residual_bound(cycles: int, cint=CINT_FF, cu=SLOWEST_CU_FF, cp=0.0, start=START_DISTANCE_V) -> float:
+    """Largest distance of the common mode from its end value after this many transfers."""
+    return start * (cint / (cint + UNITS * cu + cp)) ** cycles
 
 
 def codes(cycles: int) -> tuple[list[int], list[int]]:
@@ -43,10 +45,13 @@ def selections(codes, units=UNITS):
 
 
 def edge_start(n: int) -> str:
-    """Start of D's ramp in cycle n (an ngspice expression)."""
+    """Start of D's ramp in cycle n, as an ngspice expression.
+
+    D moves 2 ns after PH1's rise ends on odd cycles and ends its 1 ns ramp 2 ns before
+    PH1's fall starts on even cycles, so both ends of the window are exercised."""
     if n % 2:
-        return f"{n}/fs+3n"          # PH1's rise ends at 1 ns; 2 ns later
-    return f"{n}/fs+tphase-3n"       # ramp ends 2 ns before PH1's fall starts (at tphase)
+        return f"{n}/fs+3n"
+    return f"{n}/fs+tphase-3n"
 
 
 def pwl(levels_per_cycle) -> str:

@@ -157,3 +157,16 @@ def test_no_cycles_fails(tmp_path, cycles):
     assert r.returncode != 0
     assert "--cycles" in r.stderr
     assert not out.exists()
+
+
+def test_cycle_count_is_the_least_that_meets_the_hand_bound():
+    """13 cycles leave under 0.5 mV (1% of the row) of the start at ff_cold's ratio; 12 do not."""
+    assert gen.CINT_FF / (gen.CINT_FF + gen.UNITS * gen.SLOWEST_CU_FF) == pytest.approx(0.6089, abs=1e-4)
+    assert gen.residual_bound(gen.CYCLES) < gen.RESIDUAL_V <= gen.residual_bound(gen.CYCLES - 1)
+
+
+def test_residual_bound_shrinks_with_more_capacitance_on_top():
+    # Cp and a larger Cu both add to the denominator, so the slowest case is Cp = 0, least Cu
+    n = gen.CYCLES
+    assert gen.residual_bound(n, cp=127.15) < gen.residual_bound(n)
+    assert gen.residual_bound(n, cu=231.6) < gen.residual_bound(n) < gen.residual_bound(n, cu=150.0)

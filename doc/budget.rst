@@ -1,0 +1,196 @@
+CI budget
+=========
+
+CI runs ``make test`` from a clean clone on a machine that may have only 2 cores, and it
+must finish within 60 minutes. Almost all of that time is ngspice on the extracted cells,
+so we plan each bench from a measured cost per simulated cycle of one slice, and we
+choose the extraction of each cell by what its benches read.
+
+The unit of cost is the *slice-cycle*, one clock period (390.6 ns) of one slice (one
+``scdac9_array`` and nine ``scdac9_switch``, extracted) in one ngspice thread. A bench's
+cost is its slice-cycles times that rate plus about 2.5 s of set-up per run.
+
+Benches
+-------
+
+Measured rows name their run. The rows marked *planned* are benches that do not exist
+yet, projected from the probes described below. The 2-core column assumes that signoff
+keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 20 12 27 12 12
+
+   * - Bench
+     - Simulated
+     - Runs
+     - Minutes per run, one core
+     - CPU minutes
+     - 2-core minutes
+   * - ``cm``
+     - 13 cycles of two slices (26 slice-cycles)
+     - 3 corners
+     - 0.28 to 0.38, measured (17 to 23 s, ``signoff sim signoff/scdac9.toml cm -j 1
+       --corner C``, 2026-12-22)
+     - 1.0
+     - 0.5
+   * - ``weights`` (planned)
+     - none, reads the extracted netlist
+     - 3 corners
+     - under 0.05
+     - 0.1
+     - 0.1
+   * - ``settle`` (planned)
+     - 2 cycles, then PH2 held for 5 us (about 15 cycle lengths, mostly quiet)
+     - 3 corners
+     - 1.4, from the settle probe with the switch extracted "rc" at reltol 1e-6
+     - 4.3
+     - 2.2
+   * - ``inl`` (planned)
+     - 83 cycles
+     - 3 corners + 30 samples
+     - 1.7 at 1.18 s a slice-cycle (2.5 at 1.8 s, the rate with 7 runs side by side)
+     - 55 (84)
+     - 28 (42)
+   * - ``power`` (planned)
+     - 20 cycles
+     - 3 corners
+     - 0.44 at the INL probe's rate
+     - 1.3
+     - 0.7
+   * - ``loop`` (planned)
+     - 2^16 + 2^12 samples of 21 weight sets, behavioural
+     - 1
+     - 0.06, from a numpy sketch of a third-order loop vectorised over 21 sets (3.5 s)
+     - 0.1
+     - 0.1
+
+The other parts of ``make test``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Part
+     - 2-core minutes
+   * - venv, pip install and every view (``make``)
+     - 1.1, measured in the timed ``.ci/run`` below
+   * - pytest
+     - under 0.1 now (82 tests), about 2 planned once Icarus, Magic and the layout
+       checks run in it
+   * - drc, lvs, pex and lef of the cells
+     - 0.1 now (two cells), about 0.5 planned with the whole slice
+   * - the five faults of the specification (planned)
+     - about 3.5, most of it the switch-width fault's three settle runs
+
+Projection for the whole specification: about 38 minutes on 2 cores at the INL probe's
+rate for a run alone, and about 52 minutes at the rate seen with runs side by side. The
+second figure leaves too little room under 60 minutes, so the INL bench should not run
+83 cycles in each of its 33 runs. The plan allows a shorter bench (element weights from
+one-hot cycles plus a code-dependent part). At 29 cycles a run, for example, the INL
+bench would take 10 to 15 minutes on 2 cores and the whole ``make test`` 21 to 26. The INL
+bench's own issue decides its length and shows the shorter bench equal to the full one
+within 0.005% of full scale at tt.
+
+Timed ``.ci/run`` after this change: see the README's figure table.
+
+Extraction of each cell
+-----------------------
+
+Magic's "rc" extraction adds the wire resistance, which multiplies the nodes ngspice
+solves for. Over 6 cycles of the ``cm`` bench at tt it took 8 s with both cells "c",
+14 s with the array "rc" and 37 s with the switch "rc", and the figure read 29.865 mV in
+all three. We take "c" wherever a bench reads only capacitance or settled charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Figure
+     - What wire resistance would change (hand estimate)
+     - Setting
+   * - ``weights.spread_pct``
+     - Nothing. The figure sums capacitors, and "rc" only splits the same capacitance
+       over a net's pieces.
+     - "c" on the array
+   * - ``cm.vx_cm_dev_mv``
+     - Nothing. The wire adds about 290 ohm to the switch path (array BOT routes 30 to
+       42 ohm, the switch cell's BOT and reference wiring about 120 ohm each), which is
+       60 ps on a 200 fF unit against a 150 ns phase. Measured the same to 1 uV.
+     - "c" on both cells
+   * - ``settle.error_pct_fs``
+     - The time constant is (R_TG + R_wire) Cu, so the 290 ohm add 4 to 15% to it
+       against a transmission gate of about 2 to 8 kohm, and the same share to the
+       exponent of the error. At the default sizes the error stays at the simulator's
+       floor either way (settle probe at ss_hot: 2.9 ppm of the step with "c", 0 with the
+       switch "rc"); under the switch-width fault it matters.
+     - Not decided. The settle bench, which runs on the whole slice, decides it.
+   * - ``inl.inl_pct_fs``
+     - Where each switch's injection goes, slightly. The INL probe at tt gave per-code
+       errors that differ by at most 0.0037% of full scale between the switch "c" and
+       "rc", which is within the probe's own numerical scatter.
+     - "c", planned for the whole slice
+   * - ``power.i_total_ua``
+     - Nothing. Mean currents are charge per cycle.
+     - "c", planned
+
+INL tolerances
+--------------
+
+The INL figure is a difference of charges of about 1.5 pC at full scale, and the limit is
+0.05% of that (0.75 fC), so the simulator's charge error matters. ngspice's default
+``chgtol`` (1e-14 C) is thirteen times the limit.
+
+We ran an INL probe on one slice of the extracted cells (array and switches "c"): TOP on
+an ideal source at vcm, two warm-up cycles (codes 0 and 8), then codes 0 to 8 at pointer 0,
+charge integrated from the start of PH1's fall to the start of PH2's fall, and the
+endpoint INL of those nine codes. The deck is not part of the project; the INL bench
+replaces it. Runs of 2026-12-22 with ``signoff sim`` at tt, up to eight side by side
+on the 8-core development machine, 11 cycles each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 18 15
+
+   * - Options
+     - INL (% of full scale)
+     - Wall time (s)
+   * - ngspice defaults
+     - 0.0908
+     - 5.5
+   * - reltol=1e-4 abstol=1e-15
+     - 0.0147
+     - 7.1
+   * - reltol=1e-5 abstol=1e-16
+     - 0.0036
+     - 9.2
+   * - reltol=1e-6 abstol=1e-17
+     - 0.0037
+     - 13.1
+   * - reltol=1e-5 abstol=1e-15
+     - 0.0021
+     - 9.5
+   * - **reltol=1e-4 abstol=1e-15 chgtol=1e-18** (chosen)
+     - 0.0030
+     - 15.1 (15.5 alone)
+   * - reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1 (tighter)
+     - 0.0018
+     - 23.4
+   * - chosen, with the switch extracted "rc"
+     - 0.0017
+     - 84.6
+   * - reltol=1e-5 abstol=1e-15 chgtol=1e-18, and four tighter sets
+     - stopped: timestep too small
+     -
+
+The defaults put code 7 at 0.09% of full scale, over the limit from numerical error
+alone. With the chosen options every code's signed error lies within 0.0019% of full
+scale of the tighter run at tt, 0.0003% at ss_hot and 0.0004% at ff_cold, all under a
+tenth of the limit (0.005%). The tighter sets that stopped with "timestep too small"
+show that reltol cannot simply be pushed down on this netlist, so the INL bench should
+keep ``chgtol`` small and ``reltol`` at 1e-4.
+
+The same probe with 29 cycles (three passes of codes 0 to 8) took 36.7 s alone against
+15.5 s for 11 cycles, which gives the 1.18 s a slice-cycle and 2.5 s of set-up used
+above. With 7 runs side by side on the 8-core machine the 29-cycle runs took 44 to 53 s,
+about 1.8 s a slice-cycle.

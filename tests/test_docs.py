@@ -1,0 +1,40 @@
+"""The review table parses as reStructuredText and keeps its four columns."""
+from pathlib import Path
+
+import docutils.core
+import docutils.nodes
+import docutils.utils
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+REVIEW = ROOT / "doc" / "design_review.rst"
+SEVERITIES = ("Blocks a row", "Degrades a margin", "Process only")
+
+
+def parse(text: str):
+    return docutils.core.publish_doctree(
+        text, settings_overrides={"halt_level": 2, "report_level": 2, "warning_stream": False})
+
+
+def table_rows(tree):
+    tables = list(tree.findall(docutils.nodes.table))
+    assert len(tables) == 1
+    return [[entry.astext() for entry in row.findall(docutils.nodes.entry)]
+            for row in tables[0].findall(docutils.nodes.row)]
+
+
+def test_review_table_parses_and_has_every_finding():
+    rows = table_rows(parse(REVIEW.read_text()))
+    header, body = rows[0], rows[1:]
+    assert header == ["Id", "Failing case", "Severity", "Fix, or reason for none", "Covered by"]
+    ids = [row[0] for row in body]
+    assert ids == [f"DR{n}" for n in range(1, 11)] + ["Second review, case 1"]
+    for row in body:
+        assert len(row) == 5 and all(cell.strip() for cell in row), row[0]
+        assert row[2].startswith(SEVERITIES), row
+
+
+def test_review_table_with_a_broken_row_fails():
+    text = REVIEW.read_text().replace("   * - DR5\n", "   * - DR5\n     - an extra cell\n", 1)
+    with pytest.raises(docutils.utils.SystemMessage):
+        parse(text)

@@ -46,18 +46,15 @@ Each figure names the run that made it.
 
 | figure | value | run |
 |---|---|---|
-| `scdac9_array` area | 4277.9 um2 (63.85 um x 67.0 um) | `signoff run signoff/scdac9.toml`, 2026-12-22, figure `scdac9_array.area_um2` |
-| `scdac9_array` wiring capacitance | 421.2 fF, 1462 resistors (rc extraction) | same run, pex item `scdac9_array` |
+| `scdac9_array` area | 4277.9 um2 (63.85 um x 67.0 um) | `signoff run signoff/scdac9.toml` in the timed `.ci/run` below, figure `scdac9_array.area_um2` |
+| `scdac9_array` wiring capacitance | 421.2 fF ("c" extraction) | same run, pex item `scdac9_array` |
 | `scdac9_switch` area | 55.3 um2 (7.5 um x 7.375 um) | same run, figure `scdac9_switch.area_um2` |
-| `scdac9_switch` wiring capacitance | 17.8 fF, 265 resistors (rc extraction) | same run, pex item `scdac9_switch` |
+| `scdac9_switch` wiring capacitance | 17.8 fF ("c" extraction) | same run, pex item `scdac9_switch` |
 | bare MIM area of the nine units | 9 x 4 x 4.85 um x 4.85 um = 846.8 um2 | hand figure from the description (`Description.cap_side_nm`) |
-| input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, max 50 mV) | 29.06 mV worst (ff_cold), 22.18 mV least (ss_hot), extracted | same run, `spec` check; report *Common-mode case of the slice pair* |
-| `make` from a clean clone (venv set-up, pip install, all views) | 11.8 s wall | `time make` in a fresh clone with an empty HOME, 2026-12-22, 8 cores |
-| `signoff run signoff/scdac9.toml` | 6 min 55 s wall (18 min 45 s CPU; the `cm` bench's three extracted corners in parallel, 5.5 to 7.5 min each) | `time signoff run ...`, 2026-12-22, 8 cores |
-| `.ci/run` on 2 cores (venv, `make test`: views, pytest, signoff run) | 11 min 48 s wall; `make test` 708 s, of which the `cm` bench's three extracted corners 692 s; 78 tests passed; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1` (nproc 2), 2026-12-22, commit c9e9a87 |
+| input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, at most 50 mV), extracted | tt 25.39 mV, ss_hot 22.22 mV, ff_cold 29.20 mV | same run, `spec/values.csv`; report *Common-mode case of the slice pair* |
+| `.ci/run` on 2 cores | CIRUN | CIRUNWHERE |
 
-CI machines have 2 cores; the 2-core row above was measured by pinning the run to two cores
-of the 8-core development machine.
+The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
 ## Layout of the project
 
@@ -66,4 +63,4 @@ of the 8-core development machine.
     benches/            ngspice decks and their generators
     signoff/            scdac9.toml (cells, benches), scdac9.limits.toml (locked copy), pending
     tests/              pytest
-    docs/               design-review.md, reports/
+    doc/                design_review.rst, budget.rst, misses.md, reports/
