@@ -74,7 +74,8 @@ The other parts of ``make test``:
    * - Part
      - 2-core minutes
    * - venv, pip install and every view (``make``)
-     - 1.1, measured in the timed ``.ci/run`` below
+     - about 0.2, measured in the timed ``.ci/run`` (51 s in all, of which signoff
+       37 s and pytest 4 s)
    * - pytest
      - under 0.1 now (82 tests), about 2 planned once Icarus, Magic and the layout
        checks run in it
@@ -83,16 +84,17 @@ The other parts of ``make test``:
    * - the five faults of the specification (planned)
      - about 3.5, most of it the switch-width fault's three settle runs
 
-Projection for the whole specification: about 38 minutes on 2 cores at the INL probe's
+Projection for the whole specification: about 37 minutes on 2 cores at the INL probe's
 rate for a run alone, and about 52 minutes at the rate seen with runs side by side. The
 second figure leaves too little room under 60 minutes, so the INL bench should not run
 83 cycles in each of its 33 runs. The plan allows a shorter bench (element weights from
 one-hot cycles plus a code-dependent part). At 29 cycles a run, for example, the INL
-bench would take 10 to 15 minutes on 2 cores and the whole ``make test`` 21 to 26. The INL
+bench would take 10 to 15 minutes on 2 cores and the whole ``make test`` 20 to 25. The INL
 bench's own issue decides its length and shows the shorter bench equal to the full one
 within 0.005% of full scale at tt.
 
-Timed ``.ci/run`` after this change: see the README's figure table.
+The timed ``.ci/run`` after this change (2026-12-22, commit 6b137cc, clean clone, empty
+HOME, pinned to 2 cores) took 51 s, and its figures are in the README.
 
 Extraction of each cell
 -----------------------

@@ -52,7 +52,7 @@ Each figure names the run that made it.
 | `scdac9_switch` wiring capacitance | 17.8 fF ("c" extraction) | same run, pex item `scdac9_switch` |
 | bare MIM area of the nine units | 9 x 4 x 4.85 um x 4.85 um = 846.8 um2 | hand figure from the description (`Description.cap_side_nm`) |
 | input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, at most 50 mV), extracted | tt 25.39 mV, ss_hot 22.22 mV, ff_cold 29.20 mV | same run, `spec/values.csv`; report *Common-mode case of the slice pair* |
-| `.ci/run` on 2 cores | CIRUN | CIRUNWHERE |
+| `.ci/run` on 2 cores (venv, views, pytest, `signoff run`) | 51 s wall, rc 0; 82 tests passed; signoff's spec check 29.5 s (the three `cm` corners), drc 5.8 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 6b137cc |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
