@@ -14,15 +14,13 @@ only a check, a fault or the budget of CI is at stake.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 26 10 30 28
+   :widths: 30 12 30 28
 
-   * - Id
-     - Failing case
+   * - Failing case
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - DR1
-     - A P/N pair with exchanged references gives Q_diff from 0 to 16 Cu dV, so at code 4
+   * - **DR1.** A P/N pair with exchanged references gives Q_diff from 0 to 16 Cu dV, so at code 4
        the loop sees a constant full-scale input.
      - Blocks a row (sndr)
      - Both slices sit on the same references, P at code k and N at 8 - k, each with its
@@ -30,77 +28,67 @@ only a check, a fault or the budget of CI is at stake.
        drives the pair that way.
      - Nothing yet. The loop test (ideal weights give levels -4..4, mean zero at code 4)
        comes with the behavioural loop, issue 7.
-   * - DR2
-     - The settling sample at PH2 rise + 150 ns lands on PH2's falling edge, where TGP's
+   * - **DR2.** The settling sample at PH2 rise + 150 ns lands on PH2's falling edge, where TGP's
        gate charge (about 2 fC) is ten times what the row allows.
      - Blocks a row (settling_error)
      - Clocks are PULSE sources timed from ramp starts, and the settle bench holds PH2
        high for 5 us and compares Q(150 ns) with Q(5 us), so no edge enters either value.
      - Nothing yet. The settle bench and the ideal-RC tolerance test come with issue 8.
-   * - DR3
-     - The window spreads DC into bins 1 to 3, so a 4% weight offset reads about
+   * - **DR3.** The window spreads DC into bins 1 to 3, so a 4% weight offset reads about
        -27 dBFS as noise, and the DAC step is undefined.
      - Blocks a row (sndr, spur)
      - Weights are normalised to their own mean, and bins 0 to 3 belong to neither signal
        nor noise (*Rimtile architecture*, section 2.5).
      - Nothing yet. The SNDR and spur tests (synthetic sine, planted -100 dBFS tone,
        4% gain error) come with issue 7.
-   * - DR4
-     - Weights spread at the 0.2% limit leave about -115 dBFS of shaped DAC error in
+   * - **DR4.** Weights spread at the 0.2% limit leave about -115 dBFS of shaped DAC error in
        band, so the sndr row lands between 69 and 74 dB.
      - Degrades a margin (sndr)
      - The layout aims at a spread of 0.05% or less, and the loop prints the ideal-DAC
        SNDR beside the extracted one.
      - Nothing yet. The loop bench comes with issue 7, the extracted spread with issue 4.
-   * - DR5
-     - A unit's plate sees TOP metal inside the core and VSS on a dummy, an edge term of
+   * - **DR5.** A unit's plate sees TOP metal inside the core and VSS on a dummy, an edge term of
        about 0.1 to 0.15% that quad symmetry does not cancel.
      - Degrades a margin (unit_weight_spread)
      - Every unit cell carries its own met4 VSS shield, and every BOT wire runs under that
        shield or under a bottom plate (``rimtile/magic/array.py``).
      - The drawing only. Weights by element and by position come with issue 4, the
        equal-overlap check with issue 5.
-   * - DR6
-     - Check 5 of the layout checks cannot find "the trunk" in a merged GDS region, and
+   * - **DR6.** Check 5 of the layout checks cannot find "the trunk" in a merged GDS region, and
        at 7.5 um pitch there is no met3 track between plates.
      - Process only
      - BOT runs on met2 stubs and trunks and met1 tracks under the array, via2 lands
        outside capm, and check 5 works on the pitch cells of the capm grid.
      - signoff's drc passes on ``scdac9_array`` in every ``signoff run``. The GDS route
        check comes with issue 5.
-   * - DR7
-     - Dividing a switch sized on its merits by ten does not fail settling (tau under
+   * - **DR7.** Dividing a switch sized on its merits by ten does not fail settling (tau under
        9 ns at 4.2 um and 230 fF), and a minimum switch cut tenfold has no model.
      - Process only
      - None in the design: the switch and Cu are sized on their own merits, never to catch
        the fault. If the cut switch still settles, the fault's row stays pending with the
        analysis and three attempts.
      - Nothing yet. The ss_hot settle run of the cut switch comes with issue 8.
-   * - DR8
-     - D clocked on PH2's fall changes inside PH2's ramp, NAND(PH2, D) glitches and TGP
+   * - **DR8.** D clocked on PH2's fall changes inside PH2's ramp, NAND(PH2, D) glitches and TGP
        turns on while TGN is still on.
      - Blocks a row (inl, current)
      - D moves only inside PH1, 2 ns clear of both ramps. The driver is ENP = PH2 & D and
        ENN = PH1 | !D, matched by signoff's lvs on ``scdac9_switch``.
      - Partly. The ``cm`` bench moves D at both ends of PH1's window but judges only the
        input common mode. The INL and current benches come with issues 8 and 9.
-   * - DR9
-     - Nine levels on seven units are accepted, code 8 selects an element twice and both
+   * - **DR9.** Nine levels on seven units are accepted, code 8 selects an element twice and both
        DWA models agree on the wrong answer.
      - Blocks a row (sndr)
      - The description refuses units below levels - 1 and checks the OSR bounds of the
        paper's equations 4 and 6.
      - Nothing yet. The element-count and OSR tests come with issue 6.
-   * - DR10
-     - ``make test`` may take more than 60 minutes on a 2-core CI machine once the INL
+   * - **DR10.** ``make test`` may take more than 60 minutes on a 2-core CI machine once the INL
        bench's 33 runs are in.
      - Process only
      - The ``cm`` bench runs 13 cycles on cells extracted with "c", and the INL bench is
        planned from a measured cost per slice-cycle (``doc/budget.rst``).
      - The timed 2-core ``.ci/run`` in the README and the budget table in
        ``doc/budget.rst``. The INL bench's own timed run comes with issue 9.
-   * - Second review, case 1
-     - A P/N pair selects 8 units every cycle, so with TOP reset to vcm each integrator
+   * - **Second review, case 1.** A P/N pair selects 8 units every cycle, so with TOP reset to vcm each integrator
        input takes a constant common-mode charge and climbs to 1.3 V.
      - Blocks a row (input_common_mode)
      - TOP is reset in PH1 to vcm - (levels - 1)/(2 units)(VREFP - VREFN) = 0.5 V

@@ -1,4 +1,5 @@
-"""The review table parses as reStructuredText and keeps its four columns."""
+"""The project's reStructuredText documents parse cleanly; the review table keeps its four columns."""
+import re
 from pathlib import Path
 
 import docutils.core
@@ -23,18 +24,24 @@ def table_rows(tree):
             for row in tables[0].findall(docutils.nodes.row)]
 
 
-def test_review_table_parses_and_has_every_finding():
+@pytest.mark.parametrize("path", sorted((ROOT / "doc").rglob("*.rst")), ids=lambda p: p.name)
+def test_document_parses_without_a_warning(path):
+    parse(path.read_text())
+
+
+def test_review_table_has_four_columns_and_every_finding():
     rows = table_rows(parse(REVIEW.read_text()))
     header, body = rows[0], rows[1:]
-    assert header == ["Id", "Failing case", "Severity", "Fix, or reason for none", "Covered by"]
-    ids = [row[0] for row in body]
+    assert header == ["Failing case", "Severity", "Fix, or reason for none", "Covered by"]
+    ids = [re.match(r"(DR\d+|Second review, case 1)\.", row[0]).group(1) for row in body]
     assert ids == [f"DR{n}" for n in range(1, 11)] + ["Second review, case 1"]
     for row in body:
-        assert len(row) == 5 and all(cell.strip() for cell in row), row[0]
-        assert row[2].startswith(SEVERITIES), row
+        assert len(row) == 4 and all(cell.strip() for cell in row), row[0]
+        assert row[1].startswith(SEVERITIES), row
 
 
 def test_review_table_with_a_broken_row_fails():
-    text = REVIEW.read_text().replace("   * - DR5\n", "   * - DR5\n     - an extra cell\n", 1)
+    text = REVIEW.read_text().replace("   * - **DR5.** ", "   * - an extra cell\n     - **DR5.** ", 1)
+    assert text != REVIEW.read_text()
     with pytest.raises(docutils.utils.SystemMessage):
         parse(text)
