@@ -17,7 +17,7 @@ SEQUENCE = (0, 8, 1, 7, 2, 6, 3, 5, 4)
 # with Cp = 0 (r = 0.609). The start lies 0.2 V below vcm and a passing end value lies
 # within 50 mV of it, so the distance starts under 0.25 V. 13 cycles bring it under
 # 0.5 mV, 1% of the row's limit.
-CINT_FF = 2400.0
+CINT_FF = 2400.0          # the deck's cint (12 x 200 fF); a test ties them
 SLOWEST_CU_FF = 171.3
 START_DISTANCE_V = 0.25
 RESIDUAL_V = 0.01 * 0.050

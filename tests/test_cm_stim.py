@@ -165,6 +165,19 @@ def test_cycle_count_is_the_least_that_meets_the_hand_bound():
     assert gen.residual_bound(gen.CYCLES) < gen.RESIDUAL_V <= gen.residual_bound(gen.CYCLES - 1)
 
 
+def test_hand_bound_uses_the_decks_cint_and_the_rows_limit():
+    """The generator's constants copy the deck's Cint and the row's limit; a change to either must show here."""
+    deck = (ROOT / "benches" / "cm_pair.sp").read_text()
+    cu = re.search(r"^\.param cu=(\d+)f cint=\{(\d+)\*cu\}", deck, re.M)
+    assert cu, "cm deck: .param cu=...f cint={N*cu} not found"
+    assert gen.CINT_FF == float(cu.group(1)) * int(cu.group(2))
+    config = tomllib.loads((ROOT / "signoff" / "scdac9.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == "input_common_mode")
+    limit_v = row["max"] / 1000
+    assert gen.RESIDUAL_V == pytest.approx(0.01 * limit_v)
+    assert gen.START_DISTANCE_V == pytest.approx(0.2 + limit_v)
+
+
 def test_residual_bound_shrinks_with_more_capacitance_on_top():
     # Cp and a larger Cu both add to the denominator, so the slowest case is Cp = 0, least Cu
     n = gen.CYCLES
