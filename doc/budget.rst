@@ -77,7 +77,7 @@ The other parts of ``make test``:
      - about 0.2, measured in the timed ``.ci/run`` (51 s in all, of which signoff
        37 s and pytest 4 s)
    * - pytest
-     - under 0.1 now (84 tests), about 2 planned once Icarus, Magic and the layout
+     - under 0.1 now (85 tests), about 2 planned once Icarus, Magic and the layout
        checks run in it
    * - drc, lvs, pex and lef of the cells
      - 0.1 now (two cells), about 0.5 planned with the whole slice
