@@ -18,13 +18,14 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# every view that exists so far: schematics and symbols (xschem), layouts (Magic)
+# schematics and symbols (xschem), layouts (Magic), LEF abstracts, the slice's extracted netlist
 views: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT)
+	$(SIGNOFF) extract signoff/$(NAME).toml $(NAME)
 
-# layouts and schematics only (what a layout fault needs)
+# what a layout fault needs: schematics, layouts and abstracts, no extraction
 layout: $(VENV)/.done
-	$(PY) -m rimtile build $(DESIGN) --out $(OUT) --views schematic,layout
+	$(PY) -m rimtile build $(DESIGN) --out $(OUT) --views schematic,layout,lef
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q

@@ -50,17 +50,24 @@ only a check, a fault or the budget of CI is at stake.
    * - **DR5.** A unit's plate sees TOP metal inside the core and VSS on a dummy, an edge term of
        about 0.1 to 0.15% that quad symmetry does not cancel.
      - Degrades a margin (unit_weight_spread)
-     - Every unit cell carries its own met4 VSS shield, and every BOT wire runs under that
-       shield or under a bottom plate (``rimtile/magic/array.py``).
-     - The drawing only. Weights by element and by position come with issue 4, the
-       equal-overlap check with issue 5.
+     - Every unit cell carries its own met4 VSS shield. The matched router keeps BOT metal
+       out from under TOP metal everywhere except a unit's own plate: BOT wires run in the
+       channels between the met5 spines, under the shield, and join outside the grid. Every
+       element gets the same drawn length on met1 and met2 and the same via count.
+     - ``test_no_bot_metal_under_top_metal`` and
+       ``test_every_element_has_the_same_drawn_length_and_vias`` on the generator, for the
+       default design and another placement. The weights by element and by position come
+       with issue 4, the GDS check of equal overlap with issue 5.
    * - **DR6.** Check 5 of the layout checks cannot find "the trunk" in a merged GDS region, and
        at 7.5 um pitch there is no met3 track between plates.
      - Process only
-     - BOT runs on met2 stubs and trunks and met1 tracks under the array, via2 lands
-       outside capm, and check 5 works on the pitch cells of the capm grid.
-     - signoff's drc passes on ``scdac9_array`` in every ``signoff run``. The GDS route
-       check comes with issue 5.
+     - No BOT wire uses met3. Each unit's via2 sits in a lower corner of its plate, outside
+       capm, and a met2 stub takes it into the channel beside its column. The channel holds
+       one met2 slot per core row at 0.28 um pitch. The met1 tracks lie below the guard ring.
+       Check 5 works on the pitch cells of the capm grid.
+     - signoff's drc and lvs pass on ``scdac9_array`` and ``scdac9`` in every ``signoff
+       run``, and ``test_unit_wires_stay_in_the_channels`` holds the wires to the channels.
+       The GDS route check comes with issue 5.
    * - **DR7.** Dividing a switch sized on its merits by ten does not fail settling (tau under
        9 ns at 4.2 um and 230 fF), and a minimum switch cut tenfold has no model.
      - Process only
@@ -72,9 +79,12 @@ only a check, a fault or the budget of CI is at stake.
        turns on while TGN is still on.
      - Blocks a row (inl, current)
      - D moves only inside PH1, 2 ns clear of both ramps. The driver is ENP = PH2 & D and
-       ENN = PH1 | !D, matched by signoff's lvs on ``scdac9_switch``.
-     - Partly. The ``cm`` bench moves D at both ends of PH1's window but judges only the
-       input common mode. The INL and current benches come with issues 8 and 9.
+       ENN = PH1 | !D. In the slice each Di enters its own switch cell at the row's lower
+       edge and goes only to that cell's two NAND2 gates. The layout cannot enforce the
+       timing itself, which stays the DWA logic's constraint.
+     - Partly. signoff's lvs on ``scdac9`` matches each Di to its own switch. The ``cm``
+       bench moves D at both ends of PH1's window but judges only the input common mode.
+       The INL and current benches come with issues 8 and 9.
    * - **DR9.** Nine levels on seven units are accepted, code 8 selects an element twice and both
        DWA models agree on the wrong answer.
      - Blocks a row (sndr)

@@ -1,4 +1,4 @@
-"""Build the views of a design: schematics (xschem) and layouts (Magic) into one folder."""
+"""Build the views of a design: schematics (xschem), layouts (Magic) and LEF into one folder."""
 from __future__ import annotations
 
 import time
@@ -6,26 +6,39 @@ from pathlib import Path
 
 from . import circuit, xschem
 from .description import Description, load_design  # noqa: F401 (re-exported)
-from .magic import array, switch, tcl
+from .magic import array, slice as slice_layout, switch, tcl
+from .views import lef
+
+VIEWS = ("schematic", "layout", "lef")
+
+
+def circuits(d: Description) -> list[circuit.Circuit]:
+    """The cells with a schematic, subcells before the slice."""
+    return [circuit.array_circuit(d), circuit.switch_circuit(d), circuit.slice_circuit(d)]
 
 
 def schematics(d: Description, out: Path) -> list[Path]:
-    return [xschem.write(c, out) for c in (circuit.array_circuit(d), circuit.switch_circuit(d))]
+    return [xschem.write(c, out) for c in circuits(d)]
 
 
 def layouts(d: Description, out: Path) -> list[Path]:
     unit = array.unit_cell(d)
-    made = [tcl.build(unit, out)]
-    made.append(tcl.build(array.array_cell(d, unit), out))
-    made.append(tcl.build(switch.switch_cell(d), out))
+    array_cell = array.array_cell(d, unit)
+    switch_cell = switch.switch_cell(d)
+    made = [tcl.build(c, out) for c in (unit, array_cell, switch_cell)]
+    made.append(tcl.build(slice_layout.slice_cell(d, array_cell, switch_cell), out))
     return made
 
 
-def build(d: Description, out: Path, views: tuple[str, ...] = ("schematic", "layout")) -> list[Path]:
+def abstracts(d: Description, out: Path) -> list[Path]:
+    return [lef.write_lef(c.name, out, c.ports) for c in circuits(d)]
+
+
+def build(d: Description, out: Path, views: tuple[str, ...] = VIEWS) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     made = []
     for view in views:
         t = time.monotonic()
-        made += {"schematic": schematics, "layout": layouts}[view](d, out)
+        made += {"schematic": schematics, "layout": layouts, "lef": abstracts}[view](d, out)
         print(f"rimtile: {view} views of {d.name} in {out} ({time.monotonic() - t:.1f} s)")
     return made

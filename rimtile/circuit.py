@@ -13,9 +13,10 @@ from .description import Description, Mos
 @dataclass(frozen=True)
 class Device:
     name: str                 # instance name without the spice prefix, e.g. "MTGPN"
-    kind: str                 # kit device: nfet_01v8, pfet_01v8, cap_mim_m3_1
+    kind: str                 # kit device (nfet_01v8, pfet_01v8, cap_mim_m3_1) or a project cell
     pins: tuple               # ((pin, net), ...) in the symbol's pin names
-    params: tuple             # ((key, value), ...)
+    params: tuple = ()        # ((key, value), ...)
+    cell: bool = False        # kind is a project cell whose <kind>.sym is written beside this one
 
     def pin(self, name: str) -> str:
         return dict(self.pins)[name]
@@ -100,4 +101,23 @@ def array_circuit(d: Description) -> Circuit:
             if not core:
                 c.devices.append(Device(f"CDUM{k}", "cap_mim_m3_1", (("c0", "VSS"), ("c1", "VSS")), params))
                 k += 1
+    return c
+
+
+def slice_ports(d: Description) -> list[tuple[str, str]]:
+    return ([("TOP", "inout"), ("VREFP", "inout"), ("VREFN", "inout")]
+            + [(f"D{e}", "in") for e in range(d.units)]
+            + [("PH1", "in"), ("PH2", "in"), ("VDD", "inout"), ("VSS", "inout")])
+
+
+def slice_circuit(d: Description) -> Circuit:
+    """The slice: the array and one switch per element, BOTe and De on switch e."""
+    c = Circuit(d.name, slice_ports(d))
+    array = f"{d.name}_array"
+    c.devices.append(Device("ARRAY", array, tuple((p, p) for p, _ in array_ports(d)), cell=True))
+    shared = {"VREFP", "VREFN", "PH1", "PH2", "VDD", "VSS"}
+    for e in range(d.units):
+        nets = {"BOT": f"BOT{e}", "D": f"D{e}"}
+        pins = tuple((p, p if p in shared else nets[p]) for p, _ in SWITCH_PORTS)
+        c.devices.append(Device(f"SW{e}", f"{d.name}_switch", pins, cell=True))
     return c

@@ -1,6 +1,6 @@
 """python -m rimtile COMMAND ...
 
-  build DESIGN.py [--out DIR] [--views schematic,layout]   write the design's views
+  build DESIGN.py [--out DIR] [--views schematic,layout,lef]   write the design's views
 """
 from __future__ import annotations
 
@@ -17,7 +17,7 @@ def main(argv=None) -> int:
     b = sub.add_parser("build", help="write every view of a design")
     b.add_argument("design")
     b.add_argument("--out", default=None, help="folder (default build/NAME)")
-    b.add_argument("--views", default="schematic,layout")
+    b.add_argument("--views", default="schematic,layout,lef")
     args = ap.parse_args(argv)
     if args.cmd == "build":
         from .build import build
@@ -29,7 +29,7 @@ def main(argv=None) -> int:
             return 2
         out = Path(args.out or f"build/{d.name}")
         views = tuple(v for v in args.views.split(",") if v)
-        unknown = set(views) - {"schematic", "layout"}
+        unknown = set(views) - {"schematic", "layout", "lef"}
         if unknown:
             print(f"rimtile: unknown views {sorted(unknown)}", file=sys.stderr)
             return 2

@@ -2,19 +2,16 @@
 
 Unit cell (one pitch window, every active and dummy position the same drawing):
   - cap_mim_m3_1 sub-unit: capm square centred in the window, mimcc inside it, met4 top plate;
-  - met3 bottom plate: capm grown by tech.BOT_MARGIN, with one via2 in its lower margin
-    (outside capm by capm.8) down to a met2 pad: the plate's only way out;
+  - met3 bottom plate: capm grown by tech.BOT_MARGIN, with a via2 in each lower corner of its
+    margin (outside capm by capm.8) down to a met2 pad; the router leaves by one of them;
   - met4 VSS shield: the window minus the top plate grown by the wide-metal spacing, so the
     shields of neighbouring windows merge into one VSS mesh over every channel.
 The array then adds, per position:
   - active unit: the top-plate route, via4 at the window's centre to a met5 column spine;
   - dummy: its top plate tied to the shield by a met4 bridge, its bottom plate by a via3
     under that bridge, so both plates are on VSS.
-Element routes (issue 3 brings the matched router): in the channel below each core row, one
-met1 track per element of that row, joined by a met2 stub to each unit's via2 pad; one met2
-trunk per element near the array's vertical axis joins its two tracks and runs down
-through the guard ring to the port BOTi at the bottom edge. Every BOT wire lies under the
-VSS mesh or under a bottom plate, so TOP metal sees no BOT wire inside the array.
+BOT routes come from rimtile.magic.router (channels between the columns, then tracks below
+the guard ring, ports BOTi at the cell's lower edge).
 TOP: met5 spines over the core columns, extended over the dummy rows, meet a met5 bar above
 the guard ring; a via4 takes TOP down to a met4 port pad.
 """
@@ -22,13 +19,10 @@ from __future__ import annotations
 
 from ..description import Description
 from .. import tech
+from .router import Router
 from .tcl import Cell, Rect
 
-# Route geometry (nm)
-M2_WIRE = 280          # met2 stubs and trunks (a via2 contact's width)
-M1_TRACK = 320         # met1 tracks
-TRACK_PITCH = 600      # met1 track pitch in a channel
-TRUNK_PITCH = 560      # met2 trunk pitch (0.28 wire + 0.28 space)
+# TOP and ring geometry (nm)
 VIA1_AREA = 260
 SPINE_W = 2000         # met5 TOP spine width
 RING_GAP = 1000        # grid edge to guard ring
@@ -66,7 +60,9 @@ class ArrayGeometry:
         c = _half(self.P)
         v2 = tech.VIA2
         y1 = self.capm.y0 - tech.CAPM_VIA2_SPACE
-        self.via2 = Rect(c - _half(v2), y1 - v2, c + _half(v2), y1)
+        x1 = self.capm.x0 - tech.CAPM_VIA2_SPACE
+        self.via2_left = Rect(x1 - v2, y1 - v2, x1, y1)
+        self.via2_right = Rect(self.P - x1, y1 - v2, self.P - x1 + v2, y1)
         v4 = tech.VIA4
         self.via4 = Rect(c - _half(v4), c - _half(v4), c + _half(v4), c + _half(v4))
         # dummy ties on the left side of the window
@@ -79,6 +75,12 @@ class ArrayGeometry:
         self.ring_in = Rect(-RING_GAP, -RING_GAP, self.side + RING_GAP, self.side + RING_GAP)
         self.ring_out = self.ring_in.grown(ring_w)
         self.centre_x = _half(self.side)
+        P, S = self.P, self.side
+        self.bar = Rect(self.window(0, self.dr)[0] + _half(P - SPINE_W), S + BAR_GAP,
+                        self.window(0, self.dr + self.n - 1)[0] + _half(P + SPINE_W), S + BAR_GAP + BAR_H)
+        v4, cx, y = tech.VIA4, self.centre_x, self.bar.y0 + _half(BAR_H)
+        self.top_via = Rect(cx - _half(v4), y - _half(v4), cx + _half(v4), y + _half(v4))
+        self.top_pad = self.top_via.grown(200)
 
     def window(self, gr: int, gc: int) -> tuple[int, int]:
         """Lower-left corner of grid window (row, column); rows count upwards."""
@@ -92,23 +94,6 @@ class ArrayGeometry:
             return None
         return self.d.element_at(gr - self.dr, gc - self.dr)
 
-    def track_y(self, core_row: int, slot: int) -> int:
-        """Centre of the met1 track of `slot` in the channel below core row `core_row`."""
-        _, y = self.window(core_row + self.dr, 0)
-        return y - TRACK_PITCH + slot * TRACK_PITCH
-
-    def trunk_x(self, element: int) -> int:
-        k = element - (self.d.units - 1) / 2
-        x = self.centre_x + int(round(k * TRUNK_PITCH))
-        return x
-
-    def slot(self, element: int) -> int:
-        """Track slot of an element in its rows: its quadrant column."""
-        for row in self.d.placement:
-            if element in row:
-                return list(row).index(element)
-        raise ValueError(element)
-
 
 def unit_cell(d: Description) -> Cell:
     g = ArrayGeometry(d)
@@ -118,8 +103,10 @@ def unit_cell(d: Description) -> Cell:
     cell.paint("capm", g.capm)
     cell.paint("capmc", g.mimcc)
     cell.paint("m4", g.top)
-    cell.paint("via2", g.via2)
-    cell.paint("m2", g.via2.grown(45))          # m2 encloses the cut by 0.085 (via2.5)
+    # met2 encloses each cut by 0.085 above and below only, to leave the channel its width
+    for pad in (g.via2_left, g.via2_right):
+        cell.paint("via2", pad)
+        cell.paint("m2", Rect(pad.x0, pad.y0 - 45, pad.x1, pad.y1 + 45))
     h = g.shield_hole
     for r in (Rect(0, 0, P, h.y0), Rect(0, h.y1, P, P), Rect(0, h.y0, h.x0, h.y1), Rect(h.x1, h.y0, P, h.y1)):
         cell.paint("m4", r)
@@ -142,45 +129,16 @@ def array_cell(d: Description, unit: Cell) -> Cell:
             else:
                 cell.paint("via4", g.via4.moved(x, y))
     # TOP: met5 spines over core columns, bar above the grid, via4 down to the met4 port pad
-    bar = Rect(g.window(0, g.dr)[0] + _half(P - SPINE_W), S + BAR_GAP,
-               g.window(0, g.dr + g.n - 1)[0] + _half(P + SPINE_W), S + BAR_GAP + BAR_H)
+    bar = g.bar
     cell.paint("m5", bar)
     for gc in range(g.dr, g.dr + g.n):
         x, _ = g.window(0, gc)
         cell.paint("m5", Rect(x + _half(P - SPINE_W), 0, x + _half(P + SPINE_W), bar.y1))
-    v4 = tech.VIA4
-    cx = g.centre_x
-    top_via = Rect(cx - _half(v4), bar.y0 + _half(BAR_H - v4), cx + _half(v4), bar.y0 + _half(BAR_H + v4))
-    cell.paint("via4", top_via)
-    pad = top_via.grown(200)
-    cell.paint("m4", pad)
-    cell.label("TOP", "m4", pad, port=1)
+    cell.paint("via4", g.top_via)
+    cell.paint("m4", g.top_pad)
+    cell.label("TOP", "m4", g.top_pad, port=1)
     # BOT routes
-    n = g.n
-    for e in range(d.units):
-        slot = g.slot(e)
-        xs = g.trunk_x(e)
-        rows = sorted({r for r, _ in d.positions(e)})
-        ys = []
-        for r, c in d.positions(e):
-            x, y = g.window(r + g.dr, c + g.dr)
-            ty = g.track_y(r, slot)
-            v2 = g.via2.moved(x, y)
-            cx_u = _half(v2.x0 + v2.x1)
-            cell.paint("m2", Rect(cx_u - _half(M2_WIRE), ty - _half(VIA1_AREA), cx_u + _half(M2_WIRE), v2.y1))
-            _via1(cell, cx_u, ty)
-        for r in rows:
-            ty = g.track_y(r, slot)
-            ys.append(ty)
-            xl = min(g.window(0, c + g.dr)[0] for rr, c in d.positions(e) if rr == r) + _half(P)
-            xr = max(g.window(0, c + g.dr)[0] for rr, c in d.positions(e) if rr == r) + _half(P)
-            xl, xr = min(xl, xs), max(xr, xs)
-            cell.paint("m1", Rect(xl - _half(M1_TRACK), ty - _half(M1_TRACK), xr + _half(M1_TRACK), ty + _half(M1_TRACK)))
-            _via1(cell, xs, ty)
-        bottom = g.ring_out.y0 - 1000
-        cell.paint("m2", Rect(xs - _half(M2_WIRE), bottom, xs + _half(M2_WIRE), max(ys) + _half(VIA1_AREA)))
-        port = Rect(xs - _half(M2_WIRE), bottom, xs + _half(M2_WIRE), bottom + 500)
-        cell.label(f"BOT{e}", "m2", port, port=2 + e)
+    Router(d).draw_array(cell)
     # guard ring: p+ tap, licon, li, mcon, met1, closed
     _guard_ring(cell, g)
     # VSS mesh to guard ring: met4 over the gap on the left and right, via stacks to met1
@@ -196,13 +154,6 @@ def array_cell(d: Description, unit: Cell) -> Cell:
             cell.paint("m2", Rect(xc - 300, yc - 300, xc + 300, yc + 300))
     cell.label("VSS", "m1", Rect(ro.x0, ro.y0, ro.x1, ro.y0 + g.ring_w), port=2 + d.units)
     return cell
-
-
-def _via1(cell: Cell, x: int, y: int) -> None:
-    """A one-cut via1 centred at (x, y), with met2 enclosing the cut by 0.085 (m2.5)."""
-    r = Rect(x - _half(VIA1_AREA), y - _half(VIA1_AREA), x + _half(VIA1_AREA), y + _half(VIA1_AREA))
-    cell.paint("via1", r)
-    cell.paint("m2", r.grown(30))
 
 
 def _guard_ring(cell: Cell, g: ArrayGeometry) -> None:

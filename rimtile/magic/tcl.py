@@ -117,7 +117,9 @@ class Cell:
         ]
         for u in self.uses:
             lines.append(f"box values {um(u.x)} {um(u.y)} {um(u.x)} {um(u.y)}")
-            lines.append(f"getcell {u.cell}" + (" h" if u.mirror_x else "") + (" v" if u.mirror_y else ""))
+            # "child 0 0": the subcell's origin goes to the box, not its lower-left corner
+            lines.append(f"getcell {u.cell}" + (" h" if u.mirror_x else "") + (" v" if u.mirror_y else "")
+                         + " child 0 0")
             lines.append(f"identify {u.name}")
         # Paint in a fixed layer order; Magic composes overlapping types itself.
         for layer, r in self.paints:

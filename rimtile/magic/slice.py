@@ -1,0 +1,60 @@
+"""The slice's top cell: the array, a row of switch cells under it, the matched routes between
+them, VSS straps from the guard ring to the row's VSS rail, and the ports on metal."""
+from __future__ import annotations
+
+from ..circuit import slice_ports
+from ..description import Description
+from . import switch
+from .router import Router
+from .tcl import Cell, Rect
+
+STRAP = 1000            # VSS strap width
+STRAP_GAP = 1000        # strap to the nearest other metal
+PORT_LEN = 1000         # length of a port's metal piece along its line
+
+
+def slice_cell(d: Description, array_cell: Cell, switch_cell: Cell) -> Cell:
+    router = Router(d)
+    ag, sg = router.ag, router.sg
+    cell = Cell(d.name)
+    cell.use(array_cell, "array", 0, 0)
+    y0 = router.row_y
+    for e, x in enumerate(router.row_x):
+        cell.use(switch_cell, f"switch{e}", x, y0)
+    router.draw_top(cell)
+
+    # VSS: guard ring down both sides to the row's VSS rail
+    row_x0, row_x1 = router.row_x[0], router.row_x[-1] + sg.width
+    ring = ag.ring_out
+    left = min(row_x0, ring.x0, router.zone_x[0]) - STRAP_GAP - STRAP
+    right = max(row_x1, ring.x1, router.zone_x[1]) + STRAP_GAP
+    top_ring = ring.y0 + ag.ring_w
+    rail_top = y0 + switch.RAIL
+    cell.paint("m1", Rect(left, ring.y0, ring.x0 + ag.ring_w, top_ring))
+    cell.paint("m1", Rect(left, y0, left + STRAP, top_ring))
+    cell.paint("m1", Rect(left, y0, row_x0 + switch.RAIL, rail_top))
+    cell.paint("m1", Rect(ring.x1 - ag.ring_w, ring.y0, right + STRAP, top_ring))
+    cell.paint("m1", Rect(right, y0, right + STRAP, top_ring))
+    cell.paint("m1", Rect(row_x1 - switch.RAIL, y0, right + STRAP, rail_top))
+
+    # ports, in the order of the slice's pins
+    def piece(layer: str, r: Rect) -> Rect:
+        cell.paint(layer, r)
+        return r
+
+    top_pad = ag.top_pad
+    lines = {"VREFP": (sg.y_vrefp, switch.REF_W), "VREFN": (sg.y_vrefn, switch.REF_W),
+             "PH1": (sg.y_ph1, switch.CLOCK_W), "PH2": (sg.y_ph2, switch.CLOCK_W)}
+    rects = {"TOP": ("m4", piece("m4", top_pad))}
+    for name, (y, w) in lines.items():
+        rects[name] = ("m2", piece("m2", Rect(row_x0, y0 + y - w // 2, row_x0 + PORT_LEN, y0 + y + w // 2)))
+    for e, x in enumerate(router.bot_x):
+        h = switch.CLOCK_W // 2
+        rects[f"D{e}"] = ("m2", piece("m2", Rect(x - h, y0, x + h, y0 + switch.RAIL)))
+    top = y0 + sg.height
+    rects["VDD"] = ("m1", piece("m1", Rect(row_x0, top - switch.RAIL, row_x0 + PORT_LEN, top)))
+    rects["VSS"] = ("m1", piece("m1", Rect(row_x0, y0, row_x0 + PORT_LEN, y0 + switch.RAIL)))
+    for k, (name, _) in enumerate(slice_ports(d), start=1):
+        layer, r = rects[name]
+        cell.label(name, layer, r, port=k)
+    return cell

@@ -2,10 +2,10 @@
 
 Rimtile is a Python library of SKY130 layout primitives for matched switched-capacitor
 arrays: a MIM unit-capacitor array with a dummy ring and a guard ring, a transmission-gate
-switch pair with its break-before-make driver, and (next) a matched router, and the blocks
-built from them. One typed Python description goes in (`rimtile/description.py`); Python
+switch pair with its break-before-make driver, a matched router, and the blocks built from
+them. One typed Python description goes in (`rimtile/description.py`); Python
 writes the Magic Tcl that draws each layout and the xschem schematic and symbol of each
-cell, so every view comes from the same description.
+cell, and Magic writes the LEF abstracts, so every view comes from the same description.
 
 The first block is `scdac9` (`designs/scdac9.py`, the default design): one slice of a
 nine-level switched-capacitor feedback DAC for a third-order delta-sigma modulator, with
@@ -33,12 +33,35 @@ is all on the pending list `signoff/pending`, which is not signed off.
 
 | cell | what | views |
 |---|---|---|
-| `scdac9_unit` | one cap_mim_m3_1 sub-unit (4.85 um), met3 bottom plate with its via2, met4 VSS shield around the top plate | Magic `.mag`, GDS |
-| `scdac9_array` | 6 x 6 common-centroid core of nine elements x 4 sub-units, one dummy ring (both plates on VSS), closed p+ guard ring on VSS, TOP on met5 spines to a met4 port, BOT0..BOT8 on met1/met2 to the bottom edge | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE |
-| `scdac9_switch` | TGP to VREFP, TGN to VREFN, driver ENP = PH2 & D, ENN = PH1 \| !D, well and substrate taps | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE |
+| `scdac9` | the slice: the array, nine switch cells in a row under it, the matched routes between them, VSS straps from the guard ring to the row's VSS rail; ports TOP, VREFP, VREFN, D0..D8, PH1, PH2, VDD, VSS on metal in the top cell, nets BOT0..BOT8 labelled | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF, extracted netlist `build/extracted/scdac9.spice` |
+| `scdac9_array` | 6 x 6 common-centroid core of nine elements x 4 sub-units, one dummy ring (both plates on VSS), closed p+ guard ring on VSS, TOP on met5 spines to a met4 port, each element's BOT wires joined on its own met1 track below the guard ring (ports BOT0..BOT8 at the lower edge) | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
+| `scdac9_switch` | TGP to VREFP, TGN to VREFN, driver ENP = PH2 & D, ENN = PH1 \| !D, well and substrate taps | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
+| `scdac9_unit` | one cap_mim_m3_1 sub-unit (4.85 um), met3 bottom plate with a via2 in each lower corner, met4 VSS shield around the top plate | `.mag`, GDS |
 
-The whole slice `scdac9` (router, top cell, LEF, extracted netlist) comes next; its rows
-stay on `signoff/pending` until then.
+The slice's pins are those of *Rimtile architecture*, section 2.2, in that order. The
+extracted netlist names the element nets in lower case (`bot0` .. `bot8`).
+
+### The matched router
+
+Each unit leaves its plate by a met2 stub from the via2 in a lower corner and runs down the
+channel beside its column: columns of the left half use the channel on their left, the right
+half the one on their right. In a channel the top row's wire takes the slot farthest from the
+plates, so no stub crosses another wire. Below the guard ring each channel's six wires fan out
+and land on their elements' met1 tracks, and each track drops on met2 towards its switch. Quad
+symmetry already makes the four in-array wires of every element equal in length. What still
+differs (the track's span, the fan-out jogs and the track's depth) is made up by a met2 and a
+met1 meander above each switch, so every element ends up with the same centreline length on
+each layer and the same number of vias:
+
+| per element | met2 | met1 | via2 | via1 |
+|---|---|---|---|---|
+| drawn | 149.66 um | 68.20 um | 4 | 7 |
+
+No BOT metal lies under TOP metal outside a unit's own plate. The channels run between the
+met5 spines under the met4 VSS shield, and everything else is outside the grid. The row of
+switch cells sits 1.0 um off the array's centre line so that every drop clears the channels.
+The figures come from `rimtile.magic.router.Router` on the default design, and
+`tests/test_router.py` measures them again as merged area over drawn width.
 
 ## Figures
 
@@ -58,7 +81,7 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
 ## Layout of the project
 
-    rimtile/            the library (description, tech, magic/, circuit, xschem, build, cli)
+    rimtile/            the library (description, tech, magic/, views/, circuit, xschem, build, cli)
     designs/scdac9.py   the default design
     benches/            ngspice decks and their generators
     signoff/            scdac9.toml (cells, benches), scdac9.limits.toml (locked copy), pending
