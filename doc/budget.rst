@@ -74,13 +74,13 @@ The other parts of ``make test``:
    * - Part
      - 2-core minutes
    * - venv, pip install and every view (``make``)
-     - about 0.2, measured in the timed ``.ci/run`` (51 s in all, of which signoff
-       37 s and pytest 4 s)
+     - 0.3, measured from a clean clone on 2 cores (15.8 s, commit 5f7b77a)
    * - pytest
-     - under 0.1 now (85 tests), about 2 planned once Icarus, Magic and the layout
-       checks run in it
+     - 0.1 now (123 tests in 7.3 s), about 2 planned once Icarus and the layout checks
+       run in it
    * - drc, lvs, pex and lef of the cells
-     - 0.1 now (two cells), about 0.5 planned with the whole slice
+     - 0.2 now (the slice and its two subcells, drc 8 s), measured in the timed
+       ``.ci/run`` of commit 5f7b77a
    * - the five faults of the specification (planned)
      - about 3.5, most of it the switch-width fault's three settle runs
 
@@ -93,14 +93,16 @@ bench would take 10 to 15 minutes on 2 cores and the whole ``make test`` 20 to 2
 bench's own issue decides its length and shows the shorter bench equal to the full one
 within 0.005% of full scale at tt.
 
-The timed ``.ci/run`` after this change (2026-12-22, commit 6b137cc, clean clone, empty
-HOME, pinned to 2 cores) took 51 s, and its figures are in the README.
+The timed ``.ci/run`` with the whole slice laid out (2026-12-22, commit 5f7b77a, clean
+clone, empty HOME, pinned to 2 cores) took 59 s, and its figures are in the README.
 
 Extraction of each cell
 -----------------------
 
 Magic's "rc" extraction adds the wire resistance, which multiplies the nodes ngspice
-solves for. Over 6 cycles of the ``cm`` bench at tt it took 8 s with both cells "c",
+solves for. On the whole slice ``signoff extract`` took 1.6 s with "c" and 4.1 s with
+"rc", which gave 5177 resistors (8-core development machine, 2026-12-22); the cost that
+matters is the simulation's. Over 6 cycles of the ``cm`` bench at tt it took 8 s with both cells "c",
 14 s with the array "rc" and 37 s with the switch "rc", and the figure read 29.865 mV in
 all three. We take "c" wherever a bench reads only capacitance or settled charge.
 
@@ -114,7 +116,7 @@ all three. We take "c" wherever a bench reads only capacitance or settled charge
    * - ``weights.spread_pct``
      - Nothing. The figure sums capacitors, and "rc" only splits the same capacitance
        over a net's pieces.
-     - "c" on the array
+     - "c" on the slice
    * - ``cm.vx_cm_dev_mv``
      - Nothing. The wire adds about 290 ohm to the switch path (array BOT routes 30 to
        42 ohm, the switch cell's BOT and reference wiring about 120 ohm each), which is

@@ -56,8 +56,9 @@ only a check, a fault or the budget of CI is at stake.
        element gets the same drawn length on met1 and met2 and the same via count.
      - ``test_no_bot_metal_under_top_metal`` and
        ``test_every_element_has_the_same_drawn_length_and_vias`` on the generator, for the
-       default design and another placement. The weights by element and by position come
-       with issue 4, the GDS check of equal overlap with issue 5.
+       default design and another placement. The first extraction of the slice gives the
+       edge term (layout review, L1 below). The weights bench comes with issue 4, the GDS
+       check of equal overlap with issue 5.
    * - **DR6.** Check 5 of the layout checks cannot find "the trunk" in a merged GDS region, and
        at 7.5 um pitch there is no met3 track between plates.
      - Process only
@@ -106,3 +107,59 @@ only a check, a fault or the budget of CI is at stake.
      - ``test_top_reset_level_cancels_the_pairs_common_mode_charge``, and the ``cm`` bench
        with the project's ``input_common_mode`` row in every ``signoff run``. Report
        *Common-mode case of the slice pair*.
+
+Review of the slice layout
+--------------------------
+
+The laid-out slice (matched router, top cell, schematic, LEF) went to one reviewer who
+had no part in it, with the plan's sections 2 and 3 and findings DR5, DR6 and DR8. The
+reviewer traced the GDS with ``klayout.db`` and extracted the slice again with Magic,
+including a copy with each unit's plate labelled on its own. Nothing found blocks a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **L1.** Units in the core's outer columns couple 2.2578 fF to TOP and all others
+       2.2687 fF (the reviewer's extraction with each plate labelled), because the met5 TOP spines run over the dummy rows but not over the
+       dummy columns. Elements 0, 3 and 6 read 9.040 to 9.046 fF of coupling against 9.078
+       to 9.086 fF, a spread of 0.0138% of the 209 fF weight.
+     - Degrades a margin (unit_weight_spread)
+     - None. The spread is under a third of the 0.05% target. TOP spines over the dummy
+       columns bring it to 0.0029% in the reviewer's run but add 36 fF from TOP to VSS.
+       By the hand formula of ``Description.top_reset_level`` that moves the input common
+       mode at tt from 25 to 32 mV, against the 50 mV row.
+     - The TOP to ``bot0`` .. ``bot8`` capacitors of ``build/extracted/scdac9.spice``
+       (``make``). The weights bench comes with issue 4.
+   * - **L2.** Check 5 as the plan defines it measures the BOT metal outside the unit
+       windows only. The windows tile the whole grid, so the channel wires (about 75% of
+       an element's met2) are never measured.
+     - Process only
+     - The generator's test measures the whole route of every element as merged area
+       over drawn width. The GDS check of issue 5 should also measure an element's BOT
+       metal inside the windows other than its own plates and via2 pads.
+     - ``test_every_element_has_the_same_drawn_length_and_vias``. Issue 5 for the GDS.
+   * - **L3.** A description whose core column holds more wires than its channel (16 units
+       at 7.5 um pitch) passed validation and failed only in the router.
+     - Process only
+     - The description now refuses such a pitch on ``pitch``, naming the channel it needs.
+       Rectangular cores (the eight-level variant's 4 x 8) are not routed yet, since the
+       description holds square cores only.
+     - ``test_pitch_must_hold_a_columns_bot_wires``
+   * - **L4.** BOT nets of one column couple up to 14.8 fF to each other through the
+       neighbouring channel slots, and each element's BOT load is 50 to 67 fF.
+     - Process only
+     - None in the layout. The weights are unchanged by it, but a selected element's step
+       kicks its unselected neighbours, so the settle and INL benches must run on the
+       slice's extracted netlist rather than on the array's.
+     - Issue 8 (settle) and issue 9 (INL).
+   * - **L5.** The reference and clock pins sat 2.4 um inside the cell's edge, so a P and an
+       N slice could not share them by abutment.
+     - Process only
+     - VREFP, VREFN, PH1, PH2 and the VSS rail now run to both side edges, with their pins
+       at the left edge. VDD stays on the row's rail inside the VSS straps.
+     - ``test_references_and_clocks_reach_both_side_edges``, signoff's lef check.

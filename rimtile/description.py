@@ -171,6 +171,12 @@ class Description:
                 "pitch", f"{self.pitch} um does not hold a {self.cap_side_nm / 1000:.3f} um sub-unit: "
                 f"it needs {need / 1000:.3f} um (plate margin and plate spacing)")
         self._check_placement()
+        channel = self.pitch * 1000 - self.cap_side_nm - 2 * (tech.CAPM_VIA2_SPACE + tech.VIA2)
+        slots = (self.core_side - 1) * tech.ROUTE_SLOT + tech.ROUTE_WIRE + 2 * tech.M2[1]
+        if channel < slots - 1e-6:
+            raise DescriptionError(
+                "pitch", f"{self.pitch} um leaves a {channel / 1000:.3f} um channel between the via2 pads, "
+                f"and the {self.core_side} BOT wires of a core column need {slots / 1000:.3f} um")
         for name in ("switch", "driver", "guard_ring"):
             part = getattr(self, name)
             expected = {"switch": Switch, "driver": Driver, "guard_ring": GuardRing}[name]

@@ -29,6 +29,10 @@ CAPM_M3_SPACE = 1340          # capm.11 (Magic; KLayout 0.5)
 BOT_PLATE_SPACE = 1200        # capm.2b, between bottom plates
 BOT_MARGIN = 450              # our bottom plate beyond capm: holds via2 (capm.8) and via3 (capm.5)
 
+# BOT routes: met2 slots in the channel between the via2 pads of neighbouring columns
+ROUTE_WIRE = 140              # met2 wire (m2.1)
+ROUTE_SLOT = 280              # wire plus m2.2 spacing
+
 # Metals: (min width, min spacing)
 LI = (170, 170)
 M1 = (140, 140)

@@ -63,10 +63,21 @@ def test_unit_too_small_to_draw(design):
 
 
 def test_pitch_must_hold_the_sub_unit(design):
-    # 4.85 um capm + 2 x 0.45 um plate margin + 1.2 um plate spacing = 6.95 um
-    replace(design, "pitch", 6.95)
-    rejects(design, "pitch", 6.94)
+    # 4.85 um capm + 2 x 0.45 um plate margin + 1.2 um plate spacing = 6.95 um; one unit's
+    # 2 x 2 core needs only a 0.70 um channel, so the plates decide
+    one = dataclasses.replace(design, levels=2, units=1, placement=((0,),))
+    replace(one, "pitch", 6.95)
+    assert "plate spacing" in rejects(one, "pitch", 6.94)
     rejects(design, "pitch", 7.505)                       # off the 10 nm grid
+
+
+def test_pitch_must_hold_a_columns_bot_wires(design):
+    # 4.85 um capm + 2 x (0.1 + 0.28) um via2 pads + 5 x 0.28 + 0.14 + 2 x 0.14 um = 7.43 um
+    replace(design, "pitch", 7.43)
+    assert "channel" in rejects(design, "pitch", 7.42)
+    sixteen = dataclasses.replace(design, units=16, placement=((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11),
+                                                               (12, 13, 14, 15)), pitch=8.0)
+    assert "8 BOT wires" in rejects(sixteen, "pitch", 7.5)
 
 
 @pytest.mark.parametrize("path,value", [

@@ -1,4 +1,4 @@
-"""The project's reStructuredText documents parse cleanly; the review table keeps its four columns."""
+"""The project's reStructuredText documents parse cleanly; the review tables keep their four columns."""
 import re
 from pathlib import Path
 
@@ -17,11 +17,10 @@ def parse(text: str):
         text, settings_overrides={"halt_level": 2, "report_level": 2, "warning_stream": False})
 
 
-def table_rows(tree):
-    tables = list(tree.findall(docutils.nodes.table))
-    assert len(tables) == 1
-    return [[entry.astext() for entry in row.findall(docutils.nodes.entry)]
-            for row in tables[0].findall(docutils.nodes.row)]
+def tables(tree):
+    return [[[entry.astext() for entry in row.findall(docutils.nodes.entry)]
+             for row in table.findall(docutils.nodes.row)]
+            for table in tree.findall(docutils.nodes.table)]
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "doc").rglob("*.rst")), ids=lambda p: p.name)
@@ -29,15 +28,17 @@ def test_document_parses_without_a_warning(path):
     parse(path.read_text())
 
 
-def test_review_table_has_four_columns_and_every_finding():
-    rows = table_rows(parse(REVIEW.read_text()))
-    header, body = rows[0], rows[1:]
-    assert header == ["Failing case", "Severity", "Fix, or reason for none", "Covered by"]
-    ids = [re.match(r"(DR\d+|Second review, case 1)\.", row[0]).group(1) for row in body]
-    assert ids == [f"DR{n}" for n in range(1, 11)] + ["Second review, case 1"]
-    for row in body:
-        assert len(row) == 4 and all(cell.strip() for cell in row), row[0]
-        assert row[1].startswith(SEVERITIES), row
+def test_review_tables_have_four_columns_and_every_finding():
+    found = tables(parse(REVIEW.read_text()))
+    expected = [[f"DR{n}" for n in range(1, 11)] + ["Second review, case 1"], [f"L{n}" for n in range(1, 6)]]
+    assert len(found) == len(expected)
+    for rows, ids in zip(found, expected):
+        header, body = rows[0], rows[1:]
+        assert header == ["Failing case", "Severity", "Fix, or reason for none", "Covered by"]
+        assert [re.match(r"(DR\d+|L\d+|Second review, case 1)\.", row[0]).group(1) for row in body] == ids
+        for row in body:
+            assert len(row) == 4 and all(cell.strip() for cell in row), row[0]
+            assert row[1].startswith(SEVERITIES), row
 
 
 def test_review_table_with_a_broken_row_fails():

@@ -161,3 +161,14 @@ def test_magic_places_subcells_by_their_origin(design, tmp_path):
     assert (f"{design.name}_array", 0, 0) in where
     for x in r.row_x:
         assert (f"{design.name}_switch", x * scale, r.row_y * scale) in where
+
+
+def test_references_and_clocks_reach_both_side_edges(design):
+    a = array.array_cell(design, array.unit_cell(design))
+    cell = slice_layout.slice_cell(design, a, switch.switch_cell(design))
+    box = cell.bbox()
+    full = [r for r in cell.shapes("m2") if (r.x0, r.x1) == (box.x0, box.x1)]
+    labels = {text: r for text, layer, r, _ in cell.labels if layer == "m2"}
+    for name in ("VREFP", "VREFN", "PH1", "PH2"):
+        assert labels[name].x0 == box.x0
+        assert any(r.y0 <= labels[name].y0 and labels[name].y1 <= r.y1 for r in full), name

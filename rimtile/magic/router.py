@@ -28,9 +28,9 @@ from ..description import Description
 from .tcl import Cell, Rect
 
 # Wires (nm)
-W2 = 140                # met2 wire: channel slots, stubs, drops, met2 meander
+W2 = tech.ROUTE_WIRE     # met2 wire: channel slots, stubs, drops, met2 meander
 W1 = 320                # met1 wire: tracks and met1 meander
-SLOT = 280              # slot pitch in a channel (met2 width plus spacing)
+SLOT = tech.ROUTE_SLOT   # slot pitch in a channel
 FAN = 480               # slot pitch after the fan-out: two via1 landings (320) on one track keep m2.2
 JOG_PITCH = 280         # fan-out jog levels
 TRACK_PITCH = 500       # met1 tracks

@@ -46,14 +46,16 @@ def slice_cell(d: Description, array_cell: Cell, switch_cell: Cell) -> Cell:
     lines = {"VREFP": (sg.y_vrefp, switch.REF_W), "VREFN": (sg.y_vrefn, switch.REF_W),
              "PH1": (sg.y_ph1, switch.CLOCK_W), "PH2": (sg.y_ph2, switch.CLOCK_W)}
     rects = {"TOP": ("m4", piece("m4", top_pad))}
+    # references and clocks run to both side edges, so that two slices side by side share them
     for name, (y, w) in lines.items():
-        rects[name] = ("m2", piece("m2", Rect(row_x0, y0 + y - w // 2, row_x0 + PORT_LEN, y0 + y + w // 2)))
+        cell.paint("m2", Rect(left, y0 + y - w // 2, right + STRAP, y0 + y + w // 2))
+        rects[name] = ("m2", Rect(left, y0 + y - w // 2, left + PORT_LEN, y0 + y + w // 2))
     for e, x in enumerate(router.bot_x):
         h = switch.CLOCK_W // 2
         rects[f"D{e}"] = ("m2", piece("m2", Rect(x - h, y0, x + h, y0 + switch.RAIL)))
     top = y0 + sg.height
     rects["VDD"] = ("m1", piece("m1", Rect(row_x0, top - switch.RAIL, row_x0 + PORT_LEN, top)))
-    rects["VSS"] = ("m1", piece("m1", Rect(row_x0, y0, row_x0 + PORT_LEN, y0 + switch.RAIL)))
+    rects["VSS"] = ("m1", piece("m1", Rect(left, y0, left + PORT_LEN, y0 + switch.RAIL)))
     for k, (name, _) in enumerate(slice_ports(d), start=1):
         layer, r = rects[name]
         cell.label(name, layer, r, port=k)

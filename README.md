@@ -38,8 +38,10 @@ is all on the pending list `signoff/pending`, which is not signed off.
 | `scdac9_switch` | TGP to VREFP, TGN to VREFN, driver ENP = PH2 & D, ENN = PH1 \| !D, well and substrate taps | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
 | `scdac9_unit` | one cap_mim_m3_1 sub-unit (4.85 um), met3 bottom plate with a via2 in each lower corner, met4 VSS shield around the top plate | `.mag`, GDS |
 
-The slice's pins are those of *Rimtile architecture*, section 2.2, in that order. The
-extracted netlist names the element nets in lower case (`bot0` .. `bot8`).
+The slice's pins are those of *Rimtile architecture*, section 2.2, in that order. VREFP,
+VREFN, PH1, PH2 and the VSS rail run to both side edges, so two slices placed side by side
+share them; VDD stays on the switch row's rail. The extracted netlist names the element
+nets in lower case (`bot0` .. `bot8`).
 
 ### The matched router
 
@@ -69,13 +71,16 @@ Each figure names the run that made it.
 
 | figure | value | run |
 |---|---|---|
-| `scdac9_array` area | 4277.9 um2 (63.85 um x 67.0 um) | `signoff run signoff/scdac9.toml` in the timed `.ci/run` below, figure `scdac9_array.area_um2` |
-| `scdac9_array` wiring capacitance | 421.2 fF ("c" extraction) | same run, pex item `scdac9_array` |
+| `scdac9` area (row `area`, at most 15,000 um2) | 6172.3 um2 (71.875 um x 85.875 um) | `signoff run signoff/scdac9.toml` in the timed `.ci/run` below, figure `scdac9.area_um2` |
+| bare MIM area of the nine units | 9 x 4 x 4.85 um x 4.85 um = 846.8 um2, 13.7% of the slice | hand figure from the description (`Description.cap_side_nm`) |
+| `scdac9` wiring capacitance | 661.6 fF ("c" extraction) | same run, figure `scdac9.wiring_fF` |
+| `scdac9_array` area | 4592.7 um2 (63.85 um x 71.93 um, with the tracks below the guard ring) | same run, figure `scdac9_array.area_um2` |
+| `scdac9_array` wiring capacitance | 494.0 fF ("c" extraction) | same run, figure `scdac9_array.wiring_fF` |
 | `scdac9_switch` area | 55.3 um2 (7.5 um x 7.375 um) | same run, figure `scdac9_switch.area_um2` |
-| `scdac9_switch` wiring capacitance | 17.8 fF ("c" extraction) | same run, pex item `scdac9_switch` |
-| bare MIM area of the nine units | 9 x 4 x 4.85 um x 4.85 um = 846.8 um2 | hand figure from the description (`Description.cap_side_nm`) |
-| input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, at most 50 mV), extracted | tt 25.39 mV, ss_hot 22.22 mV, ff_cold 29.20 mV | same run, `spec/values.csv`; report *Common-mode case of the slice pair* |
-| `.ci/run` on 2 cores (venv, views, pytest, `signoff run`) | 51 s wall, rc 0; 82 tests passed; signoff's spec check 29.5 s (the three `cm` corners), drc 5.8 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 6b137cc |
+| `scdac9_switch` wiring capacitance | 17.8 fF ("c" extraction) | same run, figure `scdac9_switch.wiring_fF` |
+| input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, at most 50 mV), extracted | tt 25.38 mV, ss_hot 22.21 mV, ff_cold 29.19 mV | same run, `spec/values.csv`; report *Common-mode case of the slice pair* |
+| `make` from a clean clone (venv, schematics, layouts, LEF, extracted slice) | 15.8 s wall on 2 cores (`taskset -c 0,1`), rc 0 | clean clone with an empty HOME, 2026-12-22, commit 5f7b77a |
+| `.ci/run` on 2 cores (venv, views, pytest, `signoff run`) | 59 s wall, rc 0; 123 tests passed; signoff's spec check 34 s (the three `cm` corners), drc 8 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 5f7b77a |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
