@@ -74,13 +74,14 @@ The other parts of ``make test``:
    * - Part
      - 2-core minutes
    * - venv, pip install and every view (``make``)
-     - 0.3, measured from a clean clone on 2 cores (15.8 s, commit 5f7b77a)
+     - 0.3, measured from a clean clone on 2 cores (15.8 s at commit 5f7b77a, 20.4 s at
+       debe39a)
    * - pytest
-     - 0.1 now (123 tests in 7.3 s), about 2 planned once Icarus and the layout checks
+     - 0.1 now (125 tests in 7.9 s), about 2 planned once Icarus and the layout checks
        run in it
    * - drc, lvs, pex and lef of the cells
-     - 0.2 now (the slice and its two subcells, drc 8 s), measured in the timed
-       ``.ci/run`` of commit 5f7b77a
+     - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
+       ``.ci/run`` of commit debe39a
    * - the five faults of the specification (planned)
      - about 3.5, most of it the switch-width fault's three settle runs
 
@@ -93,8 +94,8 @@ bench would take 10 to 15 minutes on 2 cores and the whole ``make test`` 20 to 2
 bench's own issue decides its length and shows the shorter bench equal to the full one
 within 0.005% of full scale at tt.
 
-The timed ``.ci/run`` with the whole slice laid out (2026-12-22, commit 5f7b77a, clean
-clone, empty HOME, pinned to 2 cores) took 59 s, and its figures are in the README.
+The timed ``.ci/run`` with the whole slice laid out (2026-12-22, commit debe39a, clean
+clone, empty HOME, pinned to 2 cores) took 64 s, and its figures are in the README.
 
 Extraction of each cell
 -----------------------

@@ -73,14 +73,14 @@ Each figure names the run that made it.
 |---|---|---|
 | `scdac9` area (row `area`, at most 15,000 um2) | 6172.3 um2 (71.875 um x 85.875 um) | `signoff run signoff/scdac9.toml` in the timed `.ci/run` below, figure `scdac9.area_um2` |
 | bare MIM area of the nine units | 9 x 4 x 4.85 um x 4.85 um = 846.8 um2, 13.7% of the slice | hand figure from the description (`Description.cap_side_nm`) |
-| `scdac9` wiring capacitance | 661.6 fF ("c" extraction) | same run, figure `scdac9.wiring_fF` |
+| `scdac9` wiring capacitance | 664.2 fF ("c" extraction) | same run, figure `scdac9.wiring_fF` |
 | `scdac9_array` area | 4592.7 um2 (63.85 um x 71.93 um, with the tracks below the guard ring) | same run, figure `scdac9_array.area_um2` |
 | `scdac9_array` wiring capacitance | 494.0 fF ("c" extraction) | same run, figure `scdac9_array.wiring_fF` |
 | `scdac9_switch` area | 55.3 um2 (7.5 um x 7.375 um) | same run, figure `scdac9_switch.area_um2` |
 | `scdac9_switch` wiring capacitance | 17.8 fF ("c" extraction) | same run, figure `scdac9_switch.wiring_fF` |
 | input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, at most 50 mV), extracted | tt 25.38 mV, ss_hot 22.21 mV, ff_cold 29.19 mV | same run, `spec/values.csv`; report *Common-mode case of the slice pair* |
-| `make` from a clean clone (venv, schematics, layouts, LEF, extracted slice) | 15.8 s wall on 2 cores (`taskset -c 0,1`), rc 0 | clean clone with an empty HOME, 2026-12-22, commit 5f7b77a |
-| `.ci/run` on 2 cores (venv, views, pytest, `signoff run`) | 59 s wall, rc 0; 123 tests passed; signoff's spec check 34 s (the three `cm` corners), drc 8 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 5f7b77a |
+| `make` from a clean clone (venv, schematics, layouts, LEF, extracted slice) | 20.4 s wall on 2 cores (`taskset -c 0,1`), rc 0 | clean clone with an empty HOME, 2026-12-22, commit debe39a |
+| `.ci/run` on 2 cores (venv, views, pytest, `signoff run`) | 64 s wall, rc 0; 125 tests passed; signoff's spec check 34 s (the three `cm` corners), drc 7 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit debe39a |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
