@@ -23,7 +23,7 @@ from .router import Router
 from .tcl import Cell, Rect
 
 # TOP and ring geometry (nm)
-VIA1_AREA = 260
+VIA1_AREA = tech.VIA1
 SPINE_W = 2000         # met5 TOP spine width
 RING_GAP = 1000        # grid edge to guard ring
 BAR_GAP = 2200         # grid top to the met5 bar's lower edge

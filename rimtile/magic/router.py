@@ -36,8 +36,7 @@ JOG_PITCH = 280         # fan-out jog levels
 TRACK_PITCH = 500       # met1 tracks
 M2_PITCH = 280          # met2 meander levels
 M1_PITCH = 500          # met1 meander levels
-VIA1_AREA = 260         # Magic's via1 contact area; met2 pad 320 around it
-PAD_M2 = 320
+PAD_M2 = 320            # met2 around a via1 landing
 
 # Vertical gaps (nm)
 RING_TO_FAN = 400       # guard ring's lower edge to the first jog level
@@ -159,13 +158,12 @@ class Router:
         fan_ranks = (self.rows + 1) // 2
         self.track_y0 = self.jog_y0 - (fan_ranks - 1) * JOG_PITCH - FAN_TO_TRACK
         self.routes = [Route(e) for e in range(d.units)]
-        self._ends: dict[tuple[int, int, int], tuple[int, int]] = {}
-        base = {e: self._in_array(e) for e in range(d.units)}
+        ends = [self._in_array(e) for e in range(d.units)]
         # the element with the most met2 before its track gets the highest track
-        order = sorted(range(d.units), key=lambda e: (-base[e], e))
+        order = sorted(range(d.units), key=lambda e: (-self.routes[e].length("m2"), e))
         self.track_of = {e: i for i, e in enumerate(order)}
         for e in range(d.units):
-            self._track_and_drop(e)
+            self._track_and_drop(e, ends[e])
         self.y_cut = self.track_y0 - (d.units - 1) * TRACK_PITCH - TRACK_TO_EDGE
         for e, r in enumerate(self.routes):
             x = self.bot_x[e]
@@ -201,11 +199,11 @@ class Router:
         return self.track_y0 - self.track_of[e] * TRACK_PITCH
 
     # ---- the route -------------------------------------------------------------------------
-    def _in_array(self, e: int) -> int:
-        """Draw element e's unit wires down to the fan-out; return their met2 length so far."""
+    def _in_array(self, e: int) -> list[tuple[int, int]]:
+        """Draw element e's unit wires down to the fan-out; return where each wire ends."""
         ag, r = self.ag, self.routes[e]
         pad_y = (ag.via2_left.y0 + ag.via2_left.y1) // 2
-        total = 0
+        ends = []
         for row, col in self.d.positions(e):
             wx, wy = ag.window(row + ag.dr, col + ag.dr)
             side = self._side(col)
@@ -213,23 +211,19 @@ class Router:
             px = wx + (pad.x0 + pad.x1) // 2
             cx = self._channel_x(col)
             slot_x = cx + side * (self.slot_offset - row * SLOT)
-            k = row
-            rank = min(k, self.rows - 1 - k)
-            fan_x = cx + side * ((self.rows - 1) * FAN // 2 - k * FAN)
+            rank = min(row, self.rows - 1 - row)
+            fan_x = cx + side * ((self.rows - 1) * FAN // 2 - row * FAN)
             jog_y = self.jog_y0 - rank * JOG_PITCH
-            w = Wire("m2", W2, [(px, wy + pad_y), (slot_x, wy + pad_y), (slot_x, jog_y), (fan_x, jog_y)])
-            r.array_wires.append(w)
+            r.array_wires.append(Wire("m2", W2, [(px, wy + pad_y), (slot_x, wy + pad_y), (slot_x, jog_y), (fan_x, jog_y)]))
             r.array_vias.append(("via2", px, wy + pad_y))
-            total += w.length
-            self._ends[(e, row, col)] = (fan_x, jog_y)
-        return total
+            ends.append((fan_x, jog_y))
+        return ends
 
-    def _track_and_drop(self, e: int) -> None:
+    def _track_and_drop(self, e: int, ends: list[tuple[int, int]]) -> None:
         r = self.routes[e]
         y = self._track_y(e)
         xs = [self.bot_x[e]]
-        for row, col in self.d.positions(e):
-            fan_x, jog_y = self._ends[(e, row, col)]
+        for fan_x, jog_y in ends:
             r.array_wires.append(Wire("m2", W2, [(fan_x, jog_y), (fan_x, y)]))
             r.array_vias.append(("via1", fan_x, y))
             xs.append(fan_x)
@@ -256,10 +250,8 @@ class Router:
         self.row_y = self.switch_top - self.sg.height
         for e, (l2, l1) in before.items():
             x, r = self.bot_x[e], self.routes[e]
-            low, high = M2_EXCURSION
-            ex2 = _split((need2 - l2) // 2, self.m2_levels, low, high)
-            low, high = M1_EXCURSION
-            ex1 = _split((need1 - l1) // 2, self.m1_levels, low, high)
+            ex2 = _split((need2 - l2) // 2, self.m2_levels, *M2_EXCURSION)
+            ex1 = _split((need1 - l1) // 2, self.m1_levels, *M1_EXCURSION)
             r.top_wires.append(Wire("m2", W2, [(x, self.y_cut)] + _meander(x, m2_top, M2_PITCH, ex2) + [(x, via_a)]))
             r.top_vias.append(("via1", x, via_a))
             r.top_wires.append(Wire("m1", W1, [(x, via_a)] + _meander(x, m1_top, M1_PITCH, ex1) + [(x, via_b)]))
@@ -271,7 +263,7 @@ class Router:
     # ---- drawing ---------------------------------------------------------------------------
     def draw_array(self, cell: Cell) -> None:
         for r in self.routes:
-            _draw(cell, r.array_wires, r.array_vias, skip_via2=True)
+            _draw(cell, r.array_wires, r.array_vias)
             cell.label(f"BOT{r.element}", "m2", r.port, port=2 + r.element)
 
     def draw_top(self, cell: Cell) -> None:
@@ -281,16 +273,14 @@ class Router:
             cell.label(f"BOT{r.element}", "m2", Rect(x - W2 // 2, self.y_cut - W2, x + W2 // 2, self.y_cut))
 
 
-def _draw(cell: Cell, wires: list[Wire], vias: list[tuple[str, int, int]], skip_via2: bool = False) -> None:
+def _draw(cell: Cell, wires: list[Wire], vias: list[tuple[str, int, int]]) -> None:
     for w in wires:
         for rect in w.rects():
             cell.paint(w.layer, rect)
     for layer, x, y in vias:
-        if layer == "via2":
-            if skip_via2:          # the pad is part of the unit cell
-                continue
-            raise RouteError("via2 outside the unit cell")
-        h = VIA1_AREA // 2
+        if layer == "via2":          # counted here, drawn in the unit cell
+            continue
+        h = tech.VIA1 // 2
         cell.paint("via1", Rect(x - h, y - h, x + h, y + h))
         p = PAD_M2 // 2
         cell.paint("m2", Rect(x - p, y - p, x + p, y + p))
