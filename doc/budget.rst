@@ -119,9 +119,11 @@ all three. We take "c" wherever a bench reads only capacitance or settled charge
        over a net's pieces.
      - "c" on the slice
    * - ``cm.vx_cm_dev_mv``
-     - Nothing. The wire adds about 290 ohm to the switch path (array BOT routes 30 to
-       42 ohm, the switch cell's BOT and reference wiring about 120 ohm each), which is
-       60 ps on a 200 fF unit against a 150 ns phase. Measured the same to 1 uV.
+     - Nothing. The wire adds about 290 ohm to the switch path (the array's earlier BOT
+       routes 30 to 42 ohm, the switch cell's BOT and reference wiring about 120 ohm
+       each), which is 60 ps on a 200 fF unit against a 150 ns phase. Measured the same
+       to 1 uV. The matched routes give each unit 32 to 50 ohm of its own wire and its
+       element under 25 ohm of track and drop (drawn lengths at 0.125 ohm a square).
      - "c" on both cells
    * - ``settle.error_pct_fs``
      - The time constant is (R_TG + R_wire) Cu, so the 290 ohm add 4 to 15% to it
