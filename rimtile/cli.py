@@ -1,6 +1,7 @@
 """python -m rimtile COMMAND ...
 
   build DESIGN.py [--out DIR] [--views schematic,layout,lef]   write the design's views
+  weights DESIGN.py [--netlist F] [--header F] [--workdir D]   the weights bench (under signoff)
 """
 from __future__ import annotations
 
@@ -18,7 +19,15 @@ def main(argv=None) -> int:
     b.add_argument("design")
     b.add_argument("--out", default=None, help="folder (default build/NAME)")
     b.add_argument("--views", default="schematic,layout,lef")
+    w = sub.add_parser("weights", help="unit weights and their spread from an extracted netlist")
+    w.add_argument("design")
+    w.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
+    w.add_argument("--header", help="model header of the corner, default $SIGNOFF_HEADER")
+    w.add_argument("--workdir", help="default $SIGNOFF_DIR")
     args = ap.parse_args(argv)
+    if args.cmd == "weights":
+        from .weights import main as weights_main
+        return weights_main(args.design, args.netlist, args.header, args.workdir)
     if args.cmd == "build":
         from .build import build
         from .description import load_design
