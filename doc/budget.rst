@@ -34,12 +34,13 @@ keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
        --corner C``, 2026-12-22)
      - 1.0
      - 0.5
-   * - ``weights`` (planned)
-     - none, reads the extracted netlist
+   * - ``weights``
+     - none, reads the extracted netlist and runs one ngspice AC point per MIM device
      - 3 corners
-     - under 0.05
-     - 0.1
-     - 0.1
+     - 0.01, measured (0.44 s on one core, ``taskset -c 0``, 2026-12-22; the whole
+       ``signoff sim signoff/scdac9.toml weights -j 1`` with its extraction 3.7 s)
+     - under 0.1
+     - under 0.1
    * - ``settle`` (planned)
      - 2 cycles, then PH2 held for 5 us (about 15 cycle lengths, mostly quiet)
      - 3 corners
@@ -82,8 +83,10 @@ The other parts of ``make test``:
    * - drc, lvs, pex and lef of the cells
      - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
        ``.ci/run`` of commit debe39a
-   * - the five faults of the specification (planned)
-     - about 3.5, most of it the switch-width fault's three settle runs
+   * - the five faults of the specification
+     - ``unit_cap_1pct_large`` 0.4 measured (25 s on 8 cores for ``make layout``, the
+       extraction and three weights runs, commit 7480926); the other four planned, about
+       3.5 in all, most of it the switch-width fault's three settle runs
 
 Projection for the whole specification: about 37 minutes on 2 cores at the INL probe's
 rate for a run alone, and about 52 minutes at the rate seen with runs side by side. The

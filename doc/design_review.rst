@@ -45,8 +45,12 @@ only a check, a fault or the budget of CI is at stake.
        band, so the sndr row lands between 69 and 74 dB.
      - Degrades a margin (sndr)
      - The layout aims at a spread of 0.05% or less, and the loop prints the ideal-DAC
-       SNDR beside the extracted one.
-     - Nothing yet. The loop bench comes with issue 7, the extracted spread with issue 4.
+       SNDR beside the extracted one. The extracted spread is 0.0138% at tt, 0.0120% at
+       ss_hot and 0.0160% at ff_cold, so the target is met with a margin of three.
+     - The ``weights`` bench and the ``unit_weight_spread`` row in every ``signoff run``,
+       with the fault ``unit_cap_1pct_large`` caught on that row. A one-hot transient of
+       the extracted slice gives the same weights within 0.0011 fF (report *Extracted
+       unit weights of scdac9*). The loop bench comes with issue 7.
    * - **DR5.** A unit's plate sees TOP metal inside the core and VSS on a dummy, an edge term of
        about 0.1 to 0.15% that quad symmetry does not cancel.
      - Degrades a margin (unit_weight_spread)
@@ -54,11 +58,15 @@ only a check, a fault or the budget of CI is at stake.
        out from under TOP metal everywhere except a unit's own plate: BOT wires run in the
        channels between the met5 spines, under the shield, and join outside the grid. Every
        element gets the same drawn length on met1 and met2 and the same via count.
+       Extracted by position, the edge term with the shield is 0.0109 fF a unit (0.021%
+       of a sub-unit) in the two side columns only. With the shield removed over the
+       core it grows on every edge and the spread reaches 0.14%, the size the finding
+       estimated.
      - ``test_no_bot_metal_under_top_metal`` and
        ``test_every_element_has_the_same_drawn_length_and_vias`` on the generator, for the
-       default design and another placement. The first extraction of the slice gives the
-       edge term (layout review, L1 below). The weights bench comes with issue 4, the GDS
-       check of equal overlap with issue 5.
+       default design and another placement. ``benches/weights_position.py`` (report
+       *Extracted unit weights of scdac9*, run once, not in CI). The GDS check of equal
+       overlap comes with issue 5.
    * - **DR6.** Check 5 of the layout checks cannot find "the trunk" in a merged GDS region, and
        at 7.5 um pitch there is no met3 track between plates.
      - Process only
@@ -133,8 +141,8 @@ including a copy with each unit's plate labelled on its own. Nothing found block
        columns bring it to 0.0029% in the reviewer's run but add 36 fF from TOP to VSS.
        By the hand formula of ``Description.top_reset_level`` that moves the input common
        mode at tt from 25 to 32 mV, against the 50 mV row.
-     - The TOP to ``bot0`` .. ``bot8`` capacitors of ``build/extracted/scdac9.spice``
-       (``make``). The weights bench comes with issue 4.
+     - The ``weights`` bench in every ``signoff run``. The position study of the report
+       *Extracted unit weights of scdac9* gives 2.2559 against 2.2668 fF a unit.
    * - **L2.** Check 5 as the plan defines it measures the BOT metal outside the unit
        windows only. The windows tile the whole grid, so the channel wires (about 75% of
        an element's met2) are never measured.
