@@ -65,6 +65,20 @@ switch cells sits 1.0 um off the array's centre line so that every drop clears t
 The figures come from `rimtile.magic.router.Router` on the default design, and
 `tests/test_router.py` measures them again as merged area over drawn width.
 
+## Benches
+
+| bench | what it prints | row |
+|---|---|---|
+| `weights` (`python -m rimtile weights DESIGN`, `rimtile/weights.py`) | w0_ff .. w8_ff, each element's MIM model capacitance at the corner plus its TOP-BOT coupling in the extracted slice, and `spread_pct` | `unit_weight_spread` |
+| `cm` (`benches/cm_pair.sp`) | the input common mode of a P/N pair of slices on an ideal integrator | the project's `input_common_mode` |
+
+The weights are what the behavioural loop and the Verilog-A model will take from the
+layout. `signoff/scdac9_study.toml` holds two studies that gate nothing: the one-hot
+transient that measures the weights a second way (`benches/weights_onehot.sp`), and
+`benches/weights_position.py`, which splits the array's plates into nets of their own to
+give the weight of every unit position. Report *Extracted unit weights of scdac9* has
+their figures.
+
 ## Figures
 
 Each figure names the run that made it.
@@ -81,6 +95,11 @@ Each figure names the run that made it.
 | input common mode of a P/N pair, \|Vx - vcm\| (project row `input_common_mode`, at most 50 mV), extracted | tt 25.38 mV, ss_hot 22.21 mV, ff_cold 29.19 mV | same run, `spec/values.csv`; report *Common-mode case of the slice pair* |
 | `make` from a clean clone (venv, schematics, layouts, LEF, extracted slice) | 20.4 s wall on 2 cores (`taskset -c 0,1`), rc 0 | clean clone with an empty HOME, 2026-12-22, commit debe39a |
 | `.ci/run` on 2 cores (venv, views, pytest, `signoff run`) | 64 s wall, rc 0; 125 tests passed; signoff's spec check 34 s (the three `cm` corners), drc 7 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit debe39a |
+| unit weights w0 .. w8 (`weights` bench, extracted slice, tt) | 209.040, 209.081, 209.078, 209.042, 209.082, 209.078, 209.046, 209.086, 209.083 fF (200.000 fF of MIM model and 9.040 to 9.086 fF of TOP-BOT coupling each) | `signoff run signoff/scdac9.toml` in `.ci/run` on 2 cores, clean clone with an empty HOME, 2026-12-22, commit 225df46; report *Extracted unit weights of scdac9* |
+| unit weight spread (row `unit_weight_spread`, at most 0.2%; layout target 0.05%) | tt 0.0138%, ss_hot 0.0120%, ff_cold 0.0160% (element 0 lowest) | same run, `spec/values.csv` |
+| weights by one-hot transient against the bench | within 0.0011 fF at every corner (allowance 0.05% of Cu, 0.1 fF) | `signoff sim signoff/scdac9_study.toml weights_onehot --corner C`, commit a53ebec |
+| fault `unit_cap_1pct_large` (element 4 drawn 1.18% larger or more) | caught on `unit_weight_spread`, spread 1.015 to 1.042% | `signoff run` of commit 225df46 above, faults check 7 s |
+| `.ci/run` on 2 cores, with the weights bench and its fault | 81 s wall, rc 0; 143 tests passed in 13.8 s; spec check 32 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 225df46 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
@@ -89,6 +108,7 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
     rimtile/            the library (description, tech, magic/, views/, circuit, xschem, build, cli)
     designs/scdac9.py   the default design
     benches/            ngspice decks and their generators
-    signoff/            scdac9.toml (cells, benches), scdac9.limits.toml (locked copy), pending
+    signoff/            scdac9.toml (cells, benches, faults), scdac9.limits.toml (locked copy), pending,
+                        scdac9_study.toml (studies that gate nothing, not run in CI)
     tests/              pytest
     doc/                design_review.rst, budget.rst, misses.md, reports/
