@@ -73,8 +73,8 @@ The figures come from `rimtile.magic.router.Router` on the default design, and
 | `cm` (`benches/cm_pair.sp`) | the input common mode of a P/N pair of slices on an ideal integrator | the project's `input_common_mode` |
 
 The weights are what the behavioural loop and the Verilog-A model will take from the
-layout. `signoff/scdac9_study.toml` holds two studies that gate nothing: the one-hot
-transient that measures the weights a second way (`benches/weights_onehot.sp`), and
+layout. Two studies gate nothing and stay out of CI: the one-hot transient that measures
+the weights a second way (bench `weights_onehot` of `signoff/scdac9_study.toml`), and
 `benches/weights_position.py`, which splits the array's plates into nets of their own to
 give the weight of every unit position. Report *Extracted unit weights of scdac9* has
 their figures.
