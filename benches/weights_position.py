@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import re
 import statistics
 import sys
 import time
@@ -19,6 +18,7 @@ from rimtile import tech  # noqa: E402
 from rimtile.description import load_design  # noqa: E402
 from rimtile.magic.array import ArrayGeometry  # noqa: E402
 from rimtile.magic.tcl import MagicError, Rect, box, run  # noqa: E402
+from rimtile.weights import WeightsError, parse  # noqa: E402
 
 FLAT = "flat"
 VIA2_GDS = (69, 44)
@@ -212,49 +212,22 @@ def via2_cuts(gds: Path, pads: list[Rect]) -> tuple[int, int]:
 
 # ---- netlist ---------------------------------------------------------------------------
 
-SCALE = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-
-
-def femtofarads(text: str) -> float:
-    m = NUMBER.match(text)
-    suffix = m.group(2).lower() if m else None
-    if suffix not in SCALE:
-        raise StudyError(f"cannot read the capacitance {text!r}")
-    return float(m.group(1)) * SCALE[suffix]
-
-
 def read_netlist(path: Path):
     """Coupling in fF by pair of nets, and the MIM devices as (net, net, w, l)."""
+    try:
+        cells = parse(path.read_text(), str(path))
+    except (OSError, WeightsError) as err:
+        raise StudyError(str(err)) from None
     coupling = defaultdict(float)
     mims = []
     nets = set()
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*") or words[0].startswith("."):
-            continue
-        kind = words[0][0].upper()
-        if kind == "C":
-            if len(words) != 4:
-                raise StudyError(f"{path}: cannot parse {line!r}")
-            a, b = words[1], words[2]
-            nets.update((a, b))
-            coupling[frozenset((a, b))] += femtofarads(words[3])
-        elif kind == "X":
-            model = next((w for w in words[1:] if "=" not in w and w.startswith("sky130_")), None)
-            if model is None:
-                raise StudyError(f"{path}: cannot parse {line!r}")
-            pins = words[1:words.index(model)]
-            nets.update(pins)
-            if model == MIM_MODEL:
-                params = dict(w.split("=", 1) for w in words if "=" in w)
-                mims.append((pins[0], pins[1], float(params["w"]), float(params["l"])))
+    for cell in cells.values():
+        for dev in cell.devices:
+            nets.update(dev.nodes)
+            if dev.name[0].upper() == "C":
+                coupling[frozenset(dev.nodes)] += dev.value * 1e15
+            elif dev.model == MIM_MODEL:
+                mims.append((*dev.nodes, float(dev.params["w"]), float(dev.params["l"])))
     return coupling, mims, nets
 
 

@@ -25,17 +25,17 @@ def main(argv=None) -> int:
     w.add_argument("--header", help="model header of the corner, default $SIGNOFF_HEADER")
     w.add_argument("--workdir", help="default $SIGNOFF_DIR")
     args = ap.parse_args(argv)
+    from .description import load_design
+    try:
+        d = load_design(args.design)
+    except (DescriptionError, FileNotFoundError, TypeError) as e:
+        print(f"rimtile: {args.design}: {e}", file=sys.stderr)
+        return 2
     if args.cmd == "weights":
         from .weights import main as weights_main
-        return weights_main(args.design, args.netlist, args.header, args.workdir)
+        return weights_main(d, args.netlist, args.header, args.workdir)
     if args.cmd == "build":
         from .build import build
-        from .description import load_design
-        try:
-            d = load_design(args.design)
-        except (DescriptionError, FileNotFoundError, TypeError) as e:
-            print(f"rimtile: {args.design}: {e}", file=sys.stderr)
-            return 2
         out = Path(args.out or f"build/{d.name}")
         views = tuple(v for v in args.views.split(",") if v)
         unknown = set(views) - {"schematic", "layout", "lef"}

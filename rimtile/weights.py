@@ -10,6 +10,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,6 +20,7 @@ ELEMENT_LETTERS = "CDMRX"
 AC_FREQ = 1e3
 
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?$", re.I)
+_INLINE_COMMENT = re.compile(r"\s[$;].*$")
 _SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
           "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
 
@@ -57,7 +59,8 @@ def parse(text: str, source: str = "netlist") -> dict[str, Subckt]:
     current: Subckt | None = None
     lines: list[tuple[int, str]] = []
     for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
+        # Magic marks capacitors on floating nets with an inline "$ **FLOATING"
+        line = _INLINE_COMMENT.sub("", raw).strip()
         if line.startswith("+"):
             if not lines:
                 raise WeightsError(f"{source}:{number}: continuation with no line before it")
@@ -248,21 +251,13 @@ def kit_header(process: str, rescap: str, temp: float, pdk_root: str | None = No
     return "\n".join(lines) + "\n"
 
 
-def main(design: str, netlist: str | None, header: str | None, workdir: str | None) -> int:
-    """The weights bench: prints w0_ff .. w{n-1}_ff, mean_ff and spread_pct."""
-    import sys
-    from .description import DescriptionError, load_design
-
+def main(d, netlist: str | None, header: str | None, workdir: str | None) -> int:
+    """The weights bench of description d: prints w0_ff .. w{n-1}_ff, mean_ff and spread_pct."""
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     header = header or os.environ.get("SIGNOFF_HEADER")
     if not netlist or not header:
         print("weights: give --netlist and --header, or run under signoff ($SIGNOFF_NETLIST, "
               "$SIGNOFF_HEADER)", file=sys.stderr)
-        return 2
-    try:
-        d = load_design(design)
-    except (DescriptionError, FileNotFoundError, TypeError) as e:
-        print(f"weights: {design}: {e}", file=sys.stderr)
         return 2
     work = Path(workdir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="weights"))
     try:

@@ -38,4 +38,5 @@ C22 TOP__2 bot40 1f
 C23 TOPX bot3 1f
 C24 top_shield bot2__1 1f
 C25 VSS bot5 2f
+C26 bot5__1 float7 0.2f $ **FLOATING
 .ends scdac9

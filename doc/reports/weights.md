@@ -105,7 +105,7 @@ commit a53ebec, 4 s):
 | inner (16 units) | 2.2668 | 2.6184 |
 | end rows, next to the top and bottom dummies | 2.2668 | 2.5987 |
 | side columns, next to the left and right dummies | 2.2559 | 2.5889 |
-| corners | 2.2559 | 2.5692 |
+| corners | 2.2559 | 2.5693 |
 | spread of the nine elements | 0.0138% | 0.1419% |
 
 With the shield, the edge term is 0.0109 fF a unit (0.021% of a sub-unit's weight) and
