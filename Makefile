@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all views layout test pytest signoff clean
+.PHONY: all views layout check-layout test pytest signoff clean
 all: views
 
 $(VENV)/.done: pyproject.toml
@@ -27,6 +27,11 @@ views: $(VENV)/.done
 layout: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT) --views schematic,layout,lef
 
+# Rimtile's own checks of the built slice's GDS: units, dummy ring, common centroid, guard
+# ring, matched routes
+check-layout: $(VENV)/.done
+	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds
+
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q
 
@@ -35,6 +40,7 @@ signoff: views
 
 test: views
 	$(PY) -m pytest -q
+	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds
 	$(SIGNOFF) run signoff/$(NAME).toml
 
 clean:

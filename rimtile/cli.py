@@ -2,6 +2,7 @@
 
   build DESIGN.py [--out DIR] [--views schematic,layout,lef]   write the design's views
   weights DESIGN.py [--netlist F] [--header F] [--workdir D]   the weights bench (under signoff)
+  check-layout GDS                                             the array's layout invariants
 """
 from __future__ import annotations
 
@@ -24,7 +25,12 @@ def main(argv=None) -> int:
     w.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
     w.add_argument("--header", help="model header of the corner, default $SIGNOFF_HEADER")
     w.add_argument("--workdir", help="default $SIGNOFF_DIR")
+    c = sub.add_parser("check-layout", help="units, dummy ring, common centroid, guard ring, matched routes")
+    c.add_argument("gds")
     args = ap.parse_args(argv)
+    if args.cmd == "check-layout":
+        from .check_layout import main as check_main
+        return check_main(args.gds)
     from .description import load_design
     try:
         d = load_design(args.design)
