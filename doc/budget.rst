@@ -83,10 +83,13 @@ The other parts of ``make test``:
    * - drc, lvs, pex and lef of the cells
      - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
        ``.ci/run`` of commit debe39a
+   * - ``make check-layout`` on the slice
+     - under 0.1 (0.5 s on one core)
    * - the five faults of the specification
-     - ``unit_cap_1pct_large`` 0.4 measured (25 s on 8 cores for ``make layout``, the
-       extraction and three weights runs, commit 7480926); the other four planned, about
-       3.5 in all, most of it the switch-width fault's three settle runs
+     - ``unit_cap_1pct_large``, ``guard_ring_deleted`` and ``dummy_ring_deleted`` 0.9
+       measured together (56 s on 8 cores, ``signoff run signoff/scdac9.toml --only
+       faults``, 2026-12-22); the other two planned, about 3 in all, most of it the
+       switch-width fault's three settle runs
 
 Projection for the whole specification: about 37 minutes on 2 cores at the INL probe's
 rate for a run alone, and about 52 minutes at the rate seen with runs side by side. The

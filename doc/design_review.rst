@@ -73,10 +73,15 @@ only a check, a fault or the budget of CI is at stake.
      - No BOT wire uses met3. Each unit's via2 sits in a lower corner of its plate, outside
        capm, and a met2 stub takes it into the channel beside its column. The channel holds
        one met2 slot per core row at 0.28 um pitch. The met1 tracks lie below the guard ring.
-       Check 5 works on the pitch cells of the capm grid.
+       ``rimtile check-layout`` takes the windows as the pitch cells of the capm grid it
+       finds in the GDS. It compares TOP per active window (area and perimeter per layer,
+       cuts per via layer) and, per element, the BOTi metal outside and inside the windows
+       (drawn length as area over drawn width, cuts) and its area under TOP metal.
      - signoff's drc and lvs pass on ``scdac9_array`` and ``scdac9`` in every ``signoff
        run``, and ``test_unit_wires_stay_in_the_channels`` holds the wires to the channels.
-       The GDS route check comes with issue 5.
+       ``make check-layout`` runs in ``make test`` before signoff, and
+       ``tests/test_check_layout.py`` fails it one grid step off in both orders on a drawn
+       fixture.
    * - **DR7.** Dividing a switch sized on its merits by ten does not fail settling (tau under
        9 ns at 4.2 um and 230 fF), and a minimum switch cut tenfold has no model.
      - Process only
@@ -148,9 +153,10 @@ including a copy with each unit's plate labelled on its own. Nothing found block
        an element's met2) are never measured.
      - Process only
      - The generator's test measures the whole route of every element as merged area
-       over drawn width. The GDS check of issue 5 should also measure an element's BOT
-       metal inside the windows other than its own plates and via2 pads.
-     - ``test_every_element_has_the_same_drawn_length_and_vias``. Issue 5 for the GDS.
+       over drawn width. ``rimtile check-layout`` measures each element's BOT metal inside
+       the windows too, on every layer (met2 119.04 um inside and 43.48 um outside on the
+       default slice).
+     - ``test_every_element_has_the_same_drawn_length_and_vias`` and ``make check-layout``.
    * - **L3.** A description whose core column holds more wires than its channel (16 units
        at 7.5 um pitch) passed validation and failed only in the router.
      - Process only

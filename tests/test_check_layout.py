@@ -24,6 +24,13 @@ def test_fixture_passes_every_invariant(tmp_path):
     assert all(line.ok for line in found.values()), [str(x) for x in found.values()]
     assert "16 capm shapes" in found["units"].text
     assert "12 positions in 1 ring" in found["dummy ring"].text
+    # hand figures of the fixture: capm 4.85 um square, a 2 um met5 spine across a 7.5 um
+    # window, tracks of the longest span (7.8 um) plus 0.3 um, drops below the grid 3.15 and
+    # 4.15 um (BOT0) or twice 3.65 um (BOT1)
+    routes = found["matched routes"].text
+    for figure in ("TOP capm 23.5225 um2 / 19.400 um", "TOP met5 15.0000 um2 / 19.000 um",
+                   "met1 outside 8.100 um at 0.300 um", "met2 outside 7.300 um at 0.200 um", "via2 inside 2 cuts"):
+        assert figure in routes
 
 
 def test_cli_prints_one_line_per_invariant_and_its_status(tmp_path):

@@ -16,7 +16,8 @@ data weighted averaging over nine unit elements (one more than nine levels need)
     make         # sets up .venv on first use, builds every view of designs/scdac9.py into build/scdac9/
     make test    # the tests (pytest), then `signoff run signoff/scdac9.toml`
 
-`make layout` rebuilds only layouts and schematics. `.ci/run` is what CI runs: it installs
+`make layout` rebuilds only layouts, schematics and LEF, and `make check-layout` runs the
+project's own layout checks on the built slice. `.ci/run` is what CI runs: it installs
 what the project uses, runs `make test` and prints `signoff/pending`.
 
 ## Tools it needs
@@ -64,6 +65,31 @@ met5 spines under the met4 VSS shield, and everything else is outside the grid. 
 switch cells sits 1.0 um off the array's centre line so that every drop clears the channels.
 The figures come from `rimtile.magic.router.Router` on the default design, and
 `tests/test_router.py` measures them again as merged area over drawn width.
+
+## Layout checks
+
+Extraction gives R and C only, so a missing dummy or guard ring would not show in any
+bench. `make check-layout` (`python -m rimtile check-layout GDS`, `rimtile/check_layout.py`)
+decides the array's invariants from the slice's GDS alone with klayout.db. It traces nets
+from the top cell's labels through tap, licon, li, mcon, met1 to met5 and their vias, and
+treats a via3 cut over capm as mimcc (capm to met4). It prints one line per invariant and
+exits non-zero on any failure, an unreadable or missing GDS, or a plate on an unlabelled
+net. `make test` runs it on the built slice before signoff.
+
+| invariant | what is compared | default slice |
+|---|---|---|
+| units | every capm shape a rectangle of one size, together a full grid at one pitch | 64 capm shapes of 4.850 um on an 8 x 8 grid at 7.5 um |
+| dummy ring | every position outside the core (the positions whose plates are on TOP and a BOTi) is a unit with both plates on VSS, in rings of equal width on all four sides | 28 positions in 1 ring around the 6 x 6 core |
+| common centroid | the core is full, each BOTi has as many units as the others, and each centroid is the core's centre exactly, in database units | 9 elements of 4 units at (30.000, 30.000) um |
+| guard ring | a p+ tap (tap and psdm) polygon with a hole that holds every capm shape, all of it on VSS | 63.6 um outside, 62.0 um hole, 0.8 um wide |
+| matched routes | per active window (the pitch cell around a capm), TOP's area and perimeter on capm, met3, met4, met5 and its cuts; per element, the BOTi metal outside and inside the windows as drawn length (area over the width most of it is drawn at) and cuts, and its area under TOP metal | equal, e.g. met1 73.436 um and met2 43.480 um outside, met2 119.040 um inside, 7 mcon and 8 via cuts outside, met3 101.29 um2 under TOP |
+
+The GDS lengths include the pads at the vias, so they exceed the router's centreline
+figures above (met1 68.20 um, met2 149.66 um). The hand figures that the GDS must give
+(capm 23.5225 um2 a unit, met5 15 um2 a window for a 2 um spine, and the fixture's track
+and drop lengths) are asserted in `tests/test_check_layout.py`. The faults
+`guard_ring_deleted` and `dummy_ring_deleted` remove the rings from the generator, and
+signoff's faults check requires `make check-layout` to fail on them.
 
 ## Benches
 
