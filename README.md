@@ -126,6 +126,8 @@ Each figure names the run that made it.
 | weights by one-hot transient against the bench | within 0.0011 fF at every corner (allowance 0.05% of Cu, 0.1 fF) | `signoff sim signoff/scdac9_study.toml weights_onehot --corner C`, commit a53ebec |
 | fault `unit_cap_1pct_large` (element 4 drawn 1.18% larger or more) | caught on `unit_weight_spread`, spread 1.015 to 1.042% | `signoff run` of commit 225df46 above, faults check 7 s |
 | `.ci/run` on 2 cores, with the weights bench and its fault | 81 s wall, rc 0; 143 tests passed in 13.8 s; spec check 32 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 225df46 |
+| `make check-layout` on the slice | PASS on all five invariants (figures in the section above), 0.5 s | `.ci/run` below |
+| `.ci/run` on 2 cores, with the layout checks and three faults | 67 s wall, rc 0; 162 tests passed in 8.8 s; spec check 31 s; faults check 8 s (three faults caught); SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 40bbbb0 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
