@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all views layout check-layout test pytest signoff clean
+.PHONY: all views layout check-layout check-tones test pytest signoff clean
 all: views
 
 $(VENV)/.done: pyproject.toml
@@ -31,6 +31,11 @@ layout: $(VENV)/.done
 # ring, matched routes
 check-layout: $(VENV)/.done
 	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds
+
+# DAC noise tones of the DWA model for the reference paper's five cases
+check-tones: $(VENV)/.done
+	$(PY) -m rimtile check-tones
+	$(PY) -m pytest -q tests/test_dwa_tones.py
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q

@@ -3,6 +3,7 @@
   build DESIGN.py [--out DIR] [--views schematic,layout,lef]   write the design's views
   weights DESIGN.py [--netlist F] [--header F] [--workdir D]   the weights bench (under signoff)
   check-layout GDS                                             the array's layout invariants
+  check-tones                                                  the DWA tone cases of the reference paper
 """
 from __future__ import annotations
 
@@ -27,7 +28,11 @@ def main(argv=None) -> int:
     w.add_argument("--workdir", help="default $SIGNOFF_DIR")
     c = sub.add_parser("check-layout", help="units, dummy ring, common centroid, guard ring, matched routes")
     c.add_argument("gds")
+    sub.add_parser("check-tones", help="DAC noise period and tones of DWA for the paper's five cases")
     args = ap.parse_args(argv)
+    if args.cmd == "check-tones":
+        from .tones import main as tones_main
+        return tones_main()
     if args.cmd == "check-layout":
         from .check_layout import main as check_main
         return check_main(args.gds)

@@ -45,6 +45,34 @@ def _on_grid(name: str, value_um: float, grid_nm: int = tech.GRID) -> None:
         raise DescriptionError(name, f"{value_um} um is off the kit's {grid_nm} nm grid")
 
 
+def check_elements(levels: int, units: int, osr: int) -> str:
+    """Element count and OSR against the reference paper's section IV (equations 4 and 6).
+
+    With N = levels - 1 and k = units - N extra elements, k = 0 is the conventional DWA
+    (no bound, tones not moved). With k >= 1 the DC tones move to fs/(N + k) for odd levels,
+    so OSR > (N + k)/2, and to fs/(2(N + k)) for even levels, so OSR > N + k. Returns what
+    kind of DWA the counts give; raises DescriptionError on counts the DAC cannot use.
+    """
+    _number("levels", levels, integer=True)
+    _number("units", units, integer=True)
+    _number("osr", osr, integer=True)
+    n = levels - 1
+    if units < n:
+        raise DescriptionError("units", f"{units} units cannot make {levels} levels: the largest code, {n}, "
+                               f"would select an element twice (units >= levels - 1 = {n})")
+    k = units - n
+    if k == 0:
+        return f"conventional DWA (k = 0, {units} units for {levels} levels)"
+    if levels % 2:
+        if not 2 * osr > units:
+            raise DescriptionError("osr", f"{osr} is not above (N + k)/2 = {units / 2:g}, the bound for "
+                                   f"{levels} levels on {units} units (odd levels: tones at fs/{units})")
+    elif not osr > units:
+        raise DescriptionError("osr", f"{osr} is not above N + k = {units}, the bound for {levels} levels on "
+                               f"{units} units (even levels: tones at fs/{2 * units})")
+    return f"DWA with {k} extra unit element{'s' if k > 1 else ''} (k = {k}, {units} units for {levels} levels)"
+
+
 @dataclass(frozen=True)
 class Mos:
     """One transistor: total width w over `fingers` equal fingers, length l (um)."""
@@ -156,6 +184,7 @@ class Description:
         _number("split", self.split, integer=True)
         if self.levels < 2:
             raise DescriptionError("levels", f"needs at least 2 levels, got {self.levels}")
+        check_elements(self.levels, self.units, self.osr)
         if self.split != 4:
             raise DescriptionError("split", f"must be 4 (one sub-unit per quadrant), got {self.split}")
         _number("dummy_rings", self.dummy_rings, integer=True)
@@ -201,6 +230,10 @@ class Description:
             raise DescriptionError("placement", f"must name each element 0..{self.units - 1} once, got {flat!r}")
 
     # ---- derived figures -------------------------------------------------------------
+    @property
+    def dwa_kind(self) -> str:
+        return check_elements(self.levels, self.units, self.osr)
+
     @property
     def sub_cap(self) -> float:
         """fF per sub-unit."""

@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from rimtile.description import Description, DescriptionError, as_dict
+from rimtile.description import Description, DescriptionError, as_dict, check_elements
 from conftest import replace
 
 
@@ -170,3 +170,39 @@ def test_top_reset_level_cancels_the_pairs_common_mode_charge(design):
     # the level follows vcm and falls as the reference span grows
     assert design.top_reset_level(1.35, 0.45, 1.0) == pytest.approx(0.6)
     assert design.top_reset_level(1.45, 0.35, 0.9) < v0
+
+
+# Element counts and OSR bounds of the reference paper (section IV, equations 4 and 6)
+@pytest.mark.parametrize("levels, units, osr, verdict", [
+    (9, 7, 4, "units"), (9, 7, 5, "units"),
+    (9, 8, 4, "conventional"), (9, 8, 5, "conventional"),
+    (9, 9, 4, "osr"), (9, 9, 5, "k = 1"),
+    (8, 7, 8, "conventional"), (8, 7, 9, "conventional"),
+    (8, 8, 8, "osr"), (8, 8, 9, "k = 1"),
+])
+def test_element_count_and_osr_bound(levels, units, osr, verdict):
+    if verdict in ("units", "osr"):
+        with pytest.raises(DescriptionError) as e:
+            check_elements(levels, units, osr)
+        assert e.value.field == verdict
+        bound = {"units": "units >= levels - 1", "osr": "(N + k)/2 = 4.5" if levels % 2 else "N + k = 8"}[verdict]
+        assert bound in str(e.value)
+    else:
+        assert verdict in check_elements(levels, units, osr)
+
+
+@pytest.mark.parametrize("osr", ["64", 64.5, -5, 0, None, True])
+def test_garbled_osr(osr):
+    with pytest.raises(DescriptionError) as e:
+        check_elements(9, 9, osr)
+    assert e.value.field == "osr"
+
+
+def test_description_applies_the_bounds(design):
+    assert design.dwa_kind.startswith("DWA with 1 extra unit element")
+    msg = rejects(design, "osr", 4)
+    assert "not above (N + k)/2 = 4.5" in msg
+    assert replace(design, "osr", 5).osr == 5
+    with pytest.raises(DescriptionError) as e:
+        dataclasses.replace(design, levels=11)
+    assert e.value.field == "units" and "would select an element twice" in str(e.value)

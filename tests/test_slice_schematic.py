@@ -9,7 +9,7 @@ from conftest import needs
 
 
 def four_units(design):
-    return dataclasses.replace(design, name="scdac4", units=4, placement=((0, 1), (2, 3)))
+    return dataclasses.replace(design, name="scdac4", levels=4, units=4, placement=((0, 1), (2, 3)))
 
 
 def write_slice(d, folder):
