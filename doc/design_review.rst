@@ -103,8 +103,12 @@ only a check, a fault or the budget of CI is at stake.
        DWA models agree on the wrong answer.
      - Blocks a row (sndr)
      - The description refuses units below levels - 1 and checks the OSR bounds of the
-       paper's equations 4 and 6.
-     - Nothing yet. The element-count and OSR tests come with issue 6.
+       paper's equations 4 and 6 (``check_elements``): odd levels need OSR above
+       (N + k)/2, even levels above N + k, and k = 0 is accepted as the conventional DWA.
+       Both DWA models also refuse a code above M.
+     - ``test_element_count_and_osr_bound`` on (9, 7), (9, 8), (9, 9) at OSR 4 and 5 and
+       (8, 7), (8, 8) at OSR 8 and 9, ``test_garbled_osr`` and
+       ``test_codes_outside_the_range_are_refused``.
    * - **DR10.** ``make test`` may take more than 60 minutes on a 2-core CI machine once the INL
        bench's 33 runs are in.
      - Process only

@@ -91,6 +91,51 @@ and drop lengths) are asserted in `tests/test_check_layout.py`. The faults
 `guard_ring_deleted` and `dummy_ring_deleted` remove the rings from the generator, and
 signoff's faults check requires `make check-layout` to fail on them.
 
+## Data weighted averaging
+
+The DAC selects its elements by data weighted averaging (DWA). With M elements and a
+pointer ptr, the code k of a cycle selects elements ptr .. ptr + k - 1 (mod M), and the
+pointer then moves to (ptr + k) mod M. A synchronous reset returns the pointer to 0 for
+the next cycle. Nine elements serve nine levels, one more than the levels need, which
+moves the DC tones of the most common code (4) from fs/2 to fs/9 (*An Improved Technique
+for Reducing Baseband Tones in Sigma-Delta Modulators Employing Data Weighted Averaging
+Algorithm Without Adding Dither*, section IV).
+
+| model | where | notes |
+|---|---|---|
+| Python | `rimtile/dwa.py` | `select(codes, M, resets)` for whole streams, `Dwa(M, streams)` a cycle at a time over many streams side by side (the modulator's trials) |
+| Verilog | `rtl/dwa.v`, bench `rtl/dwa_tb.v` | parameter M, code in, M selection bits out, registered pointer, synchronous reset, selection combinational for the code of the same cycle; Yosys `synth` at M = 9 gives 230 generic cells with 4 flip-flops and no latch |
+
+`tests/test_dwa.py` drives both models with fixed-seed streams for M = 7, 8 and 9
+(uniform codes, long runs of 0, of M and of M - 1, the alternating 3, 4 stream, a reset
+in the middle) and compares the selection of every cycle under Icarus.
+
+The description checks the element count against the levels and the OSR
+(`description.check_elements`). Fewer units than levels - 1 are refused, because the
+largest code would select an element twice. With k = units - (levels - 1) extra
+elements, k = 0 is the conventional DWA, and k >= 1 needs OSR above (N + k)/2 for odd
+levels and above N + k for even levels (N = levels - 1). The default design (9 levels,
+9 units, OSR 64) has k = 1.
+
+`make check-tones` runs the paper's five tone cases (DAC noise = the sum of the mismatch
+errors of the selected elements). Each test asserts the period P of the noise, the line at
+fs/P, no line off the multiples of fs/P and every line equal to a DFT of one period worked
+out in the test. The nine-level mismatch vector is the paper's e0..e6 (section III) with
+e7 = 0.00501784 added here so that the eight sum to zero, because the text stops at e6.
+
+| case | M | codes | expected | found (`make check-tones`, commit 0c62c55) |
+|---|---|---|---|---|
+| dc2_m8 | 8 | 2, 2, .. | fs/4 | fs/4 |
+| dc4_m8 | 8 | 4, 4, .. | fs/2 | fs/2 |
+| dc4_m9 | 9 | 4, 4, .. | fs/9 | fs/9 |
+| alt34_m7 | 7 | 3, 4, 3, 4, .. | fs/2 | fs/2 |
+| alt34_m8 | 8 | 3, 4, 3, 4, .. | fs/16 | fs/16 |
+
+The fault `dwa_pointer_off_by_one` wraps the Python pointer at M - 1, and `make
+check-tones` then finds fs/2 for dc4_m9. The same fault in the Verilog
+(`tests/faults/dwa_pointer_off_by_one_rtl.patch`) makes the agreement test fail
+(`test_off_by_one_pointer_in_the_verilog_is_found`).
+
 ## Benches
 
 | bench | what it prints | row |
@@ -135,6 +180,7 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
     rimtile/            the library (description, tech, magic/, views/, circuit, xschem, build, cli)
     designs/scdac9.py   the default design
+    rtl/                the DWA logic (dwa.v) and its Icarus bench
     benches/            ngspice decks and their generators
     signoff/            scdac9.toml (cells, benches, faults), scdac9.limits.toml (locked copy), pending,
                         scdac9_study.toml (studies that gate nothing, not run in CI)
