@@ -78,8 +78,8 @@ The other parts of ``make test``:
      - 0.3, measured from a clean clone on 2 cores (15.8 s at commit 5f7b77a, 20.4 s at
        debe39a)
    * - pytest
-     - 0.1 now (125 tests in 7.9 s), about 2 planned once Icarus and the layout checks
-       run in it
+     - 0.2 now (199 tests in 12.5 s with the Icarus agreement runs and the layout-check
+       fixtures, timed 2-core ``.ci/run`` of commit f7f9beb)
    * - drc, lvs, pex and lef of the cells
      - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
        ``.ci/run`` of commit debe39a

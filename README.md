@@ -173,6 +173,7 @@ Each figure names the run that made it.
 | `.ci/run` on 2 cores, with the weights bench and its fault | 81 s wall, rc 0; 143 tests passed in 13.8 s; spec check 32 s; SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 225df46 |
 | `make check-layout` on the slice | PASS on all five invariants (figures in the section above), 0.5 s | `.ci/run` below |
 | `.ci/run` on 2 cores, with the layout checks and three faults | 67 s wall, rc 0; 162 tests passed in 8.8 s; spec check 31 s; faults check 8 s (three faults caught); SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 40bbbb0 |
+| `.ci/run` on 2 cores, with the DWA models, the tone tests and four faults | 75 s wall, rc 0; 199 tests passed in 12.5 s; spec check 32 s; faults check 9 s (four faults caught); SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit f7f9beb |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
