@@ -86,10 +86,9 @@ The other parts of ``make test``:
    * - ``make check-layout`` on the slice
      - under 0.1 (0.5 s on one core)
    * - the five faults of the specification
-     - ``unit_cap_1pct_large``, ``guard_ring_deleted`` and ``dummy_ring_deleted`` 0.9
-       measured together (56 s on 8 cores, ``signoff run signoff/scdac9.toml --only
-       faults``, 2026-12-22); the other two planned, about 3 in all, most of it the
-       switch-width fault's three settle runs
+     - four measured: 41 s together on 8 cores (``signoff run signoff/scdac9.toml --only
+       faults``, 2026-12-22) and 9 s inside the timed 2-core ``.ci/run``; the switch-width
+       fault planned, about 3, most of it its three settle runs
 
 Projection for the whole specification: about 37 minutes on 2 cores at the INL probe's
 rate for a run alone, and about 52 minutes at the rate seen with runs side by side. The
