@@ -4,6 +4,7 @@
   weights DESIGN.py [--netlist F] [--header F] [--workdir D]   the weights bench (under signoff)
   check-layout GDS                                             the array's layout invariants
   check-tones                                                  the DWA tone cases of the reference paper
+  loop [DESIGN.py] [--peak | --study | --budget]               the behavioural modulator (bench under signoff)
 """
 from __future__ import annotations
 
@@ -29,7 +30,21 @@ def main(argv=None) -> int:
     c = sub.add_parser("check-layout", help="units, dummy ring, common centroid, guard ring, matched routes")
     c.add_argument("gds")
     sub.add_parser("check-tones", help="DAC noise period and tones of DWA for the paper's five cases")
+    lp = sub.add_parser("loop", help="the behavioural third-order modulator with the slice pair as its DAC")
+    lp.add_argument("design", nargs="?")
+    lp.add_argument("--peak", action="store_true", help="peak SNDR of the kept structure beside the paper's 121 dB")
+    lp.add_argument("--study", action="store_true", help="the table of candidate loop structures")
+    lp.add_argument("--budget", action="store_true", help="SNDR at 0.2%% and 0.05%% spread, and throughput")
+    lp.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
+    lp.add_argument("--header", help="default $SIGNOFF_HEADER, else the kit's typical corner")
+    lp.add_argument("--workdir", help="default $SIGNOFF_DIR")
     args = ap.parse_args(argv)
+    if args.cmd == "loop" and (args.peak or args.study or args.budget):
+        from .dsm import bench, study
+        return bench.peak() if args.peak else study.main() if args.study else bench.budget()
+    if args.cmd == "loop" and not args.design:
+        print("rimtile loop: give a design, or --peak, --study or --budget", file=sys.stderr)
+        return 2
     if args.cmd == "check-tones":
         from .tones import main as tones_main
         return tones_main()
@@ -45,6 +60,9 @@ def main(argv=None) -> int:
     if args.cmd == "weights":
         from .weights import main as weights_main
         return weights_main(d, args.netlist, args.header, args.workdir)
+    if args.cmd == "loop":
+        from .dsm.bench import bench
+        return bench(d, args.netlist, args.header, args.workdir)
     if args.cmd == "build":
         from .build import build
         out = Path(args.out or f"build/{d.name}")

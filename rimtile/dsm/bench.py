@@ -1,0 +1,98 @@
+"""The loop bench and the loop's other printed figures (peak SNDR, the DR4 budget, throughput)."""
+from __future__ import annotations
+
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import weights as weights_mod
+from . import loop, study
+from .spectrum import measure
+
+AT = -45.0
+SPUR_SEEDS = range(1, 21)
+SPUR_SPREAD = 0.005
+
+
+def kept() -> loop.Structure:
+    return loop.structure(loop.KEPT)
+
+
+def run_sets(sets: np.ndarray, amplitude: float = AT, s: loop.Structure | None = None):
+    run = loop.simulate(s or kept(), amplitude, weights=sets)
+    if run.runaway.any():
+        raise RuntimeError(f"the loop ran away in {int(run.runaway.sum())} of {len(sets)} trials")
+    return measure(run.v)
+
+
+def bench(d, netlist: str | None, header: str | None, workdir: str | None) -> int:
+    """The signoff bench: SNDR at -45 dBFS with the extracted weights and with an ideal DAC,
+    and the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch."""
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        print("loop: give --netlist, or run under signoff ($SIGNOFF_NETLIST)", file=sys.stderr)
+        return 2
+    work = Path(workdir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="loop"))
+    work.mkdir(parents=True, exist_ok=True)
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    try:
+        if not header:
+            # the weights are normalised to their mean, so the typical corner's model serves
+            header = str(work / "tt_header.spice")
+            Path(header).write_text(weights_mod.kit_header("tt", "nom", 27))
+        w, _ = weights_mod.weights(Path(netlist), d.name, d.units, Path(header), work)
+    except weights_mod.WeightsError as e:
+        print(f"loop: {e}", file=sys.stderr)
+        return 1
+    extracted = np.array(w) / np.mean(w)
+    sets = np.vstack([extracted, np.ones(d.units), loop.mismatch_sets(SPUR_SEEDS, SPUR_SPREAD, d.units)])
+    try:
+        m = run_sets(sets)
+    except RuntimeError as e:
+        print(f"loop: {e}", file=sys.stderr)
+        return 1
+    spurs = m.spur_dbfs[2:]
+    worst = int(np.argmax(spurs))
+    print(f"sndr_db = {m.sndr_db[0]:.3f}")
+    print(f"sndr_ideal_db = {m.sndr_db[1]:.3f}")
+    print(f"signal_dbfs = {m.signal_dbfs[0]:.3f}")
+    print(f"spur_extracted_dbfs = {m.spur_dbfs[0]:.3f}")
+    print(f"spur_dbfs = {spurs[worst]:.3f}")
+    print(f"spur_seed = {SPUR_SEEDS[worst]}")
+    print(f"sndr_mismatch_min_db = {np.min(m.sndr_db[2:]):.3f}")
+    print(f"# structure {loop.KEPT}; extracted weights spread {100 * np.max(np.abs(extracted - 1)):.4f} %; "
+          f"worst spur at bin {int(m.spur_bin[2 + worst])} (seed {SPUR_SEEDS[worst]})")
+    return 0
+
+
+def peak() -> int:
+    row = study.evaluate(kept())
+    print(f"peak SNDR {row.peak_sndr_db:.1f} dB at {row.peak_at_dbfs:g} dBFS, ideal nine-level DAC "
+          f"(the paper, section III: 121 dB); maximum stable input {row.max_stable_dbfs:g} dBFS (the paper: -3 dB); "
+          f"dynamic range {row.dynamic_range_db:.1f} dB (the paper: 123 dB); structure {loop.KEPT}")
+    return 0
+
+
+def budget() -> int:
+    """DR4: synthetic weight sets of 0.2% and 0.05% spread, and the loop's throughput."""
+    seeds = range(1, 21)
+    for spread in (0.002, 0.0005):
+        sets = np.vstack([np.ones(loop.LEVELS), loop.mismatch_sets(seeds, spread)])
+        m = run_sets(sets)
+        s = m.sndr_db[1:]
+        print(f"spread {100 * spread:.2f} %: SNDR at -45 dBFS over seeds 1..20 min {s.min():.1f}, median "
+              f"{np.median(s):.1f}, max {s.max():.1f} dB; worst spur {m.spur_dbfs[1:].max():.1f} dBFS; "
+              f"ideal DAC {m.sndr_db[0]:.1f} dB")
+    for trials in (1, 1000):
+        sets = np.ones((trials, loop.LEVELS))
+        start = time.perf_counter()
+        loop.simulate(kept(), AT, weights=sets)
+        took = time.perf_counter() - start
+        samples = loop.N + loop.SETTLE
+        print(f"throughput, {trials} trial{'s' if trials > 1 else ''} in one pass: {samples * trials / took:.3g} "
+              f"samples/s ({took:.1f} s for {samples} samples each, one core of {os.cpu_count()})")
+    return 0
