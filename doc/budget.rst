@@ -59,12 +59,13 @@ keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
      - 0.44 at the INL probe's rate
      - 1.3
      - 0.7
-   * - ``loop`` (planned)
-     - 2^16 + 2^12 samples of 21 weight sets, behavioural
-     - 1
-     - 0.06, from a numpy sketch of a third-order loop vectorised over 21 sets (3.5 s)
-     - 0.1
-     - 0.1
+   * - ``loop``
+     - 2^16 + 2^12 samples of 22 weight sets in one pass, behavioural
+     - 3 corners
+     - 0.12, measured (about 7 s a corner, ``signoff sim signoff/scdac9.toml loop``,
+       2026-12-22)
+     - 0.4
+     - 0.2
 
 The other parts of ``make test``:
 

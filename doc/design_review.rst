@@ -24,10 +24,12 @@ only a check, a fault or the budget of CI is at stake.
        the loop sees a constant full-scale input.
      - Blocks a row (sndr)
      - Both slices sit on the same references, P at code k and N at 8 - k, each with its
-       own DWA pointer (*Rimtile architecture*, section 2.1). The ``cm`` bench already
-       drives the pair that way.
-     - Nothing yet. The loop test (ideal weights give levels -4..4, mean zero at code 4)
-       comes with the behavioural loop, issue 7.
+       own DWA pointer (*Rimtile architecture*, section 2.1). The ``cm`` bench drives the
+       pair that way, and the loop's DAC (``loop.PairDac``) is half the difference of the
+       two slices' selected weights.
+     - ``test_ideal_pair_gives_nine_levels_and_zero_at_code_4`` and
+       ``test_pair_takes_k_on_p_and_8_minus_k_on_n``; the ``loop`` bench in every
+       ``signoff run``.
    * - **DR2.** The settling sample at PH2 rise + 150 ns lands on PH2's falling edge, where TGP's
        gate charge (about 2 fC) is ten times what the row allows.
      - Blocks a row (settling_error)
@@ -38,19 +40,25 @@ only a check, a fault or the budget of CI is at stake.
        -27 dBFS as noise, and the DAC step is undefined.
      - Blocks a row (sndr, spur)
      - Weights are normalised to their own mean, and bins 0 to 3 belong to neither signal
-       nor noise (*Rimtile architecture*, section 2.5).
-     - Nothing yet. The SNDR and spur tests (synthetic sine, planted -100 dBFS tone,
-       4% gain error) come with issue 7.
+       nor noise (*Rimtile architecture*, section 2.5). The window is the periodic
+       4-term Blackman-Harris, so a coherent tone stays within 3 bins of its own.
+     - ``test_a_gain_error_changes_nothing`` (the ideal set and the same set times 1.04
+       give the same SNDR), ``test_dc_falls_outside_signal_and_noise``, and the planted
+       tones and known-noise SNDR of ``tests/test_spectrum.py``.
    * - **DR4.** Weights spread at the 0.2% limit leave about -115 dBFS of shaped DAC error in
        band, so the sndr row lands between 69 and 74 dB.
      - Degrades a margin (sndr)
-     - The layout aims at a spread of 0.05% or less, and the loop prints the ideal-DAC
-       SNDR beside the extracted one. The extracted spread is 0.0138% at tt, 0.0120% at
-       ss_hot and 0.0160% at ff_cold, so the target is met with a margin of three.
+     - The layout aims at a spread of 0.05% or less, and the loop bench prints the
+       ideal-DAC SNDR beside the extracted one. The extracted spread is 0.0138% at tt,
+       0.0120% at ss_hot and 0.0160% at ff_cold, so the target is met with a margin of
+       three. In the reconstructed loop the extracted weights give 78.6 to 79.4 dB at
+       -45 dBFS against 80.35 dB with an ideal DAC. Synthetic sets of 0.2% spread give
+       76.1 dB at worst over 20 seeds, milder than the finding's estimate, and 0.05% sets
+       78.9 dB.
      - The ``weights`` bench and the ``unit_weight_spread`` row in every ``signoff run``,
-       with the fault ``unit_cap_1pct_large`` caught on that row. A one-hot transient of
-       the extracted slice gives the same weights within 0.0011 fF (report *Extracted
-       unit weights of scdac9*). The loop bench comes with issue 7.
+       with the fault ``unit_cap_1pct_large`` caught on that row; the ``loop`` bench and
+       the ``sndr`` row. Reports *Extracted unit weights of scdac9* and *Reconstruction
+       of the paper's loop* (``python -m rimtile loop --budget``).
    * - **DR5.** A unit's plate sees TOP metal inside the core and VSS on a dummy, an edge term of
        about 0.1 to 0.15% that quad symmetry does not cancel.
      - Degrades a margin (unit_weight_spread)

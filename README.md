@@ -136,11 +136,27 @@ check-tones` then finds fs/2 for dc4_m9. The same fault in the Verilog
 (`tests/faults/dwa_pointer_off_by_one_rtl.patch`) makes the agreement test fail
 (`test_off_by_one_pointer_in_the_verilog_is_found`).
 
+## The behavioural modulator
+
+`rimtile/dsm/` holds the third-order modulator of the reference paper (section III) with
+its coefficients, OSR 64, fs 2.56 MHz and a 20 kHz band, and the slice pair as its
+nine-level DAC: the P slice at code k and the N slice at 8 - k, each through its own DWA
+pointer, with the element weights normalised to their mean. The paper does not draw its
+loop, so report *Reconstruction of the paper's loop* tries eight readings of the
+coefficients and keeps the feed-forward loop of three delaying integrators with the
+resonator b1 inside g2. With an ideal DAC it gives 122.2 dB peak SNDR at -2.5 dBFS and
+123.1 dB dynamic range (the paper: 121 dB and 123 dB). `python -m rimtile loop --peak`
+prints this beside the paper's figures, `--study` the table of candidates, and
+`--budget` the DR4 budget and the throughput. `rimtile/dsm/spectrum.py` measures SNDR,
+signal level and the largest in-band spur as *Rimtile architecture*, section 2.5,
+defines them.
+
 ## Benches
 
 | bench | what it prints | row |
 |---|---|---|
 | `weights` (`python -m rimtile weights DESIGN`, `rimtile/weights.py`) | w0_ff .. w8_ff, each element's MIM model capacitance at the corner plus its TOP-BOT coupling in the extracted slice, and `spread_pct` | `unit_weight_spread` |
+| `loop` (`python -m rimtile loop DESIGN`, `rimtile/dsm/`) | `sndr_db` with the extracted weights at -45 dBFS and fs/2048, `sndr_ideal_db` with an ideal DAC, `spur_dbfs` and `spur_seed`, the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch | `sndr`, `spur` (stretch) |
 | `cm` (`benches/cm_pair.sp`) | the input common mode of a P/N pair of slices on an ideal integrator | the project's `input_common_mode` |
 
 The weights are what the behavioural loop and the Verilog-A model will take from the
@@ -179,7 +195,8 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
 ## Layout of the project
 
-    rimtile/            the library (description, tech, magic/, views/, circuit, xschem, build, cli)
+    rimtile/            the library (description, tech, magic/, views/, dsm/, circuit, xschem, weights,
+                        check_layout, dwa, tones, build, cli)
     designs/scdac9.py   the default design
     rtl/                the DWA logic (dwa.v) and its Icarus bench
     benches/            ngspice decks and their generators
