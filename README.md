@@ -190,6 +190,10 @@ Each figure names the run that made it.
 | `make check-layout` on the slice | PASS on all five invariants (figures in the section above), 0.5 s | `.ci/run` below |
 | `.ci/run` on 2 cores, with the layout checks and three faults | 67 s wall, rc 0; 162 tests passed in 8.8 s; spec check 31 s; faults check 8 s (three faults caught); SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 40bbbb0 |
 | `.ci/run` on 2 cores, with the DWA models, the tone tests and four faults | 75 s wall, rc 0; 199 tests passed in 12.5 s; spec check 32 s; faults check 9 s (four faults caught); SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit f7f9beb |
+| SNDR at -45 dBFS, fs/2048, extracted weights (row `sndr`, at least 72 dB) | tt 79.37 dB, ss_hot 78.59 dB, ff_cold 79.42 dB; ideal DAC 80.35 dB | `signoff run signoff/scdac9.toml` in the `.ci/run` below, `spec/values.csv`; report *Reconstruction of the paper's loop* |
+| worst in-band spur of 20 weight sets of 0.5% largest mismatch (stretch row `spur`, at most -110 dBFS) | -127.46 dBFS (seed 15) | same run |
+| recomputed peak SNDR, ideal DAC (`python -m rimtile loop --peak`; printed, never gated) | 122.2 dB at -2.5 dBFS (the paper: 121 dB) | commit e6b4442 |
+| `.ci/run` on 2 cores, with the loop bench | 100 s wall, rc 0; 242 tests passed in 23.7 s; spec check 44 s; faults check 8 s; SIGNOFF OPEN on pending rows only (settling_error, inl, inl_mismatch, current not built yet) | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit e6b4442 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
