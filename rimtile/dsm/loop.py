@@ -75,20 +75,14 @@ def _ciff_nondelaying(x, u, d, c):
     return n1, n2, n3
 
 
-def _cifb_delaying(x, u, d, c):
-    x1, x2, x3 = x
-    n1 = x1 + c["g1"] * (u - c["a1"] * d)
-    n2 = x2 + c["g2"] * (x1 - c["a2"] * d) - c["b1"] * x3
-    n3 = x3 + c["g3"] * (x2 - c["a3"] * d)
-    return n1, n2, n3
-
-
-def _cifb_nondelaying(x, u, d, c):
-    x1, x2, x3 = x
-    n1 = x1 + c["g1"] * (u - c["a1"] * d)
-    n2 = x2 + c["g2"] * (n1 - c["a2"] * d) - c["b1"] * x3
-    n3 = x3 + c["g3"] * (n2 - c["a3"] * d)
-    return n1, n2, n3
+def _cifb(delaying: bool):
+    def step(x, u, d, c):
+        x1, x2, x3 = x
+        n1 = x1 + c["g1"] * (u - c["a1"] * d)
+        n2 = x2 + c["g2"] * ((x1 if delaying else n1) - c["a2"] * d) - c["b1"] * x3
+        n3 = x3 + c["g3"] * ((x2 if delaying else n2) - c["a3"] * d)
+        return n1, n2, n3
+    return step
 
 
 def _last(x, c):
@@ -105,13 +99,13 @@ STRUCTURES = (
     Structure("ciff_nondelay", "feed-forward, non-delaying integrators 2 and 3, b1 from x3 into integrator 2",
               _ciff_nondelaying, _ciff_out),
     Structure("cifb_delay", "distributed feedback (a1..a3 from the DAC), delaying integrators, b1 from x3 into 2",
-              _cifb_delaying, _last),
+              _cifb(True), _last),
     Structure("cifb_nondelay", "distributed feedback, non-delaying integrators 2 and 3, b1 from x3 into 2",
-              _cifb_nondelaying, _last),
+              _cifb(False), _last),
     Structure("ciff_delay_swapped", "feed-forward, delaying, a and g read the other way round (a gains, g weights)",
               _ciff_delaying("after"), _ciff_out, swapped=True),
     Structure("cifb_delay_swapped", "distributed feedback, delaying, a and g read the other way round",
-              _cifb_delaying, _last, swapped=True),
+              _cifb(True), _last, swapped=True),
 )
 KEPT = "ciff_delay_b1_inside_g2"   # closest to the paper (report "Reconstruction of the paper's loop")
 
