@@ -3,7 +3,11 @@
 from __future__ import annotations
 
 import argparse
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rimtile.stimulus import edge_start, selection_pwl as pwl  # noqa: E402,F401
 
 LEVELS = 9
 UNITS = 9
@@ -42,36 +46,6 @@ def selections(codes, units=UNITS):
         out.append({(ptr + j) % units for j in range(k)})
         ptr = (ptr + k) % units
     return out
-
-
-def edge_start(n: int) -> str:
-    """Start of D's ramp in cycle n, as an ngspice expression.
-
-    D moves 2 ns after PH1's rise ends on odd cycles and ends its 1 ns ramp 2 ns before
-    PH1's fall starts on even cycles, so both ends of the window are exercised."""
-    if n % 2:
-        return f"{n}/fs+3n"
-    return f"{n}/fs+tphase-3n"
-
-
-def pwl(levels_per_cycle) -> str:
-    points = ["0 0"]
-    prev = 0
-    for n, high in enumerate(levels_per_cycle):
-        if high == prev:
-            continue
-        start = edge_start(n)
-        v0, v1 = ("0", "{vdd}") if high else ("{vdd}", "0")
-        points.append(f"{{{start}}} {v0} {{{start}+1n}} {v1}")
-        prev = high
-    lines, line = [], "+ PWL("
-    for p in points:
-        if len(line) + len(p) > 100:
-            lines.append(line.rstrip())
-            line = "+ "
-        line += p + " "
-    lines.append(line.rstrip() + ")")
-    return "\n".join(lines)
 
 
 def write(path: Path, cycles: int) -> None:
