@@ -17,9 +17,15 @@ DESIGN = Description(
     placement=((0, 1, 2),
                (3, 4, 5),
                (6, 7, 8)),
-    # Baseline switch: at VREFP = 1.35 V the nMOS of TGP is nearly off at ss_hot, so TGP is
-    # sized by its pMOS; TGN at VREFN = 0.45 V conducts mainly through its nMOS. Settling
-    # at these sizes is measured in the settle bench (a later issue).
+    # Switch, sized on settling against charge and driver load. At VREFP = 1.35 V the nMOS
+    # of TGP is nearly off at ss_hot, so TGP conducts through its pMOS; TGN at VREFN = 0.45 V
+    # conducts mainly through its nMOS. At these sizes the full-scale step settles with a
+    # time constant of 0.88 ns at ss_hot (settle bench, error at 10 ns 1.2e-3 % of full
+    # scale), so 150 ns leave the error at the simulator's floor with room for the route
+    # resistance and for a larger Cu. The same gates at the kit's minimum width (0.42 um)
+    # settle with 4.4 ns, also far inside the row; the wider pMOS keeps TGP's resistance
+    # flat over the BOT swing at ss_hot, and the gates stay small against Cu (a few fF of
+    # gate charge against 209 fF) so that the drivers stay at minimum size.
     switch=Switch(
         tgp=TransmissionGate(n=Mos(w=1.0, l=0.15), p=Mos(w=2.0, l=0.15)),
         tgn=TransmissionGate(n=Mos(w=1.0, l=0.15), p=Mos(w=2.0, l=0.15)),

@@ -41,24 +41,26 @@ keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
        ``signoff sim signoff/scdac9.toml weights -j 1`` with its extraction 3.7 s)
      - under 0.1
      - under 0.1
-   * - ``settle`` (planned)
+   * - ``settle``
      - 2 cycles, then PH2 held for 5 us (about 15 cycle lengths, mostly quiet)
      - 3 corners
-     - 1.4, from the settle probe with the switch extracted "rc" at reltol 1e-6
-     - 4.3
-     - 2.2
+     - 0.25, measured (14 to 16 s a corner with its extraction, three corners side by
+       side, ``signoff sim signoff/scdac9.toml settle -j 3``, 2026-12-22)
+     - 0.8
+     - 0.4
    * - ``inl`` (planned)
      - 83 cycles
      - 3 corners + 30 samples
      - 1.7 at 1.18 s a slice-cycle (2.5 at 1.8 s, the rate with 7 runs side by side)
      - 55 (84)
      - 28 (42)
-   * - ``power`` (planned)
+   * - ``power``
      - 20 cycles
      - 3 corners
-     - 0.44 at the INL probe's rate
-     - 1.3
-     - 0.7
+     - 1.0, measured (61 s at tt alone with reltol 1e-3; 100 s with reltol 1e-4 and chgtol
+       1e-18, three corners side by side on 8 cores, 2026-12-22)
+     - 3.1
+     - 1.6
    * - ``loop``
      - 2^16 + 2^12 samples of 22 weight sets in one pass, behavioural
      - 3 corners

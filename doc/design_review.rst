@@ -33,9 +33,12 @@ only a check, a fault or the budget of CI is at stake.
    * - **DR2.** The settling sample at PH2 rise + 150 ns lands on PH2's falling edge, where TGP's
        gate charge (about 2 fC) is ten times what the row allows.
      - Blocks a row (settling_error)
-     - Clocks are PULSE sources timed from ramp starts, and the settle bench holds PH2
+     - Clocks are PWL sources timed from ramp starts, and the settle bench holds PH2
        high for 5 us and compares Q(150 ns) with Q(5 us), so no edge enters either value.
-     - Nothing yet. The settle bench and the ideal-RC tolerance test come with issue 8.
+       The charge is integrated by the simulator (a current-controlled source into 1 F).
+     - The ``settle`` bench and the ``settling_error`` row in every ``signoff run``;
+       ``tests/test_settle_power.py`` runs the same measurement on an ideal RC at errors of
+       0.011%, 0.009% and 0.003% and reads each within 0.0001% of e^(-150 ns/tau).
    * - **DR3.** The window spreads DC into bins 1 to 3, so a 4% weight offset reads about
        -27 dBFS as noise, and the DAC step is undefined.
      - Blocks a row (sndr, spur)
@@ -94,9 +97,12 @@ only a check, a fault or the budget of CI is at stake.
        9 ns at 4.2 um and 230 fF), and a minimum switch cut tenfold has no model.
      - Process only
      - None in the design: the switch and Cu are sized on their own merits, never to catch
-       the fault. If the cut switch still settles, the fault's row stays pending with the
-       analysis and three attempts.
-     - Nothing yet. The ss_hot settle run of the cut switch comes with issue 8.
+       the fault (reasons beside the sizes in ``designs/scdac9.py``). The default switch
+       settles with tau 0.88 ns at ss_hot. Cut tenfold it is 0.1 um wide, which the
+       description refuses, and cut to the kit's minimum (0.42 um) it still settles with
+       tau 4.4 ns against the 16.3 ns the row would need.
+     - The fault ``switch_width_div10`` is listed and not caught; pending row
+       ``scdac9:faults:switch_width_div10`` carries the analysis and three attempts.
    * - **DR8.** D clocked on PH2's fall changes inside PH2's ramp, NAND(PH2, D) glitches and TGP
        turns on while TGN is still on.
      - Blocks a row (inl, current)
@@ -104,9 +110,12 @@ only a check, a fault or the budget of CI is at stake.
        ENN = PH1 | !D. In the slice each Di enters its own switch cell at the row's lower
        edge and goes only to that cell's two NAND2 gates. The layout cannot enforce the
        timing itself, which stays the DWA logic's constraint.
-     - Partly. signoff's lvs on ``scdac9`` matches each Di to its own switch. The ``cm``
-       bench moves D at both ends of PH1's window but judges only the input common mode.
-       The INL and current benches come with issues 8 and 9.
+     - Partly. signoff's lvs on ``scdac9`` matches each Di to its own switch. The ``power``
+       bench moves every D at both ends of PH1's window on alternate cycles
+       (``rimtile.stimulus``) and the ``current`` row holds at every corner. A
+       break-before-make fault would add a VREFP-to-VREFN current to both references
+       alike, which the current figure includes but cannot tell apart from the BOT nets'
+       own charge. The INL bench comes with issue 9.
    * - **DR9.** Nine levels on seven units are accepted, code 8 selects an element twice and both
        DWA models agree on the wrong answer.
      - Blocks a row (sndr)
