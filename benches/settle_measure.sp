@@ -7,6 +7,9 @@
 fq 0 qint vtop 1
 cq qint 0 1
 rq qint 0 1e18
+* A DC leakage through vtop at the operating point would put I * 1e18 on qint (610 V with
+* the slice extracted "rc"), where reltol no longer resolves femtocoulombs: start it at 0.
+.ic v(qint)=0
 
 * reltol 1e-6 holds the figure to a tenth of the limit (tests/test_settle_power.py); the
 * step cap keeps a time point within 0.5 ns of every instant read
