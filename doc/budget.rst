@@ -81,8 +81,10 @@ The other parts of ``make test``:
      - 0.3, measured from a clean clone on 2 cores (15.8 s at commit 5f7b77a, 20.4 s at
        debe39a)
    * - pytest
-     - 0.2 now (199 tests in 12.5 s with the Icarus agreement runs and the layout-check
-       fixtures, timed 2-core ``.ci/run`` of commit f7f9beb)
+     - 1.5 now (249 tests and one listed miss in 86.6 s, most of it the power bench at tt
+       on the extracted slice and the loop tests, timed 2-core ``.ci/run`` of commit 05419f8)
+   * - signoff's spec check (weights, loop, cm, settle and power at three corners)
+     - 2.9, measured in the same run (172 s)
    * - drc, lvs, pex and lef of the cells
      - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
        ``.ci/run`` of commit debe39a

@@ -157,7 +157,16 @@ defines them.
 |---|---|---|
 | `weights` (`python -m rimtile weights DESIGN`, `rimtile/weights.py`) | w0_ff .. w8_ff, each element's MIM model capacitance at the corner plus its TOP-BOT coupling in the extracted slice, and `spread_pct` | `unit_weight_spread` |
 | `loop` (`python -m rimtile loop DESIGN`, `rimtile/dsm/`) | `sndr_db` with the extracted weights at -45 dBFS and fs/2048, `sndr_ideal_db` with an ideal DAC, `spur_dbfs` and `spur_seed`, the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch | `sndr`, `spur` (stretch) |
+| `settle` (`benches/settle.sp`) | `error_pct_fs`, the charge into an ideal virtual ground at 150 ns against its value at 5 us for a full-scale step (code 0, then 8 with that PH2 held 5 us), in % of the step; also the errors at 10 and 30 ns | `settling_error` |
+| `power` (`benches/power.sp`) | `i_total_ua`, the mean current from VDD plus the mean magnitudes from VREFP and VREFN over 18 cycles of code 8 through the DWA rotation, and each part | `current` |
 | `cm` (`benches/cm_pair.sp`) | the input common mode of a P/N pair of slices on an ideal integrator | the project's `input_common_mode` |
+
+The transistor-level benches instantiate the extracted slice by name and take the clocks
+and selection bits from `benches/gen_slice_stim.py` (`rimtile/stimulus.py`): phases timed
+from the start of their ramps, D moving inside PH1 at both ends of its window on
+alternate cycles. The settling charge is integrated by the simulator itself (a
+current-controlled source into 1 F, `benches/settle_measure.sp`), and
+`tests/test_settle_power.py` runs the same measurement on an ideal RC.
 
 The weights are what the behavioural loop and the Verilog-A model will take from the
 layout. Two studies gate nothing and stay out of CI: the one-hot transient that measures
@@ -194,6 +203,10 @@ Each figure names the run that made it.
 | worst in-band spur of 20 weight sets of 0.5% largest mismatch (stretch row `spur`, at most -110 dBFS) | -127.46 dBFS (seed 15) | same run |
 | recomputed peak SNDR, ideal DAC (`python -m rimtile loop --peak`; printed, never gated) | 122.2 dB at -2.5 dBFS (the paper: 121 dB) | commit e6b4442 |
 | `.ci/run` on 2 cores, with the loop bench | 100 s wall, rc 0; 242 tests passed in 23.7 s; spec check 44 s; faults check 8 s; SIGNOFF OPEN on pending rows only (settling_error, inl, inl_mismatch, current not built yet) | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit e6b4442 |
+| settling error of the full-scale step at 150 ns (row `settling_error`, at most 0.01% of full scale), extracted | 0 at tt, ss_hot and ff_cold (the simulator's floor; at 10 ns 6.6e-5, 1.2e-3 and 7.7e-5 %, tau 0.88 ns at ss_hot) | `signoff run` in the `.ci/run` below, `spec/values.csv`; settle logs |
+| current from VDD, VREFP and VREFN, code 8 through the rotation (row `current`, at most 20 uA), extracted | tt 9.666 uA, ss_hot 10.878 uA, ff_cold 8.929 uA (VDD 0.93 uA and each reference 4.36 uA at tt) | same run |
+| switch-width fault (`switch_width_div10`) | not caught; pending row `scdac9:faults:switch_width_div10` with the analysis and three attempts (cut to 0.42 um: tau 4.44 ns "c", 4.85 ns "rc" at ss_hot, against 16.3 ns needed) | `signoff run` below, faults check |
+| `.ci/run` on 2 cores, with the settle and power benches | 285 s wall, rc 0; 249 tests passed and 1 listed miss in 86.6 s; spec check 172 s; SIGNOFF OPEN on pending rows only (inl, inl_mismatch not built; the switch-width fault) | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 05419f8 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
