@@ -141,7 +141,9 @@ all three. We take "c" wherever a bench reads only capacitance or settled charge
        exponent of the error. At the default sizes the error stays at the simulator's
        floor either way (settle probe at ss_hot: 2.9 ppm of the step with "c", 0 with the
        switch "rc"); under the switch-width fault it matters.
-     - Not decided. The settle bench, which runs on the whole slice, decides it.
+     - "c" on the slice. The settle bench reads 0 at every corner with "c"; on the
+       switch cut to 0.42 um at ss_hot, "rc" gave tau 4.85 ns against 4.44 ns with "c"
+       (9% more) but took 348 s against 14 s, and both left the error at the floor.
    * - ``inl.inl_pct_fs``
      - Where each switch's injection goes, slightly. The INL probe at tt gave per-code
        errors that differ by at most 0.0037% of full scale between the switch "c" and
