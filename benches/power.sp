@@ -12,12 +12,13 @@ xdut top vrefp vrefn d0 d1 d2 d3 d4 d5 d6 d7 d8 ph1 ph2 vdd 0 scdac9
 
 .include $ROOT/benches/power_stim.sp
 
-* mean currents need about 0.1%: reltol 1e-3 reads 9.666 uA at tt against 9.656 uA with
-* reltol 1e-4 and chgtol 1e-18, in 61 s instead of 100 s
+* Mean currents need about 1%. reltol 1e-3 reads 9.636 uA at tt against 9.656 uA with
+* reltol 1e-4 and chgtol 1e-18, in 4.5 s instead of 22 s. Without a step cap ngspice
+* limits the step to tstep (0.1 ns here) and the run takes 61 s.
 .options reltol=1e-3
 .csparam cs_from={warmup/fs}
 .csparam cs_to={(warmup + measured)/fs}
-.tran 0.1n {(warmup + measured)/fs}
+.tran 1n {(warmup + measured)/fs} 0 5n
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@
   check-layout GDS                                             the array's layout invariants
   check-tones                                                  the DWA tone cases of the reference paper
   loop [DESIGN.py] [--peak | --study | --budget]               the behavioural modulator (bench under signoff)
+  inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
 """
 from __future__ import annotations
 
@@ -38,6 +39,9 @@ def main(argv=None) -> int:
     lp.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
     lp.add_argument("--header", help="default $SIGNOFF_HEADER, else the kit's typical corner")
     lp.add_argument("--workdir", help="default $SIGNOFF_DIR")
+    il = sub.add_parser("inl", help="endpoint INL from the inl bench's charges (its post)")
+    il.add_argument("design")
+    il.add_argument("charges", nargs="?", help="default $SIGNOFF_DIR/inl_charges.txt")
     args = ap.parse_args(argv)
     if args.cmd == "loop" and (args.peak or args.study or args.budget):
         from .dsm import bench, study
@@ -60,6 +64,9 @@ def main(argv=None) -> int:
     if args.cmd == "weights":
         from .weights import main as weights_main
         return weights_main(d, args.netlist, args.header, args.workdir)
+    if args.cmd == "inl":
+        from .inl import main as inl_main
+        return inl_main(d, args.charges)
     if args.cmd == "loop":
         from .dsm.bench import bench
         return bench(d, args.netlist, args.header, args.workdir)
