@@ -48,12 +48,14 @@ keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
        side, ``signoff sim signoff/scdac9.toml settle -j 3``, 2026-12-22)
      - 0.8
      - 0.4
-   * - ``inl`` (planned)
+   * - ``inl``
      - 83 cycles
      - 3 corners + 30 samples
-     - 1.7 at 1.18 s a slice-cycle (2.5 at 1.8 s, the rate with 7 runs side by side)
-     - 55 (84)
-     - 28 (42)
+     - 0.64, measured (38 s at tt alone on one core with reltol 1e-3; the 33 runs took
+       3 min 42 s on 8 cores side by side, ``signoff sim signoff/scdac9.toml inl``,
+       2026-12-22)
+     - 21 (33 runs, 25 CPU-minutes on 8 cores side by side)
+     - 11 to 13
    * - ``power``
      - 20 cycles
      - 3 corners
@@ -95,14 +97,13 @@ The other parts of ``make test``:
        faults``, 2026-12-22) and 9 s inside the timed 2-core ``.ci/run``; the switch-width
        fault planned, about 3, most of it its three settle runs
 
-Projection for the whole specification: about 37 minutes on 2 cores at the INL probe's
-rate for a run alone, and about 52 minutes at the rate seen with runs side by side. The
-second figure leaves too little room under 60 minutes, so the INL bench should not run
-83 cycles in each of its 33 runs. The plan allows a shorter bench (element weights from
-one-hot cycles plus a code-dependent part). At 29 cycles a run, for example, the INL
-bench would take 10 to 15 minutes on 2 cores and the whole ``make test`` 20 to 25. The INL
-bench's own issue decides its length and shows the shorter bench equal to the full one
-within 0.005% of full scale at tt.
+The projection above assumed about 1.2 s of simulation per slice-cycle, and the first
+settle and power decks ran at 3 to 5 s a cycle. The cause was ngspice's default step cap:
+without an explicit one it limits every step to the deck's tstep (0.1 ns). With a 5 ns cap
+the power deck went from 61 s to 4.5 s and the INL deck takes about 0.46 s a cycle. The
+INL bench therefore runs the full 83 cycles in each of its 33 runs, and no shortened bench
+was needed (*Rimtile architecture*, section 6.4, allows one only when the budget asks for
+it). The timed CI run with every bench is in the README.
 
 The timed ``.ci/run`` with the whole slice laid out (2026-12-22, commit debe39a, clean
 clone, empty HOME, pinned to 2 cores) took 64 s, and its figures are in the README.

@@ -129,10 +129,13 @@ only a check, a fault or the budget of CI is at stake.
    * - **DR10.** ``make test`` may take more than 60 minutes on a 2-core CI machine once the INL
        bench's 33 runs are in.
      - Process only
-     - The ``cm`` bench runs 13 cycles on cells extracted with "c", and the INL bench is
-       planned from a measured cost per slice-cycle (``doc/budget.rst``).
+     - Every bench's deck caps the time step explicitly (without it ngspice steps at
+       tstep, 0.1 ns), and the accuracy options were chosen against a tighter run: the
+       INL deck at reltol 1e-3 takes 38 s for its 83 cycles on one core and moves no code's
+       error by more than 0.0010% of full scale. The INL bench keeps its full 83 cycles.
+       Layout faults build with ``make layout``.
      - The timed 2-core ``.ci/run`` in the README and the budget table in
-       ``doc/budget.rst``. The INL bench's own timed run comes with issue 9.
+       ``doc/budget.rst``, each bench's ``minutes`` from a timed run.
    * - **Second review, case 1.** A P/N pair selects 8 units every cycle, so with TOP reset to vcm each integrator
        input takes a constant common-mode charge and climbs to 1.3 V.
      - Blocks a row (input_common_mode)
