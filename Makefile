@@ -9,8 +9,8 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all views layout check-layout check-tones test pytest signoff clean
-all: views
+.PHONY: all views layout datasheet check-layout check-tones test pytest signoff clean
+all: views datasheet
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,14 +18,21 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# schematics and symbols (xschem), layouts (Magic), LEF abstracts, the slice's extracted netlist
+# schematics and symbols (xschem), layouts (Magic), LEF abstracts, the slice's extracted netlist,
+# the Verilog-A model with its weights and its OSDI
 views: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT)
 	$(SIGNOFF) extract signoff/$(NAME).toml $(NAME)
+	$(PY) -m rimtile veriloga $(DESIGN) --netlist build/extracted/$(NAME).spice --out $(OUT)
 
 # what a layout fault needs: schematics, layouts and abstracts, no extraction
 layout: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT) --views schematic,layout,lef
+
+# the datasheet, with the figures of the last sign-off run in build/signoff (make test
+# writes it again after its run)
+datasheet: views
+	$(PY) -m rimtile datasheet $(DESIGN)
 
 # Rimtile's own checks of the built slice's GDS: units, dummy ring, common centroid, guard
 # ring, matched routes
@@ -47,6 +54,7 @@ test: views
 	$(PY) -m pytest -q
 	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds
 	$(SIGNOFF) run signoff/$(NAME).toml
+	$(PY) -m rimtile datasheet $(DESIGN)
 
 clean:
 	rm -rf build

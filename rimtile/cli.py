@@ -6,6 +6,8 @@
   check-tones                                                  the DWA tone cases of the reference paper
   loop [DESIGN.py] [--peak | --study | --budget]               the behavioural modulator (bench under signoff)
   inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
+  veriloga DESIGN.py --netlist F [--out DIR]                   Verilog-A model with the extracted weights, and its OSDI
+  datasheet DESIGN.py [--out DIR]                              the datasheet (figures of the last sign-off run)
 """
 from __future__ import annotations
 
@@ -42,6 +44,13 @@ def main(argv=None) -> int:
     il = sub.add_parser("inl", help="endpoint INL from the inl bench's charges (its post)")
     il.add_argument("design")
     il.add_argument("charges", nargs="?", help="default $SIGNOFF_DIR/inl_charges.txt")
+    va = sub.add_parser("veriloga", help="Verilog-A model with the extracted weights, compiled by OpenVAF")
+    va.add_argument("design")
+    va.add_argument("--netlist", required=True)
+    va.add_argument("--out", default=None, help="folder (default build/NAME)")
+    ds = sub.add_parser("datasheet", help="the datasheet, with the figures of the last sign-off run")
+    ds.add_argument("design")
+    ds.add_argument("--out", default=None, help="folder (default build/NAME/datasheet)")
     args = ap.parse_args(argv)
     if args.cmd == "loop" and (args.peak or args.study or args.budget):
         from .dsm import bench, study
@@ -64,6 +73,12 @@ def main(argv=None) -> int:
     if args.cmd == "weights":
         from .weights import main as weights_main
         return weights_main(d, args.netlist, args.header, args.workdir)
+    if args.cmd == "datasheet":
+        from .datasheet import main as datasheet_main
+        return datasheet_main(d, ".", args.out)
+    if args.cmd == "veriloga":
+        from .views.veriloga import main as va_main
+        return va_main(d, args.netlist, args.out or f"build/{d.name}", f"build/{d.name}/veriloga")
     if args.cmd == "inl":
         from .inl import main as inl_main
         return inl_main(d, args.charges)

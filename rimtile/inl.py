@@ -44,6 +44,13 @@ def read_charges(path: Path, count: int) -> np.ndarray:
         if not np.isfinite(value):
             raise InlError(f"{path}:{number}: charge {m.group(2)} is not finite")
         rows[int(m.group(1))] = value
+    # a vector of one element prints as "charge = value"
+    single = re.findall(r"^charge\s*=\s*(\S+)\s*$", text, re.M)
+    if not table and len(single) == 1:
+        try:
+            rows[0] = float(single[0])
+        except ValueError:
+            raise InlError(f"{path}: '{single[0]}' is not a number") from None
     if sorted(rows) != list(range(count)):
         raise InlError(f"{path}: {len(rows)} charges, not {count} (indices 0..{count - 1})")
     return np.array([rows[i] for i in range(count)])

@@ -174,7 +174,7 @@ def model_capacitance(devices: list[Device], header: Path, workdir: Path, timeou
     """Each MIM device's capacitance (F) under a model header: ngspice's small-signal current at
     AC_FREQ, one source per device, so a mismatch draw in the header reaches every device."""
     workdir.mkdir(parents=True, exist_ok=True)
-    lines = ["weights: MIM model capacitance", f".include {header}"]
+    lines = ["weights: MIM model capacitance", f".include {Path(header).resolve()}"]
     for k, dev in enumerate(devices):
         params = " ".join(f"{key}={value}" for key, value in dev.params.items())
         lines += [f"vsrc{k} n{k} 0 dc 0 ac 1", f"xdev{k} n{k} 0 {dev.model} {params}".rstrip()]

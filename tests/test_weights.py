@@ -154,3 +154,10 @@ def test_kit_model_against_hand_figure(tmp_path, process, rescap, temp, hand_ff)
 def test_unknown_kit_corner():
     with pytest.raises(weights.WeightsError):
         weights.kit_header("nokit", "nom", 27)
+
+
+def test_header_given_by_a_relative_path(tmp_path, monkeypatch):
+    (tmp_path / "h.spice").write_text(MODEL.read_text())
+    monkeypatch.chdir(tmp_path)
+    w, _ = weights.weights(CASES / "rc_pieces.spice", "scdac9", 9, Path("h.spice"), Path("work"))
+    assert round(w[4] * 1e15, 9) == 51.5
