@@ -151,6 +151,18 @@ prints this beside the paper's figures, `--study` the table of candidates, and
 signal level and the largest in-band spur as *Rimtile architecture*, section 2.5,
 defines them.
 
+## Verilog-A model and datasheet
+
+`make` also writes `build/scdac9/scdac9.va`, a Verilog-A model of the slice with the
+extracted weights at the typical corner as parameters `w0` .. `w8` (farads), each element a
+capacitor between an internal BOTi and TOP with switch conductances driven by D, PH1 and
+PH2 (`rimtile/views/veriloga.py`), and compiles it with OpenVAF to `build/scdac9/scdac9.osdi`.
+In ngspice it is loaded with `pre_osdi` and instantiated as an `N` device with a `.model`
+of type `scdac9`. `make datasheet` (part of `make`) writes `build/scdac9/datasheet/` with
+the pins, the corners, every row of the specification with the figures of the last sign-off
+run, the weights, a picture of the layout and the loop's spectrum at -45 dBFS (report *The
+datasheet*). Both are built, never committed.
+
 ## Benches
 
 | bench | what it prints | row |
@@ -159,6 +171,7 @@ defines them.
 | `loop` (`python -m rimtile loop DESIGN`, `rimtile/dsm/`) | `sndr_db` with the extracted weights at -45 dBFS and fs/2048, `sndr_ideal_db` with an ideal DAC, `spur_dbfs` and `spur_seed`, the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch | `sndr`, `spur` (stretch) |
 | `settle` (`benches/settle.sp`) | `error_pct_fs`, the charge into an ideal virtual ground at 150 ns against its value at 5 us for a full-scale step (code 0, then 8 with that PH2 held 5 us), in % of the step; also the errors at 10 and 30 ns | `settling_error` |
 | `power` (`benches/power.sp`) | `i_total_ua`, the mean current from VDD plus the mean magnitudes from VREFP and VREFN over 18 cycles of code 8 through the DWA rotation, and each part | `current` |
+| `inl` (`benches/inl.sp`, post `python -m rimtile inl DESIGN`) | `inl_pct_fs`, the endpoint INL worst over the nine codes and nine DWA pointers, with `inl_code` and `inl_pointer` where it sits; the deck writes the 81 charges to `inl_charges.txt` | `inl`, `inl_mismatch` (30 fixed-seed samples at tt) |
 | `cm` (`benches/cm_pair.sp`) | the input common mode of a P/N pair of slices on an ideal integrator | the project's `input_common_mode` |
 
 The transistor-level benches instantiate the extracted slice by name and take the clocks
