@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all views layout datasheet check-layout check-tones test pytest signoff clean
+.PHONY: all views layout datasheet crossings check-layout check-tones test pytest signoff clean
 all: views datasheet
 
 $(VENV)/.done: pyproject.toml
@@ -43,6 +43,14 @@ check-layout: $(VENV)/.done
 check-tones: $(VENV)/.done
 	$(PY) -m rimtile check-tones
 	$(PY) -m pytest -q tests/test_dwa_tones.py
+
+# every bench once at the four crossings of the specification's ranges (not in CI)
+CROSSINGS ?= ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
+JOBS      ?= 2
+crossings: views
+	$(SIGNOFF) sim signoff/$(NAME)_cross.toml weights settle power inl loop cm --corner $(CROSSINGS) \
+		--samples 0 -j $(JOBS) --out build/crossings
+	$(PY) benches/crossings_table.py build/crossings/spec/values.csv
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q
