@@ -17,7 +17,9 @@ data weighted averaging over nine unit elements (one more than nine levels need)
     make test    # the tests (pytest), then `signoff run signoff/scdac9.toml`
 
 `make layout` rebuilds only layouts, schematics and LEF, and `make check-layout` runs the
-project's own layout checks on the built slice. `.ci/run` is what CI runs: it installs
+project's own layout checks on the built slice. `make crossings` runs every bench at the
+four crossings of the specification's ranges that the locked corners leave out
+(`signoff/scdac9_cross.toml`, report *Corner crossings of scdac9*); CI does not run it. `.ci/run` is what CI runs: it installs
 what the project uses, runs `make test` and prints `signoff/pending`.
 
 ## Tools it needs
@@ -231,6 +233,7 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
     rtl/                the DWA logic (dwa.v) and its Icarus bench
     benches/            ngspice decks and their generators
     signoff/            scdac9.toml (cells, benches, faults), scdac9.limits.toml (locked copy), pending,
-                        scdac9_study.toml (studies that gate nothing, not run in CI)
+                        scdac9_study.toml (studies that gate nothing), scdac9_cross.toml (the
+                        crossings); neither of the last two runs in CI
     tests/              pytest
     doc/                design_review.rst, budget.rst, misses.md, reports/
