@@ -85,8 +85,10 @@ The other parts of ``make test``:
    * - pytest
      - 1.5 now (249 tests and one listed miss in 86.6 s, most of it the power bench at tt
        on the extracted slice and the loop tests, timed 2-core ``.ci/run`` of commit 05419f8)
-   * - signoff's spec check (weights, loop, cm, settle and power at three corners)
-     - 2.9, measured in the same run (172 s)
+   * - signoff's spec check (weights, loop, cm, settle, power and inl at three corners, and
+       inl's 30 samples)
+     - 13.5, measured in the timed 2-core ``.ci/run`` of commit b4e4367 (811 s; the whole
+       ``.ci/run`` 896 s)
    * - drc, lvs, pex and lef of the cells
      - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
        ``.ci/run`` of commit debe39a

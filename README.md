@@ -222,6 +222,13 @@ Each figure names the run that made it.
 | current from VDD, VREFP and VREFN, code 8 through the rotation (row `current`, at most 20 uA), extracted | tt 9.666 uA, ss_hot 10.878 uA, ff_cold 8.929 uA (VDD 0.93 uA and each reference 4.36 uA at tt) | same run |
 | switch-width fault (`switch_width_div10`) | not caught; pending row `scdac9:faults:switch_width_div10` with the analysis and three attempts (cut to 0.42 um: tau 4.44 ns "c", 4.85 ns "rc" at ss_hot, against 16.3 ns needed) | `signoff run` below, faults check |
 | `.ci/run` on 2 cores, with the settle and power benches | 285 s wall, rc 0; 249 tests passed and 1 listed miss in 86.6 s; spec check 172 s; SIGNOFF OPEN on pending rows only (inl, inl_mismatch not built; the switch-width fault) | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 05419f8 |
+| static endpoint INL (row `inl`, at most 0.05% of full scale), extracted | tt 0.00225%, ss_hot 0.00338%, ff_cold 0.00269% (code 7, pointer 8 at each) | `signoff run` in the `.ci/run` below, `spec/values.csv` |
+| INL under 30 fixed-seed mismatch samples at tt (row `inl_mismatch`) | worst 0.0217% (sample 24), least 0.0054% | same run |
+| current with the step-capped power deck (row `current`) | tt 9.636 uA, ss_hot 10.912 uA, ff_cold 8.861 uA | same run |
+| Verilog-A model against the hand sum of weights, all 81 codes and pointers (fixture weights) | within 3.3e-5% of full scale (test allows 0.01%) | `tests/test_veriloga.py` in the same run |
+| Verilog-A model against the extracted slice, code 4 at pointer 0, tt | 752.617 fC both, difference 1.2e-8% of full scale (test allows 0.05%) | `tests/test_veriloga.py`, and the INL charges of the same run |
+| every bench at the four crossings (`make crossings`) | every row holds; worst INL 0.0037% (ss_fast_passives), largest current 11.13 uA (ff_hot_low) | report *Corner crossings of scdac9* |
+| `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
