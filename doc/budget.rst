@@ -83,8 +83,8 @@ The other parts of ``make test``:
      - 0.3, measured from a clean clone on 2 cores (15.8 s at commit 5f7b77a, 20.4 s at
        debe39a)
    * - pytest
-     - 1.5 now (249 tests and one listed miss in 86.6 s, most of it the power bench at tt
-       on the extracted slice and the loop tests, timed 2-core ``.ci/run`` of commit 05419f8)
+     - 0.8 (266 tests and one listed miss in 46.2 s, with a power-bench run and the
+       Verilog-A and transistor runs of code 4, timed 2-core ``.ci/run`` of commit b4e4367)
    * - signoff's spec check (weights, loop, cm, settle, power and inl at three corners, and
        inl's 30 samples)
      - 13.5, measured in the timed 2-core ``.ci/run`` of commit b4e4367 (811 s; the whole
