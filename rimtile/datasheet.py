@@ -57,11 +57,10 @@ def spectrum_png(w: list[float], png: Path) -> tuple[Path, float]:
     run = loop.simulate(loop.structure(loop.KEPT), -45.0, weights=np.array(w) / np.mean(w))
     v = run.v[0]
     m = spectrum.measure(v)
-    x = np.abs(np.fft.rfft(v * spectrum.window(len(v)))) ** 2
-    full = (spectrum.FULL_SCALE / 2 * np.sum(spectrum.window(len(v)))) ** 2
-    f = np.arange(len(x)) * loop.FS / len(v)
+    level = spectrum.bins_dbfs(v)
+    f = np.arange(len(level)) * loop.FS / len(v)
     fig, ax = plt.subplots(figsize=(8, 4.5))
-    ax.semilogx(f[1:], 10 * np.log10(x[1:] / full + 1e-30), lw=0.6)
+    ax.semilogx(f[1:], np.maximum(level[1:], -300), lw=0.6)
     ax.axvline(loop.FS / (2 * loop.OSR), color="grey", ls="--", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("dBFS (one bin)")
@@ -79,10 +78,7 @@ def write(d: Description, root: Path, out: Path) -> Path:
     limits = tomllib.loads((root / "signoff" / f"{d.name}.limits.toml").read_text())
     values_csv = root / "build" / "signoff" / d.name / "spec" / "values.csv"
     values = read_values(values_csv) if values_csv.is_file() else {}
-    netlist = root / "build" / "extracted" / f"{d.name}.spice"
-    header = out / "tt_header.spice"
-    header.write_text(weights_mod.kit_header("tt", "nom", 27))
-    w, _ = weights_mod.weights(netlist, d.name, d.units, header, out / "weights")
+    w = weights_mod.typical(root / "build" / "extracted" / f"{d.name}.spice", d, out / "weights")
     layout_png(root / "build" / d.name / f"{d.name}.gds", out / "layout.png")
     _, sndr = spectrum_png(w, out / "spectrum.png")
 

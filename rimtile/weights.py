@@ -251,6 +251,16 @@ def kit_header(process: str, rescap: str, temp: float, pdk_root: str | None = No
     return "\n".join(lines) + "\n"
 
 
+def typical(netlist: Path, d, workdir: Path) -> list[float]:
+    """The weights of a design's extracted slice under the kit's typical corner, for the
+    views made outside signoff (the Verilog-A model, the datasheet)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "tt_header.spice"
+    header.write_text(kit_header("tt", "nom", 27))
+    return weights(Path(netlist), d.name, d.units, header, workdir)[0]
+
+
 def main(d, netlist: str | None, header: str | None, workdir: str | None) -> int:
     """The weights bench of description d: prints w0_ff .. w{n-1}_ff, mean_ff and spread_pct."""
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")

@@ -40,11 +40,11 @@ def bench(d, netlist: str | None, header: str | None, workdir: str | None) -> in
     work.mkdir(parents=True, exist_ok=True)
     header = header or os.environ.get("SIGNOFF_HEADER")
     try:
-        if not header:
-            # the weights are normalised to their mean, so the typical corner's model serves
-            header = str(work / "tt_header.spice")
-            Path(header).write_text(weights_mod.kit_header("tt", "nom", 27))
-        w, _ = weights_mod.weights(Path(netlist), d.name, d.units, Path(header), work)
+        # the weights are normalised to their mean, so without a corner the typical one serves
+        if header:
+            w, _ = weights_mod.weights(Path(netlist), d.name, d.units, Path(header), work)
+        else:
+            w = weights_mod.typical(Path(netlist), d, work)
     except weights_mod.WeightsError as e:
         print(f"loop: {e}", file=sys.stderr)
         return 1

@@ -66,6 +66,14 @@ def _check(v) -> np.ndarray:
     return v
 
 
+def bins_dbfs(v) -> np.ndarray:
+    """Every bin of the windowed record 0..N/2, in dBFS of a full-scale sine's largest bin."""
+    v = _check(v)
+    power = np.abs(np.fft.rfft(v * _WINDOW, axis=-1)) ** 2
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(power / _FULL_BIN)
+
+
 def measure(v) -> Measurement:
     """Figures of one record (1-D, floats) or of one record per row (2-D, arrays).
 

@@ -89,11 +89,8 @@ def main(d: Description, netlist: str, out: str, workdir: str | None = None) -> 
 
     from .. import weights as weights_mod
     work = Path(workdir or tempfile.mkdtemp(prefix="veriloga"))
-    work.mkdir(parents=True, exist_ok=True)
-    header = work / "tt_header.spice"
     try:
-        header.write_text(weights_mod.kit_header("tt", "nom", 27))
-        w, _ = weights_mod.weights(Path(netlist), d.name, d.units, header, work)
+        w = weights_mod.typical(Path(netlist), d, work)
         va, osdi = build(d, w, Path(out))
     except (weights_mod.WeightsError, VerilogAError) as e:
         print(f"veriloga: {e}", file=sys.stderr)
