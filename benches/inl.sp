@@ -15,11 +15,7 @@ xdut top vrefp vrefn d0 d1 d2 d3 d4 d5 d6 d7 d8 ph1 ph2 vdd 0 scdac9
 
 .include $ROOT/benches/inl_stim.sp
 
-* running charge out of TOP, integrated by the simulator (1 V on qint is 1 C)
-fq 0 qint vtop 1
-cq qint 0 1
-rq qint 0 1e18
-.ic v(qint)=0
+.include $ROOT/benches/charge_integrator.sp
 
 * Options against a run with trtol=1 added at tt: reltol 1e-3 moves no code's error by more
 * than 0.0010% of full scale (38 s on one core), reltol 1e-4 by 0.00013% (86 s). Both lie

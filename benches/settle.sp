@@ -18,5 +18,6 @@ xdut top vrefp vrefn d0 d1 d2 d3 d4 d5 d6 d7 d8 ph1 ph2 vdd 0 scdac9
 .param t_step={step_cycle/fs + tphase + (1/fs - 2*tphase)/2}
 .param t_end={t_step + hold}
 
+.include $ROOT/benches/charge_integrator.sp
 .include $ROOT/benches/settle_measure.sp
 .end

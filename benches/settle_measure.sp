@@ -1,15 +1,8 @@
 * Settling measurement, shared by benches/settle.sp and its test on an ideal RC.
-* The including deck has the ideal virtual ground vtop and the parameters t_step (start of
-* the step) and t_end (the settled instant).
+* The including deck has the ideal virtual ground vtop, the charge integrator of
+* benches/charge_integrator.sp and the parameters t_step (start of the step) and t_end (the
+* settled instant).
 
-* running charge out of TOP, integrated by the simulator (1 V on qint is 1 C); the
-* resistor only gives the node a DC path
-fq 0 qint vtop 1
-cq qint 0 1
-rq qint 0 1e18
-* A DC leakage through vtop at the operating point would put I * 1e18 on qint (610 V with
-* the slice extracted "rc"), where reltol no longer resolves femtocoulombs: start it at 0.
-.ic v(qint)=0
 
 * reltol 1e-6 holds the figure to a tenth of the limit (tests/test_settle_power.py); the
 * step cap keeps a time point within 0.5 ns of every instant read

@@ -36,11 +36,7 @@ vd8 d8 0 PWL(0 0 {9*period+early} 0 {9*period+early+1n} {vdd})
 
 xdut top vrefp vrefn d0 d1 d2 d3 d4 d5 d6 d7 d8 ph1 ph2 vdd 0 scdac9
 
-* running charge from TOP into the virtual ground, integrated by the simulator (1 V = 1 C);
-* the resistor only gives the node a DC path
-fq 0 qint vtop 1
-cq qint 0 1
-rq qint 0 1e18
+.include $ROOT/benches/charge_integrator.sp
 
 * Trapezoidal integration with tight tolerances. A chgtol under its default stops the run at
 * the first PH2 edge with a too-small timestep on a D source.

@@ -12,6 +12,7 @@ from rimtile import weights
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "benches" / "settle_measure.sp"
+INTEGRATOR = ROOT / "benches" / "charge_integrator.sp"
 RC = ROOT / "tests" / "cases" / "settle_rc.sp"
 LIMIT_PCT = 0.01
 
@@ -26,7 +27,7 @@ def ngspice(deck: Path) -> dict[str, float]:
 
 
 def rc_deck(tmp_path, **params) -> Path:
-    text = RC.read_text().replace("MEASURE", str(MEASURE))
+    text = RC.read_text().replace("MEASURE", str(MEASURE)).replace("INTEGRATOR", str(INTEGRATOR))
     for name, value in params.items():
         text, n = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
         assert n == 1, name

@@ -13,5 +13,6 @@ r1 in bot {tau/c}
 c1 bot top {c}
 vtop top 0 {vcm}
 
+.include INTEGRATOR
 .include MEASURE
 .end
