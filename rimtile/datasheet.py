@@ -12,6 +12,7 @@ import numpy as np
 
 from . import circuit, weights as weights_mod
 from .description import Description
+from .dsm import bench as loop_bench
 
 PIN_MEANING = {
     "TOP": "summing node, to the integrator's virtual ground",
@@ -48,31 +49,6 @@ def layout_png(gds: Path, png: Path) -> Path:
     return png
 
 
-def spectrum_png(w: list[float], png: Path) -> tuple[Path, float]:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    from .dsm import loop, spectrum
-    run = loop.simulate(loop.structure(loop.KEPT), -45.0, weights=np.array(w) / np.mean(w))
-    v = run.v[0]
-    m = spectrum.measure(v)
-    level = spectrum.bins_dbfs(v)
-    f = np.arange(len(level)) * loop.FS / len(v)
-    fig, ax = plt.subplots(figsize=(8, 4.5))
-    ax.semilogx(f[1:], np.maximum(level[1:], -300), lw=0.6)
-    ax.axvline(loop.FS / (2 * loop.OSR), color="grey", ls="--", lw=0.8)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("dBFS (one bin)")
-    ax.set_ylim(-200, 10)
-    ax.set_title(f"loop output at -45 dBFS, fs/2048, extracted weights: SNDR {m.sndr_db:.1f} dB")
-    ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    fig.savefig(png, dpi=110)
-    plt.close(fig)
-    return png, float(m.sndr_db)
-
-
 def write(d: Description, root: Path, out: Path) -> Path:
     out.mkdir(parents=True, exist_ok=True)
     limits = tomllib.loads((root / "signoff" / f"{d.name}.limits.toml").read_text())
@@ -80,7 +56,7 @@ def write(d: Description, root: Path, out: Path) -> Path:
     values = read_values(values_csv) if values_csv.is_file() else {}
     w = weights_mod.typical(root / "build" / "extracted" / f"{d.name}.spice", d, out / "weights")
     layout_png(root / "build" / d.name / f"{d.name}.gds", out / "layout.png")
-    _, sndr = spectrum_png(w, out / "spectrum.png")
+    _, sndr = loop_bench.spectrum_png(d, w, out / "spectrum.png")
 
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"# {d.name} datasheet", "",

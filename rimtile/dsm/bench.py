@@ -96,3 +96,29 @@ def budget() -> int:
         print(f"throughput, {trials} trial{'s' if trials > 1 else ''} in one pass: {samples * trials / took:.3g} "
               f"samples/s ({took:.1f} s for {samples} samples each, one core of {os.cpu_count()})")
     return 0
+
+
+def spectrum_png(d, w: list[float], png: Path) -> tuple[Path, float]:
+    """The loop's output spectrum at -45 dBFS with one weight vector for both slices, as a picture."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from . import spectrum
+    run = loop.simulate(loop.structure(loop.KEPT), -45.0, weights=np.array(w) / np.mean(w))
+    v = run.v[0]
+    m = spectrum.measure(v)
+    level = spectrum.bins_dbfs(v)
+    f = np.arange(len(level)) * loop.FS / len(v)
+    fig, ax = plt.subplots(figsize=(8, 4.5))
+    ax.semilogx(f[1:], np.maximum(level[1:], -300), lw=0.6)
+    ax.axvline(loop.FS / (2 * loop.OSR), color="grey", ls="--", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("dBFS (one bin)")
+    ax.set_ylim(-200, 10)
+    ax.set_title(f"loop output at -45 dBFS, fs/2048, extracted weights: SNDR {m.sndr_db:.1f} dB")
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+    return png, float(m.sndr_db)
