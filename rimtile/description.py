@@ -20,6 +20,9 @@ from typing import Any, Mapping
 from . import tech
 
 
+PITCH_SEARCH_STEPS = 1000      # 10 nm steps above the plate's own pitch, 10 um in all
+
+
 class DescriptionError(ValueError):
     """A description that cannot be drawn; the message starts with the field's name."""
 
@@ -71,6 +74,13 @@ def check_elements(levels: int, units: int, osr: int) -> str:
         raise DescriptionError("osr", f"{osr} is not above N + k = {units}, the bound for {levels} levels on "
                                f"{units} units (even levels: tones at fs/{2 * units})")
     return f"DWA with {k} extra unit element{'s' if k > 1 else ''} (k = {k}, {units} units for {levels} levels)"
+
+
+def drawable_units(levels: int, count: int = 3) -> list[int]:
+    """The least `count` unit counts of at least levels - 1 whose four sub-units fill an even
+    square core (q x q units make a 2q x 2q core)."""
+    q = math.isqrt(max(levels - 1, 1) - 1) + 1
+    return [(q + k) ** 2 for k in range(count)]
 
 
 @dataclass(frozen=True)
@@ -133,8 +143,12 @@ class Driver:
 
     def check(self, name: str) -> None:
         for part in ("inv", "nand"):
-            getattr(self, f"{part}_n").check(f"{name}.{part}_n", tech.NFET_MIN_W, tech.NFET_MIN_L)
-            getattr(self, f"{part}_p").check(f"{name}.{part}_p", tech.PFET_MIN_W, tech.PFET_MIN_L)
+            for kind, min_w, min_l in (("n", tech.NFET_MIN_W, tech.NFET_MIN_L), ("p", tech.PFET_MIN_W, tech.PFET_MIN_L)):
+                mos = getattr(self, f"{part}_{kind}")
+                mos.check(f"{name}.{part}_{kind}", min_w, min_l)
+                if mos.fingers != 1:
+                    raise DescriptionError(f"{name}.{part}_{kind}.fingers", f"the driver is drawn with one finger "
+                                                                            f"per device, got {mos.fingers}")
 
 
 @dataclass(frozen=True)
@@ -172,7 +186,7 @@ class Description:
     driver: Driver
     guard_ring: GuardRing
     dummy_rings: int = 1        # full rings of dummy units around the core
-    pitch: float = 7.5          # unit-cell pitch, um
+    pitch: float | None = None  # unit-cell pitch, um; None takes the least that can be drawn
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name.isidentifier():
@@ -188,36 +202,74 @@ class Description:
         if self.split != 4:
             raise DescriptionError("split", f"must be 4 (one sub-unit per quadrant), got {self.split}")
         _number("dummy_rings", self.dummy_rings, integer=True)
-        _number("pitch", self.pitch)
-        _on_grid("pitch", self.pitch, 2 * tech.GRID)
         if self.cap_side_nm < tech.CAPM_MIN_W:
             raise DescriptionError(
                 "unit_cap", f"{self.unit_cap} fF in {self.split} sub-units is too small to draw: a sub-unit "
                 f"would be {self.cap_side_nm / 1000:.3f} um wide, under capm's minimum {tech.CAPM_MIN_W / 1000} um")
-        need = self.cap_side_nm + 2 * tech.BOT_MARGIN + tech.BOT_PLATE_SPACE
-        if self.pitch * 1000 < need - 1e-6:
-            raise DescriptionError(
-                "pitch", f"{self.pitch} um does not hold a {self.cap_side_nm / 1000:.3f} um sub-unit: "
-                f"it needs {need / 1000:.3f} um (plate margin and plate spacing)")
         self._check_placement()
-        channel = self.pitch * 1000 - self.cap_side_nm - 2 * (tech.CAPM_VIA2_SPACE + tech.VIA2)
-        slots = (self.core_side - 1) * tech.ROUTE_SLOT + tech.ROUTE_WIRE + 2 * tech.M2[1]
-        if channel < slots - 1e-6:
-            raise DescriptionError(
-                "pitch", f"{self.pitch} um leaves a {channel / 1000:.3f} um channel between the via2 pads, "
-                f"and the {self.core_side} BOT wires of a core column need {slots / 1000:.3f} um")
         for name in ("switch", "driver", "guard_ring"):
             part = getattr(self, name)
             expected = {"switch": Switch, "driver": Driver, "guard_ring": GuardRing}[name]
             if not isinstance(part, expected):
                 raise DescriptionError(name, f"must be a {expected.__name__}, got {type(part).__name__}")
             part.check(name)
+        if self.pitch is None:
+            object.__setattr__(self, "pitch", self.least_pitch())
+            return
+        _number("pitch", self.pitch)
+        _on_grid("pitch", self.pitch, 2 * tech.GRID)
+        problem = self._pitch_problem(tech.nm(self.pitch))
+        if problem:
+            raise DescriptionError("pitch", f"{self.pitch} um {problem}; the least pitch that can be drawn is "
+                                            f"{self.least_pitch():g} um")
+
+    def _pitch_problem(self, pitch_nm: int) -> str | None:
+        """Why a pitch cannot be drawn, or None: the plate, then the column's wires, then the
+        switch row's drops."""
+        need = self.cap_side_nm + 2 * tech.BOT_MARGIN + tech.BOT_PLATE_SPACE
+        if pitch_nm < need:
+            return (f"does not hold a {self.cap_side_nm / 1000:.3f} um sub-unit: it needs {need / 1000:.3f} um "
+                    "(plate margin and plate spacing)")
+        channel = pitch_nm - self.cap_side_nm - 2 * (tech.CAPM_VIA2_SPACE + tech.VIA2)
+        slots = (self.core_side - 1) * tech.ROUTE_SLOT + tech.ROUTE_WIRE + 2 * tech.M2[1]
+        if channel < slots:
+            return (f"leaves a {channel / 1000:.3f} um channel between the via2 pads, and the {self.core_side} "
+                    f"BOT wires of a core column need {slots / 1000:.3f} um")
+        from .magic.router import Router, RowError
+        try:
+            Router(self._unchecked(pitch=pitch_nm / 1000))
+        except RowError as e:
+            return f"puts the channels where the switch row's drops cannot clear them ({e})"
+        return None
+
+    def _unchecked(self, **changes) -> "Description":
+        """A copy with some fields changed and no validation, for probing the generators."""
+        probe = object.__new__(Description)
+        for f in fields(self):
+            object.__setattr__(probe, f.name, changes.get(f.name, getattr(self, f.name)))
+        return probe
+
+    def least_pitch(self) -> float:
+        """The least pitch (um, on the 10 nm grid) that holds the plate and the column's wires and
+        lets the switch row's drops clear the channels."""
+        step = 2 * tech.GRID
+        start = self.cap_side_nm + 2 * tech.BOT_MARGIN + tech.BOT_PLATE_SPACE
+        start = -(-start // step) * step
+        for k in range(PITCH_SEARCH_STEPS):
+            if self._pitch_problem(start + k * step) is None:
+                return (start + k * step) / 1000
+        raise DescriptionError("pitch", f"no pitch from {start / 1000:g} to {(start + PITCH_SEARCH_STEPS * step) / 1000:g} "
+                                        "um can be drawn for this description")
 
     def _check_placement(self) -> None:
         cells = self.units * self.split
         side = math.isqrt(cells)
         if side * side != cells or side % 2:
-            raise DescriptionError("units", f"{self.units} units x {self.split} sub-units do not fill an even square core")
+            drawable = drawable_units(self.levels)
+            raise DescriptionError("units", f"{self.units} units x {self.split} sub-units do not fill an even square "
+                                            f"core; the counts that can be drawn for {self.levels} levels are "
+                                            f"{', '.join(map(str, drawable))} (square numbers of at least "
+                                            f"levels - 1 = {self.levels - 1})")
         q = side // 2
         rows = self.placement
         if not isinstance(rows, (tuple, list)) or len(rows) != q or any(
@@ -342,7 +394,13 @@ def load_design(path: str | Path) -> "Description":
         raise FileNotFoundError(f"no design file {path}")
     spec = importlib.util.spec_from_file_location(f"rimtile_design_{path.stem}", path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    try:
+        spec.loader.exec_module(module)
+    except DescriptionError:
+        raise
+    except Exception as e:  # a garbled design file: say where, without a traceback
+        line = getattr(e, "lineno", None)
+        raise TypeError(f"{path} does not run{f' (line {line})' if line else ''}: {type(e).__name__}: {e}") from None
     design = getattr(module, "DESIGN", None)
     if not isinstance(design, Description):
         raise TypeError(f"{path} defines no DESIGN Description")

@@ -4,7 +4,9 @@ import dataclasses
 
 import pytest
 
+from rimtile import description
 from rimtile.description import Description, DescriptionError, as_dict, check_elements
+from rimtile.magic.router import Router
 from conftest import replace
 
 
@@ -82,7 +84,7 @@ def test_pitch_must_hold_a_columns_bot_wires(design):
 
 @pytest.mark.parametrize("path,value", [
     ("unit_cap", -200.0), ("unit_cap", 0), ("unit_cap", "200"), ("unit_cap", float("nan")),
-    ("osr", 64.5), ("osr", "64"), ("levels", True), ("units", 0), ("pitch", None),
+    ("osr", 64.5), ("osr", "64"), ("levels", True), ("units", 0), ("pitch", "7.5"),
     ("switch.tgp.n.w", "wide"), ("switch.tgn.p.fingers", 1.5), ("guard_ring.width", -0.8),
 ])
 def test_non_positive_or_non_numeric(design, path, value):
@@ -102,7 +104,38 @@ def test_placement(design):
 
 
 def test_units_must_fill_an_even_square(design):
-    rejects(design, "units", 8)
+    msg = rejects(design, "units", 8)
+    assert "can be drawn for 9 levels are 9, 16, 25" in msg
+    eight = dataclasses.replace(design, levels=8, units=9, osr=64)
+    assert "can be drawn for 8 levels are 9, 16, 25" in rejects(eight, "units", 10)
+
+
+@pytest.mark.parametrize("cap, least, reason", [
+    (100.0, 6.2, "switch row's drops"),     # 6.0 um was accepted before and failed in the router
+    (200.0, 7.43, "channel"),
+    (400.0, 9.5, "channel"),
+])
+def test_pitch_left_out_is_the_least_that_can_be_drawn(design, cap, least, reason):
+    d = dataclasses.replace(design, unit_cap=cap, pitch=None)
+    assert d.pitch == least
+    Router(d)
+    assert replace(d, "pitch", least).pitch == least
+    msg = rejects(d, "pitch", round(least - 0.01, 2))
+    assert reason in msg and f"the least pitch that can be drawn is {least:g} um" in msg
+
+
+def test_too_small_pitch_names_the_least(design):
+    msg = rejects(design, "unit_cap", 400.0, field="pitch")       # 7.5 um given, 9.5 um needed
+    assert "plate spacing" in msg and "least pitch that can be drawn is 9.5 um" in msg
+    small = dataclasses.replace(design, unit_cap=100.0, pitch=None)
+    assert "switch row's drops" in rejects(small, "pitch", 6.0)
+
+
+def test_pitch_search_that_finds_nothing_fails(design, monkeypatch):
+    monkeypatch.setattr(description, "PITCH_SEARCH_STEPS", 3)
+    with pytest.raises(DescriptionError) as e:
+        dataclasses.replace(design, unit_cap=100.0, pitch=None)
+    assert e.value.field == "pitch" and "can be drawn" in str(e.value)
 
 
 def test_common_centroid(design):

@@ -5,7 +5,7 @@ generator to what the cell's docstring promises, for the default and for other s
 import pytest
 
 from rimtile import circuit, tech
-from rimtile.description import Mos
+from rimtile.description import DescriptionError, Mos
 from rimtile.magic import switch, tcl
 from conftest import needs, replace
 
@@ -62,9 +62,9 @@ def test_bot_leaves_at_the_top_edge_and_d_at_the_bottom(design):
 
 
 def test_multi_finger_driver_is_refused(design):
-    d = replace(design, "driver.inv_n", Mos(w=0.84, l=0.15, fingers=2))
-    with pytest.raises(NotImplementedError, match="driver.inv_n"):
-        switch.SwitchGeometry(d)
+    with pytest.raises(DescriptionError, match="driver.inv_n.fingers: the driver is drawn with one finger"):
+        replace(design, "driver.inv_n", Mos(w=0.84, l=0.15, fingers=2))
+    replace(design, "driver.inv_n", Mos(w=0.84, l=0.15, fingers=1))
 
 
 def _gates(gds, name):

@@ -59,6 +59,10 @@ class RouteError(ValueError):
     pass
 
 
+class RowError(RouteError):
+    """The switch row's drops cannot clear the channels at this pitch."""
+
+
 @dataclass
 class Wire:
     """A Manhattan centreline path of one width; each segment is drawn as a rectangle that
@@ -193,7 +197,7 @@ class Router:
                     continue
                 if all(abs(x - c) >= DROP_CLEARANCE for x in xs for c in self.channels):
                     return [x0 + e * sg.width for e in range(units)]
-        raise RouteError("no switch row position keeps every drop clear of the channels")
+        raise RowError("no switch row position keeps every drop clear of the channels")
 
     def _track_y(self, e: int) -> int:
         return self.track_y0 - self.track_of[e] * TRACK_PITCH
