@@ -1,13 +1,34 @@
 # Rimtile: `make` builds every view of the default design; `make test` runs the tests and the sign-off.
 DESIGN  ?= designs/scdac9.py
-NAME    ?= scdac9
-OUT     ?= build/$(NAME)
 VENV    ?= .venv
 PYTHON  ?= python3
 PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+
+# The cells and the build folder take the description's name, read before anything is built;
+# a NAME that differs from it would mix two designs' views in one folder.
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+DESIGN_NAME := $(shell PYTHONPATH=. $(PYTHON) -m rimtile name $(DESIGN) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(DESIGN_NAME))
+endif
+NAME    ?= $(DESIGN_NAME)
+ifneq ($(NAME),$(DESIGN_NAME))
+$(error NAME=$(NAME) is not the name of $(DESIGN), which is $(DESIGN_NAME); leave NAME out)
+endif
+endif
+OUT     ?= build/$(NAME)
+
+# A design the project has no configuration for gets one written beside its views, with its own
+# limits (rimtile/variant.py).
+ifneq ($(wildcard signoff/$(NAME).toml),)
+CONFIG  := signoff/$(NAME).toml
+else
+CONFIG  := $(OUT)/$(NAME).toml
+endif
+LIMITS  := $(if $(wildcard signoff/$(NAME).limits.toml),signoff/$(NAME).limits.toml,$(OUT)/$(NAME).limits.toml)
 
 .PHONY: all views layout datasheet crossings check-layout check-tones test pytest signoff clean
 all: views datasheet
@@ -22,7 +43,10 @@ $(VENV)/.done: pyproject.toml
 # the Verilog-A model with its weights and its OSDI
 views: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT)
-	$(SIGNOFF) extract signoff/$(NAME).toml $(NAME)
+ifeq ($(CONFIG),$(OUT)/$(NAME).toml)
+	$(PY) -m rimtile variant-config $(DESIGN) --out $(OUT)
+endif
+	$(SIGNOFF) extract $(CONFIG) $(NAME)
 	$(PY) -m rimtile veriloga $(DESIGN) --netlist build/extracted/$(NAME).spice --out $(OUT)
 
 # what a layout fault needs: schematics, layouts and abstracts, no extraction
@@ -32,12 +56,12 @@ layout: $(VENV)/.done
 # the datasheet, with the figures of the last sign-off run in build/signoff (make test
 # writes it again after its run)
 datasheet: views
-	$(PY) -m rimtile datasheet $(DESIGN)
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS)
 
 # Rimtile's own checks of the built slice's GDS: units, dummy ring, common centroid, guard
 # ring, matched routes
 check-layout: $(VENV)/.done
-	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds
+	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds --design $(DESIGN)
 
 # DAC noise tones of the DWA model for the reference paper's five cases
 check-tones: $(VENV)/.done
@@ -56,13 +80,13 @@ pytest: $(VENV)/.done
 	$(PY) -m pytest -q
 
 signoff: views
-	$(SIGNOFF) run signoff/$(NAME).toml
+	$(SIGNOFF) run $(CONFIG)
 
 test: views
 	$(PY) -m pytest -q
-	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds
-	$(SIGNOFF) run signoff/$(NAME).toml
-	$(PY) -m rimtile datasheet $(DESIGN)
+	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds --design $(DESIGN)
+	$(SIGNOFF) run $(CONFIG)
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS)
 
 clean:
 	rm -rf build

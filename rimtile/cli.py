@@ -1,13 +1,15 @@
 """python -m rimtile COMMAND ...
 
+  name DESIGN.py                                               the design's name (its cells' and build folder's)
   build DESIGN.py [--out DIR] [--views schematic,layout,lef]   write the design's views
+  variant-config DESIGN.py [--out DIR]                         a sign-off configuration for a design without one
   weights DESIGN.py [--netlist F] [--header F] [--workdir D]   the weights bench (under signoff)
-  check-layout GDS                                             the array's layout invariants
+  check-layout GDS --design DESIGN.py                          the array's layout invariants
   check-tones                                                  the DWA tone cases of the reference paper
   loop [DESIGN.py] [--peak | --study | --budget]               the behavioural modulator (bench under signoff)
   inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
   veriloga DESIGN.py --netlist F [--out DIR]                   Verilog-A model with the extracted weights, and its OSDI
-  datasheet DESIGN.py [--out DIR]                              the datasheet (figures of the last sign-off run)
+  datasheet DESIGN.py [--out DIR] [--limits F]                 the datasheet (figures of the last sign-off run)
 """
 from __future__ import annotations
 
@@ -21,6 +23,10 @@ from .description import DescriptionError
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="rimtile")
     sub = ap.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("name", help="print the design's name").add_argument("design")
+    vc = sub.add_parser("variant-config", help="a sign-off configuration for a design the project has none for")
+    vc.add_argument("design")
+    vc.add_argument("--out", default=None, help="folder (default build/NAME)")
     b = sub.add_parser("build", help="write every view of a design")
     b.add_argument("design")
     b.add_argument("--out", default=None, help="folder (default build/NAME)")
@@ -32,6 +38,7 @@ def main(argv=None) -> int:
     w.add_argument("--workdir", help="default $SIGNOFF_DIR")
     c = sub.add_parser("check-layout", help="units, dummy ring, common centroid, guard ring, matched routes")
     c.add_argument("gds")
+    c.add_argument("--design", help="the description whose guard-ring contact pitch the ring is held to")
     sub.add_parser("check-tones", help="DAC noise period and tones of DWA for the paper's five cases")
     lp = sub.add_parser("loop", help="the behavioural third-order modulator with the slice pair as its DAC")
     lp.add_argument("design", nargs="?")
@@ -51,6 +58,7 @@ def main(argv=None) -> int:
     ds = sub.add_parser("datasheet", help="the datasheet, with the figures of the last sign-off run")
     ds.add_argument("design")
     ds.add_argument("--out", default=None, help="folder (default build/NAME/datasheet)")
+    ds.add_argument("--limits", default=None, help="limits file (default signoff/NAME.limits.toml)")
     args = ap.parse_args(argv)
     if args.cmd == "loop" and (args.peak or args.study or args.budget):
         from .dsm import bench, study
@@ -61,21 +69,35 @@ def main(argv=None) -> int:
     if args.cmd == "check-tones":
         from .tones import main as tones_main
         return tones_main()
+    from .description import load_design
+    design = getattr(args, "design", None)
+    try:
+        d = load_design(design) if design else None
+    except (DescriptionError, FileNotFoundError, TypeError) as e:
+        print(f"rimtile: {design}: {e}", file=sys.stderr)
+        return 2
     if args.cmd == "check-layout":
         from .check_layout import main as check_main
-        return check_main(args.gds)
-    from .description import load_design
-    try:
-        d = load_design(args.design)
-    except (DescriptionError, FileNotFoundError, TypeError) as e:
-        print(f"rimtile: {args.design}: {e}", file=sys.stderr)
-        return 2
+        pitch = round(d.guard_ring.contact_pitch * 1000) if d else None
+        return check_main(args.gds, pitch)
+    if args.cmd == "name":
+        print(d.name)
+        return 0
+    if args.cmd == "variant-config":
+        from .variant import write_config
+        try:
+            path = write_config(d, design, Path("."), Path(args.out or f"build/{d.name}"))
+        except (OSError, ValueError, KeyError) as e:
+            print(f"rimtile: variant-config of {d.name}: {e}", file=sys.stderr)
+            return 1
+        print(f"rimtile: {path}")
+        return 0
     if args.cmd == "weights":
         from .weights import main as weights_main
         return weights_main(d, args.netlist, args.header, args.workdir)
     if args.cmd == "datasheet":
         from .datasheet import main as datasheet_main
-        return datasheet_main(d, ".", args.out)
+        return datasheet_main(d, ".", args.out, args.limits)
     if args.cmd == "veriloga":
         from .views.veriloga import main as va_main
         return va_main(d, args.netlist, args.out or f"build/{d.name}", f"build/{d.name}/veriloga")

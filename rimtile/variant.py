@@ -1,0 +1,93 @@
+"""A sign-off configuration for a design that the project has none for (a user's variant).
+
+The configuration lists the design's three cells and the two benches that follow any
+description (weights and loop). Its limits are the variant's own: the corners and the
+rows those benches and the layout can measure, copied from the locked specification with
+the same number of levels. A design named like a locked specification is held to that
+file instead, every row of it.
+"""
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+from .description import Description
+
+LOCKED_BY_LEVELS = {9: "scdac9", 8: "scdac8"}
+LOOP_LEVELS = (8, 9)
+
+
+def _value(v) -> str:
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, str):
+        return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(v, (int, float)):
+        return repr(v)
+    if isinstance(v, dict):
+        return "{" + ", ".join(f"{k} = {_value(x)}" for k, x in v.items()) + "}"
+    if isinstance(v, list):
+        return "[" + ", ".join(_value(x) for x in v) + "]"
+    raise TypeError(f"cannot write {v!r} as TOML")
+
+
+def _table(header: str, rows: dict) -> list[str]:
+    return [header] + [f"{k} = {_value(v)}" for k, v in rows.items()] + [""]
+
+
+def limits_for(d: Description, root: Path) -> tuple[str, dict]:
+    """(source, limits) the variant is held to: rows of the locked file of its level count
+    whose bench follows the description, renamed to the variant's cells."""
+    source = LOCKED_BY_LEVELS.get(d.levels, "scdac9")
+    path = root / "signoff" / f"{source}.limits.toml"
+    locked = tomllib.loads(path.read_text())
+    benches = ("weights.", "loop.") if d.levels in LOOP_LEVELS else ("weights.",)
+    rows = []
+    for row in locked.get("spec", []):
+        figure = row["figure"]
+        if figure == f"{source}.area_um2":
+            figure = f"{d.name}.area_um2"
+        elif not figure.startswith(benches):
+            continue
+        rows.append({**row, "figure": figure, "cell": d.name})
+    if not rows:
+        raise ValueError(f"{path} has no row that a variant's benches can measure")
+    return str(path.relative_to(root)), {"kind": locked["kind"], "kit": locked["kit"],
+                                         "corner": locked["corner"], "spec": rows}
+
+
+def write_config(d: Description, design: str, root: Path, out: Path) -> Path:
+    """Write out/NAME.toml (and out/NAME.limits.toml unless a locked one exists)."""
+    root, out = root.resolve(), out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    folder = out.relative_to(root).as_posix()
+    locked = root / "signoff" / f"{d.name}.limits.toml"
+    lines = [f"# Sign-off configuration of {d.name}, written by `python -m rimtile variant-config {design}`",
+             "# (rimtile/variant.py) because the project has no signoff/" + f"{d.name}.toml.", ""]
+    if locked.is_file():
+        lines += [f'include = "signoff/{d.name}.limits.toml"', ""]
+    else:
+        source, limits = limits_for(d, root)
+        include = f"{folder}/{d.name}.limits.toml"
+        text = [f"# The variant's own limits, copied from the rows of {source} that its benches can",
+                f"# measure; written by `python -m rimtile variant-config {design}`.",
+                f"kind = {_value(limits['kind'])}", f"kit = {_value(limits['kit'])}", ""]
+        for corner in limits["corner"]:
+            text += _table("[[corner]]", corner)
+        for row in limits["spec"]:
+            text += _table("[[spec]]", row)
+        (out / f"{d.name}.limits.toml").write_text("\n".join(text))
+        lines += [f'include = "{include}"', ""]
+    lines += _table("[spice]", {"init": ["set num_threads=1"]})
+    lines += _table("[library]", {"mag_path": [folder], "schematic": f"{folder}/{{cell}}.spice",
+                                  "lef": [f"{folder}/{{cell}}.lef"]})
+    for cell in (d.name, f"{d.name}_array", f"{d.name}_switch"):
+        lines += _table("[[cell]]", {"name": cell, "layout": f"{folder}/{cell}.mag", "parasitics": "c"})
+    lines += _table("[[bench]]", {"name": "weights", "command": f".venv/bin/python -m rimtile weights {design}",
+                                  "cell": d.name, "minutes": 1})
+    if d.levels in LOOP_LEVELS:
+        lines += _table("[[bench]]", {"name": "loop", "command": f".venv/bin/python -m rimtile loop {design}",
+                                      "cell": d.name, "minutes": 2})
+    path = out / f"{d.name}.toml"
+    path.write_text("\n".join(lines))
+    return path
