@@ -1,11 +1,12 @@
 """Rimtile's own layout checks of a unit-capacitor array, read from the GDS alone.
 
 The five invariants are units (a full grid of equal capm shapes), the dummy ring, the
-common centroid, the guard ring and the matched routes. Nets are traced with KLayout's
-LayoutToNetlist through the kit's layer stack from the labels of the top cell.
+common centroid, the guard ring with its contacts and the matched routes. Nets are traced
+with KLayout's LayoutToNetlist through the kit's layer stack from the labels of the top cell.
 """
 from __future__ import annotations
 
+import math
 import re
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
@@ -28,6 +29,15 @@ TOP_LAYERS = ("capm", "met3", "met4", "met5")
 BOT_LAYERS = ("li", "met1", "met2", "met3", "met4")
 
 ELEMENT = re.compile(r"^BOT(\d+)$")
+
+# labels whose nets each invariant reads
+READS = {
+    "dummy ring": lambda name: name in ("TOP", "VSS") or ELEMENT.match(name),
+    "common centroid": lambda name: name == "TOP" or ELEMENT.match(name),
+    "guard ring": lambda name: name == "VSS",
+    "matched routes": lambda name: name == "TOP" or ELEMENT.match(name),
+}
+SIDES = ("bottom", "top", "left", "right")
 
 
 class CheckError(Exception):
@@ -103,6 +113,8 @@ class Traced:
             layout.read(str(path))
         except Exception as e:  # KLayout raises RuntimeError with the reader's message
             raise CheckError(f"cannot read {path}: {e}") from None
+        if abs(layout.dbu - 0.001) > 1e-9:
+            raise CheckError(f"{path} has a database unit of {layout.dbu} um, not 0.001 um")
         tops = layout.top_cells()
         if len(tops) != 1:
             raise CheckError(f"{path} has {len(tops)} top cells, not one")
@@ -142,6 +154,8 @@ class Traced:
         for net in self.circuit.each_net():
             if net.name:
                 self.nets.setdefault(net.name, net)
+        # KLayout names a net that carries several labels with all of them, comma-separated
+        self.shorts = sorted({tuple(sorted(name.split(","))) for name in self.nets if "," in name})
 
     def _top_labels(self):
         found = []
@@ -321,7 +335,96 @@ def check_centroid(t: Traced, grid: Grid) -> Line:
 
 # ---- 4. guard ring ----------------------------------------------------------------------
 
-def check_guard_ring(t: Traced) -> Line:
+def pitch_of(value) -> tuple[int | None, str | None]:
+    """The contact pitch in nm, or why it cannot be used."""
+    if value is None:
+        return None, "no contact pitch given (the description's guard_ring.contact_pitch)"
+    # the description gives um, so a pitch times 1000 may carry a float's last bit
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0 or abs(value - round(value)) > 1e-6:
+        return None, f"contact pitch {value!r} nm is not a positive whole number of nm"
+    return round(value), None
+
+
+def ring_sides(outer: db.Box, inner: db.Box) -> dict[str, tuple[db.Box, bool]]:
+    """The ring's sides as the generator draws them: bottom and top the full width, corner
+    squares included, left and right between them. Each with whether it runs along x."""
+    return {
+        "bottom": (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), True),
+        "top": (db.Box(outer.left, inner.top, outer.right, outer.top), True),
+        "left": (db.Box(outer.left, inner.bottom, inner.left, inner.top), False),
+        "right": (db.Box(inner.right, inner.bottom, outer.right, inner.top), False),
+    }
+
+
+@dataclass
+class Gap:
+    size: int       # doubled, in nm
+    start: int
+    end: int
+    side: str
+    cut: str
+
+    def where(self, horizontal: bool) -> str:
+        axis = "x" if horizontal else "y"
+        return f"{self.cut} gap {um(self.size / 2)} um from {axis} = {um(self.start / 2)} to {um(self.end / 2)} um"
+
+
+def largest_gap(centres: list[int], box: db.Box, horizontal: bool, side: str, cut: str) -> Gap:
+    """The largest step along a side between its contact centres, counting the stretch at each
+    end from half the ring's width inside the side's box to the nearest contact. Doubled
+    coordinates, so that half a width stays whole."""
+    if horizontal:
+        lo, hi, width = 2 * box.left, 2 * box.right, box.height()
+    else:
+        lo, hi, width = 2 * box.bottom, 2 * box.top, box.width()
+    lo, hi = lo + width, hi - width
+    stops = [lo] + [min(max(c, lo), hi) for c in sorted(centres)] + [hi]
+    gaps = [Gap(b - a, a, b, side, cut) for a, b in zip(stops, stops[1:])]
+    return max(gaps, key=lambda g: g.size)
+
+
+def check_contacts(t: Traced, ring: db.Polygon, outer: db.Box, inner: db.Box, pitch: int) -> tuple[bool, str]:
+    """Licon cuts on the ring's tap under VSS li, and mcon cuts between VSS li and VSS met1,
+    side by side against the contact pitch."""
+    on_ring = db.Region(ring)
+    li, met1 = t.of_net("VSS", "li"), t.of_net("VSS", "met1")
+    found = {
+        "licon": t.of_net("VSS", "licon").inside(on_ring).inside(li),
+        "mcon": t.of_net("VSS", "mcon").inside(on_ring).inside(li).inside(met1),
+    }
+    centres = {(side, cut): [] for side in SIDES for cut in found}
+    sides = ring_sides(outer, inner)
+    for cut, region in found.items():
+        for poly in region.each():
+            c2 = db.Point(poly.bbox().left + poly.bbox().right, poly.bbox().bottom + poly.bbox().top)
+            for side, (box, horizontal) in sides.items():
+                if box.contains(db.Point(c2.x // 2, c2.y // 2)):
+                    centres[(side, cut)].append(c2.x if horizontal else c2.y)
+                    break
+
+    problems, worst = [], None
+    for side, (box, horizontal) in sides.items():
+        empty = [cut for cut in found if not centres[(side, cut)]]
+        if empty:
+            problems.append(f"{side} side has no {' and no '.join(f'{cut} cut' for cut in empty)}")
+            continue
+        for cut in found:
+            gap = largest_gap(centres[(side, cut)], box, horizontal, side, cut)
+            if gap.size > 2 * pitch:
+                problems.append(f"{side} side {gap.where(horizontal)}")
+            if worst is None or gap.size > worst.size:
+                worst = gap
+    if problems:
+        return False, f"contacts to VSS metal too sparse for the {um(pitch)} um contact pitch: " + "; ".join(problems)
+    counts = ", ".join(f"{len(centres[(side, 'licon')])} and {len(centres[(side, 'mcon')])} on the {side}"
+                       for side in SIDES)
+    return True, (f"licon and mcon cuts to VSS metal {counts} (corner squares with the bottom and top), "
+                  f"largest gap {um(worst.size / 2)} um ({worst.side} {worst.cut}, a side's ends taken half the "
+                  f"ring's width inside) within the {um(pitch)} um contact pitch")
+
+
+def check_guard_ring(t: Traced, contact_pitch_nm=None) -> Line:
     capm = t.region("capm").merged()
     ptap = t.region("ptap").merged()
     rings = []
@@ -343,8 +446,13 @@ def check_guard_ring(t: Traced) -> Line:
     if not (db.Region(poly) - on_vss).is_empty():
         return Line("guard ring", False, f"the closed p+ tap ring ({size}) is not on VSS")
     widths = (inner.left - outer.left, outer.right - inner.right, inner.bottom - outer.bottom, outer.top - inner.top)
-    return Line("guard ring", True, f"closed p+ tap ring on VSS, {size}, {um(min(widths))} um wide at least, "
-                                    f"holds {capm.count()} of {capm.count()} capm shapes")
+    text = (f"closed p+ tap ring on VSS, {size}, {um(min(widths))} um wide at least, "
+            f"holds {capm.count()} of {capm.count()} capm shapes")
+    pitch, why = pitch_of(contact_pitch_nm)
+    if pitch is None:
+        return Line("guard ring", False, f"not decided: {text}, but {why}")
+    ok, contacts = check_contacts(t, poly, outer, inner, pitch)
+    return Line("guard ring", ok, f"{text}; {contacts}")
 
 
 # ---- 5. matched routes ------------------------------------------------------------------
@@ -436,7 +544,20 @@ def check_routes(t: Traced, grid: Grid) -> Line:
 
 # ---- all --------------------------------------------------------------------------------
 
-def check(path: Path) -> list[Line]:
+def join(names) -> str:
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def shorted(t: Traced, invariant: str) -> Line | None:
+    """A failing line naming every short among the labels that the invariant reads."""
+    groups = [g for g in t.shorts if any(READS[invariant](name) for name in g)]
+    if not groups:
+        return None
+    return Line(invariant, False, "; ".join(f"labels {join(g)} are on one net (shorted)" for g in groups))
+
+
+def check(path: Path, contact_pitch_nm=None) -> list[Line]:
     try:
         t = Traced(Path(path))
     except CheckError as e:
@@ -445,11 +566,17 @@ def check(path: Path) -> list[Line]:
     if grid is None:
         return [units] + [Line(name, False, "not decided: no grid of units") for name in INVARIANTS[1:]]
     classify(t, grid)
-    return [units, check_dummy_ring(t, grid), check_centroid(t, grid), check_guard_ring(t), check_routes(t, grid)]
+    checks = {
+        "dummy ring": lambda: check_dummy_ring(t, grid),
+        "common centroid": lambda: check_centroid(t, grid),
+        "guard ring": lambda: check_guard_ring(t, contact_pitch_nm),
+        "matched routes": lambda: check_routes(t, grid),
+    }
+    return [units] + [shorted(t, name) or run() for name, run in checks.items()]
 
 
-def main(path: str) -> int:
-    lines = check(Path(path))
+def main(path: str, contact_pitch_nm=None) -> int:
+    lines = check(Path(path), contact_pitch_nm)
     for line in lines:
         print(line)
     failed = [line.invariant for line in lines if not line.ok]

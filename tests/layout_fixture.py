@@ -7,7 +7,10 @@ with a bar above the grid. Each unit leaves its plate by a via2 in the lower-lef
 and a met2 drop, offset by core row so that drops in one column never touch, down to its
 element's met1 track below the guard ring. BOT1's track lies deeper than BOT0's, so the
 two elements' drops and tracks come out equal only with BOT0's drop extension and BOT1's
-track extension below. Every option draws one departure from that layout.
+track extension below. The ring's licon and mcon cuts sit on its centre line at 0.5 um,
+each side's row centred between points half the ring's width inside its ends (66 on the
+bottom and top, 63 on the left and right, end stretches 0.15 and 0.10 um). Every option
+draws one departure from that layout.
 """
 from __future__ import annotations
 
@@ -33,12 +36,16 @@ TRACK_Y = {0: -3000, 1: -3500}     # met1 track centre per element
 TRACK_W = 300
 DROP_W = 200
 RING_GAP, RING_W = 1000, 800
+CONTACT_PITCH = 500
+CUT = 170
 
 
 def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bool = False,
          ring_gap: int = 0, placement: tuple[tuple[int, int], ...] = CORE, track_extra: tuple[int, int] = (0, 0),
          split_via: int | None = None, top_tab: tuple[int, int] | None = None,
-         labels: tuple[str, ...] = ("TOP", "VSS", "BOT0", "BOT1"), truncate: bool = False) -> Path:
+         labels: tuple[str, ...] = ("TOP", "VSS", "BOT0", "BOT1"), truncate: bool = False,
+         moved: tuple[tuple[str, int, int], ...] = (), bare: tuple[tuple[str, str], ...] = (),
+         short: str | None = None) -> Path:
     """Write the fixture to path.
 
     missing       grid position (row, column) left without a unit
@@ -50,6 +57,9 @@ def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bo
     top_tab       TOP met4 tabs over the core's upper drops: (overlap of BOT1's drop, of BOT0's) in nm
     labels        the labels drawn
     truncate      cut the GDS file short
+    moved         a side's ring contacts from one on moved along it: (side, first index, nm)
+    bare          ring sides drawn without one kind of cut: (side, "licon" or "mcon")
+    short         one short drawn: "TOP-VSS", "BOT1-VSS" or "BOT0-BOT1"
     """
     ly = db.Layout()
     ly.dbu = 0.001
@@ -147,17 +157,43 @@ def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bo
             box("tap", mid + ring_gap, s[1], s[2], s[3])
         else:
             box("tap", *s)
-    for k in range(4):
-        x = 2000 + k * 7000
-        mid = inner - RING_W // 2
-        box("licon", x, mid - 85, x + 170, mid + 85)
-        box("mcon", x, mid - 85, x + 170, mid + 85)
+    for name, s in zip(("bottom", "top", "left", "right"), sides):
+        horizontal = name in ("bottom", "top")
+        lo, hi = (s[0], s[2]) if horizontal else (s[1], s[3])
+        lo, hi = lo + RING_W // 2, hi - RING_W // 2
+        count = (hi - lo) // CONTACT_PITCH + 1
+        start = lo + (hi - lo - (count - 1) * CONTACT_PITCH) // 2
+        centres = [start + k * CONTACT_PITCH for k in range(count)]
+        for side, first, shift in moved:
+            if side == name:
+                centres[first:] = [c + shift for c in centres[first:]]
+        mid = (s[1] + s[3]) // 2 if horizontal else (s[0] + s[2]) // 2
+        for c in centres:
+            for cut in ("licon", "mcon"):
+                if (name, cut) in bare:
+                    continue
+                if horizontal:
+                    box(cut, c - CUT // 2, mid - CUT // 2, c + CUT // 2, mid + CUT // 2)
+                else:
+                    box(cut, mid - CUT // 2, c - CUT // 2, mid + CUT // 2, c + CUT // 2)
     label("VSS", "met1", inner - RING_W // 2, 2 * P)
     # via stack from the ring's left side to the met4 frame
     sx, sy = inner - RING_W // 2, P + P // 2
     for name, half in (("via", 75), ("met2", 200), ("via2", 100), ("met3", 300), ("via3", 100)):
         box(name, sx - half, sy - half, sx + half, sy + half)
     box("met4", inner - RING_W, sy - 400, 0, sy + 400)
+
+    # shorts: a via4 from a TOP spine to the VSS frame of dummy (0, 1), a via2 from BOT1's
+    # drop to the bottom plate of dummy (0, 2), or a met1 strap across the two tracks
+    if short == "TOP-VSS":
+        box("via4", P + P // 2 - 100, 200, P + P // 2 + 100, 400)
+    elif short == "BOT1-VSS":
+        box("via2", 2 * P + 1000, 3000, 2 * P + 1200, 3200)
+    elif short == "BOT0-BOT1":
+        left = P + 1000 + DROP_W // 2 - 150
+        box("met1", left, TRACK_Y[1], left + 300, TRACK_Y[0])
+    elif short is not None:
+        raise ValueError(f"no short {short!r} in the fixture")
 
     ly.write(str(path))
     if truncate:

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from rimtile import circuit
+from rimtile import tech
 from rimtile.magic import array, tcl
 from conftest import needs, replace
 
@@ -134,3 +135,25 @@ def test_rect_rejects_off_grid_and_inverted():
 def test_unknown_layer_is_refused():
     with pytest.raises(ValueError):
         tcl.Cell("x").paint("metal9", tcl.Rect(0, 0, 10, 10))
+
+
+@pytest.mark.parametrize("width, pitch", [(0.41, 0.36), (0.8, 0.5), (1.5, 0.36), (0.8, 0.795)])
+@pytest.mark.parametrize("array_pitch", [7.44, 7.5, 7.61, 7.97])
+def test_ring_contacts_reach_each_side_end_within_a_pitch(design, width, pitch, array_pitch):
+    # the layout check takes a side's ends half the ring's width inside; with rows inset a
+    # fixed 0.4 um, a 0.41 um ring at the 0.36 um pitch left up to 0.375 um at an end (0.365 um
+    # at an array pitch of 7.44 um)
+    d = replace(replace(replace(design, "guard_ring.width", width), "guard_ring.contact_pitch", pitch),
+                "pitch", array_pitch)
+    geo = array.ArrayGeometry(d)
+    cell = array.array_cell(d, array.unit_cell(d))
+    ri, ro, p = geo.ring_in, geo.ring_out, tech.nm(pitch)
+    sides = {"bottom": (ro.x0, ro.x1, lambda r: r.y1 <= ri.y0, lambda r: (r.x0 + r.x1) // 2),
+             "left": (ri.y0, ri.y1, lambda r: r.x1 <= ri.x0 and ri.y0 <= r.y0 and r.y1 <= ri.y1,
+                      lambda r: (r.y0 + r.y1) // 2)}
+    half = tech.nm(width) // 2
+    for name, (lo, hi, on_side, along) in sides.items():
+        centres = sorted(along(r) for r in cell.shapes("ptapc") if on_side(r))
+        assert centres, name
+        assert centres[0] - (lo + half) <= p and (hi - half) - centres[-1] <= p, (name, centres[0], centres[-1])
+        assert max(b - a for a, b in zip(centres, centres[1:])) <= p

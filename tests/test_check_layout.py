@@ -1,21 +1,25 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import needs
 from layout_fixture import draw
 from rimtile import check_layout
 
 ROOT = Path(__file__).resolve().parent.parent
+FAULT_SIDE = ROOT / "tests" / "faults" / "guard_ring_side_uncontacted.patch"
+PITCH = 500
 
 
-def lines(path):
-    return {line.invariant: line for line in check_layout.check(path)}
+def lines(path, pitch=PITCH):
+    return {line.invariant: line for line in check_layout.check(path, pitch)}
 
 
-def failing(path):
-    return {name: line.text for name, line in lines(path).items() if not line.ok}
+def failing(path, pitch=PITCH):
+    return {name: line.text for name, line in lines(path, pitch).items() if not line.ok}
 
 
 def test_fixture_passes_every_invariant(tmp_path):
@@ -31,20 +35,40 @@ def test_fixture_passes_every_invariant(tmp_path):
     for figure in ("TOP capm 23.5225 um2 / 19.400 um", "TOP met5 15.0000 um2 / 19.000 um",
                    "met1 outside 8.100 um at 0.300 um", "met2 outside 7.300 um at 0.200 um", "via2 inside 2 cuts"):
         assert figure in routes
+    # ring rows: 32.8 um between the bottom's end points at 0.5 um pitch gives 66 cuts,
+    # 31.2 um on the left gives 63
+    ring = found["guard ring"].text
+    assert "66 and 66 on the bottom, 66 and 66 on the top, 63 and 63 on the left, 63 and 63 on the right" in ring
+    assert "largest gap 0.500 um (bottom licon" in ring and "0.500 um contact pitch" in ring
+
+
+def test_main_prints_one_line_per_invariant_and_its_status(tmp_path, capsys):
+    assert check_layout.main(str(draw(tmp_path / "a.gds")), PITCH) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(":")[0] for line in out[:5]] == list(check_layout.INVARIANTS)
+    assert out[-1].endswith("PASS")
+    assert check_layout.main(str(draw(tmp_path / "b.gds", ring_gap=5)), PITCH) == 1
+    assert "guard ring: FAIL" in capsys.readouterr().out
 
 
 def test_cli_prints_one_line_per_invariant_and_its_status(tmp_path):
+    def cli(gds, *design):
+        return subprocess.run([sys.executable, "-m", "rimtile", "check-layout", str(gds), *design],
+                              capture_output=True, text=True, cwd=ROOT)
+
     gds = draw(tmp_path / "a.gds")
-    run = subprocess.run([sys.executable, "-m", "rimtile", "check-layout", str(gds)], capture_output=True,
-                         text=True, cwd=ROOT)
+    run = cli(gds, "--design", "designs/scdac9.py")
     assert run.returncode == 0, run.stdout + run.stderr
     out = run.stdout.splitlines()
     assert [line.split(":")[0] for line in out[:5]] == list(check_layout.INVARIANTS)
+    assert "within the 0.500 um contact pitch" in out[3]
     assert out[-1].endswith("PASS")
 
-    bad = draw(tmp_path / "b.gds", ring_gap=5)
-    run = subprocess.run([sys.executable, "-m", "rimtile", "check-layout", str(bad)], capture_output=True,
-                         text=True, cwd=ROOT)
+    run = cli(gds)
+    assert run.returncode == 1
+    assert "guard ring: FAIL not decided" in run.stdout and "no contact pitch given" in run.stdout
+
+    run = cli(draw(tmp_path / "b.gds", ring_gap=5), "--design", "designs/scdac9.py")
     assert run.returncode == 1
     assert "guard ring: FAIL" in run.stdout
 
@@ -134,3 +158,113 @@ def test_odd_capm_shape_is_not_a_unit(tmp_path):
     ly.write(str(gds))
     bad = failing(gds)
     assert "capm shapes differ in size" in bad["units"]
+
+
+def test_database_unit_other_than_a_nanometre(tmp_path):
+    import klayout.db as db
+    gds = draw(tmp_path / "a.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    ly.dbu = 0.005
+    ly.write(str(gds))
+    bad = failing(gds)
+    assert list(bad) == list(check_layout.INVARIANTS)
+    assert all("not decided" in text and "database unit of 0.005 um" in text for text in bad.values())
+
+
+# ---- guard ring contacts ------------------------------------------------------------------
+
+@pytest.mark.parametrize("shift, passes", [(0, True), (5, False)])
+def test_contact_gap_at_the_pitch_and_one_grid_step_over(tmp_path, shift, passes):
+    found = lines(draw(tmp_path / "a.gds", moved=(("left", 30, shift),)))
+    ring = found["guard ring"]
+    assert ring.ok is passes, ring.text
+    if not passes:
+        assert "left side licon gap 0.505 um from y = 14.000 to 14.505 um" in ring.text
+        assert "left side mcon gap 0.505 um" in ring.text
+        assert "bottom side" not in ring.text and "right side" not in ring.text
+        assert all(line.ok for name, line in found.items() if name != "guard ring")
+
+
+@pytest.mark.parametrize("shift, passes", [(350, True), (355, False)])
+def test_end_stretch_at_the_pitch_and_one_grid_step_over(tmp_path, shift, passes):
+    # the bottom row's first cut moves from 0.15 um to 0.15 um + shift past the end point
+    ring = lines(draw(tmp_path / "a.gds", moved=(("bottom", 0, shift),)))["guard ring"]
+    assert ring.ok is passes, ring.text
+    if not passes:
+        assert "bottom side licon gap 0.505 um from x = -1.400 to -0.895 um" in ring.text
+
+
+@pytest.mark.parametrize("bottom, left, widest", [(10, 5, "bottom"), (5, 10, "left")])
+def test_widest_gap_on_either_side_in_both_orders(tmp_path, bottom, left, widest):
+    gds = draw(tmp_path / "a.gds", moved=(("bottom", 30, bottom), ("left", 30, left)))
+    ring = lines(gds, 510)["guard ring"]
+    assert ring.ok, ring.text
+    assert f"largest gap 0.510 um ({widest} licon" in ring.text
+    narrow = "left" if widest == "bottom" else "bottom"
+    ring = lines(gds, 505)["guard ring"]
+    assert not ring.ok
+    assert f"{widest} side licon gap 0.510 um" in ring.text and f"{narrow} side" not in ring.text
+
+
+@pytest.mark.parametrize("bare, says", [
+    ((("right", "licon"), ("right", "mcon")), "right side has no licon cut and no mcon cut"),
+    ((("top", "mcon"),), "top side has no mcon cut"),
+    ((("left", "licon"),), "left side has no licon cut"),
+])
+def test_side_without_contacts(tmp_path, bare, says):
+    bad = failing(draw(tmp_path / "a.gds", bare=bare))
+    assert list(bad) == ["guard ring"]
+    assert says in bad["guard ring"]
+
+
+@pytest.mark.parametrize("pitch, says", [
+    (None, "no contact pitch given"),
+    (0, "contact pitch 0 nm is not a positive whole number of nm"),
+    (-500, "contact pitch -500 nm is not"),
+    (500.5, "contact pitch 500.5 nm is not"),
+    (float("nan"), "contact pitch nan nm is not"),
+    ("500", "contact pitch '500' nm is not"),
+    (True, "contact pitch True nm is not"),
+])
+def test_missing_or_garbled_contact_pitch_is_not_decided(tmp_path, pitch, says):
+    bad = failing(draw(tmp_path / "a.gds"), pitch)
+    assert list(bad) == ["guard ring"]
+    assert bad["guard ring"].startswith("not decided: closed p+ tap ring on VSS")
+    assert says in bad["guard ring"]
+
+
+def test_contact_pitch_from_micrometres_keeps_a_float_bit(tmp_path):
+    ring = lines(draw(tmp_path / "a.gds"), 0.57 / 0.001)["guard ring"]     # 569.9999999999999
+    assert ring.ok and "0.570 um contact pitch" in ring.text
+
+
+@needs("magic", "patch")
+def test_slice_with_one_side_of_the_ring_uncontacted(tmp_path):
+    # deliberate test bug applied to a copy of the package
+    shutil.copytree(ROOT / "rimtile", tmp_path / "rimtile", ignore=shutil.ignore_patterns("__pycache__"))
+    run = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT_SIDE)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    out = tmp_path / "out"
+    run = subprocess.run([sys.executable, "-m", "rimtile", "build", str(ROOT / "designs" / "scdac9.py"),
+                          "--out", str(out), "--views", "layout"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    bad = failing(out / "scdac9.gds")
+    assert list(bad) == ["guard ring"]
+    assert "right side has no licon cut and no mcon cut" in bad["guard ring"]
+
+
+# ---- shorted nets -----------------------------------------------------------------------
+
+@pytest.mark.parametrize("short, names", [("TOP-VSS", "TOP and VSS"), ("BOT1-VSS", "BOT1 and VSS")])
+def test_label_shorted_to_vss(tmp_path, short, names):
+    bad = failing(draw(tmp_path / "a.gds", short=short))
+    assert list(bad) == list(check_layout.INVARIANTS[1:])
+    assert all(text == f"labels {names} are on one net (shorted)" for text in bad.values())
+
+
+def test_short_between_elements_leaves_the_guard_ring(tmp_path):
+    bad = failing(draw(tmp_path / "a.gds", short="BOT0-BOT1"))
+    assert list(bad) == ["dummy ring", "common centroid", "matched routes"]
+    assert all(text == "labels BOT0 and BOT1 are on one net (shorted)" for text in bad.values())

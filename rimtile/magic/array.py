@@ -169,7 +169,8 @@ def _guard_ring(cell: Cell, g: ArrayGeometry) -> None:
     for s in sides:
         horizontal = s.w > s.h
         length = s.w if horizontal else s.h
-        count = max(1, (length - 2 * 400) // pitch + 1)
+        # rows start half the ring's width in from each end, so the ends stay within a pitch
+        count = max(1, (length - w) // pitch + 1)
         lo0 = s.x0 if horizontal else s.y0
         start = _mid(lo0, lo0 + length - (count - 1) * pitch)
         mid = _mid(s.y0, s.y1) if horizontal else _mid(s.x0, s.x1)
