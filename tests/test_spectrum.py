@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rimtile.dsm.spectrum import (BAND, EMPTY_DBFS, FULL_SCALE, N, SETTLE, SIGNAL_BIN, SIGNAL_BINS,
-                                  SpectrumError, measure, window)
+                                  SpectrumError, band, bins_dbfs, measure, window)
 
 T = np.arange(N)
 NOISE_BINS = len(BAND) - len(SIGNAL_BINS)
@@ -33,6 +33,23 @@ def test_full_scale_sine_reads_0_dbfs():
 
 def test_minus_45_dbfs_sine_reads_minus_45():
     assert measure(tone(-45.0, phase=1.1)).signal_dbfs == pytest.approx(-45.0, abs=0.01)
+
+
+def test_full_scale_follows_the_levels():
+    """Eight levels span -3.5..3.5 steps: a sine of amplitude 3.5 is full scale there and
+    20 log10(3.5/4) = -1.16 dBFS against nine levels."""
+    x = 3.5 * np.sin(2 * np.pi * SIGNAL_BIN * T / N + 0.4)
+    assert measure(x, full_scale=3.5).signal_dbfs == pytest.approx(0.0, abs=0.01)
+    assert measure(x).signal_dbfs == pytest.approx(20 * math.log10(3.5 / 4), abs=0.01)
+    assert bins_dbfs(x, 3.5)[SIGNAL_BIN] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("full_scale", [0, -4.0, math.nan, math.inf, "4", True, None])
+def test_garbled_full_scale_fails(full_scale):
+    with pytest.raises(SpectrumError, match="full scale"):
+        measure(tone(-45.0), full_scale=full_scale)
+    with pytest.raises(SpectrumError, match="full scale"):
+        bins_dbfs(tone(-45.0), full_scale)
 
 
 def test_window_is_the_periodic_form():
@@ -95,6 +112,49 @@ def test_spur_of_tone_planted_at_band_edge():
     m = measure(tone(-45.0) + tone(-90.0, k=BAND.stop - 1) + noise(1e-5, 8))
     assert m.spur_bin == BAND.stop - 1
     assert m.spur_dbfs == pytest.approx(-90.0, abs=0.5)
+
+
+# band from the OSR
+
+def test_band_edges():
+    assert BAND == band(64) == range(4, 513)
+    assert band(512) == range(4, 65)
+    assert band(1) == range(4, N // 2 + 1)
+
+
+@pytest.mark.parametrize("osr, match", [
+    (1024, "short of the signal bins"),
+    (96, "not a whole bin"),
+    (65, "not a whole bin"),
+    (0, "positive whole number"),
+    (-64, "positive whole number"),
+    (64.0, "positive whole number"),
+    ("64", "positive whole number"),
+    (True, "positive whole number"),
+    (None, "positive whole number"),
+])
+def test_band_refused(osr, match):
+    with pytest.raises(SpectrumError, match=match):
+        band(osr)
+    with pytest.raises(SpectrumError, match=match):
+        measure(tone(-45.0), osr=osr)
+
+
+@pytest.mark.parametrize("loud, quiet, found", [(256, 200, 256), (260, 200, 200), (200, 260, 200), (200, 256, 200)])
+def test_spur_within_the_band_of_osr_128(loud, quiet, found):
+    """OSR 128 ends the band at bin 256; a tone at 260 leaves it with its whole window lobe."""
+    x = tone(-45.0) + tone(-100.0, k=loud, phase=0.2) + tone(-106.0, k=quiet, phase=2.0) + noise(1e-5, 13)
+    m = measure(x, osr=128)
+    assert m.spur_bin == found
+    assert m.spur_dbfs == pytest.approx(-100.0 if found == loud else -106.0, abs=0.5)
+
+
+def test_tone_one_bin_past_the_edge_shows_by_its_lobe():
+    """Bin 257 is outside the band; the band's last bin holds the window's first neighbour,
+    a1 / (2 a0) of the peak, -3.34 dB."""
+    m = measure(tone(-45.0) + tone(-100.0, k=257) + noise(1e-5, 14), osr=128)
+    assert m.spur_bin == 256
+    assert m.spur_dbfs == pytest.approx(-100.0 + 20 * math.log10(0.48829 / 2 / 0.35875), abs=0.1)
 
 
 # records without noise

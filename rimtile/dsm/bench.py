@@ -11,7 +11,6 @@ import numpy as np
 
 from .. import weights as weights_mod
 from . import loop, study
-from .spectrum import measure
 
 AT = -45.0
 SPUR_SEEDS = range(1, 21)
@@ -22,16 +21,30 @@ def kept() -> loop.Structure:
     return loop.structure(loop.KEPT)
 
 
-def run_sets(sets: np.ndarray, amplitude: float = AT, s: loop.Structure | None = None):
-    run = loop.simulate(s or kept(), amplitude, weights=sets)
+def run_sets(sets: np.ndarray, amplitude: float = AT, s: loop.Structure | None = None,
+             modulator: loop.Modulator = loop.NINE):
+    """One weight set per trial, the same set on both slices."""
+    run = loop.simulate(s or kept(), amplitude, weights=sets, modulator=modulator)
     if run.runaway.any():
         raise RuntimeError(f"the loop ran away in {int(run.runaway.sum())} of {len(sets)} trials")
-    return measure(run.v)
+    return modulator.measure(run.v)
+
+
+def worst(spurs: np.ndarray) -> int:
+    """The set with the highest spur; a set without noise (spur nan) counts as the worst."""
+    return int(np.argmax(spurs))
 
 
 def bench(d, netlist: str | None, header: str | None, workdir: str | None) -> int:
     """The signoff bench: SNDR at -45 dBFS with the extracted weights and with an ideal DAC,
-    and the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch."""
+    and the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch. Each
+    weight set serves both slices: the extracted one because both slices are one layout, the
+    mismatch sets as the harsher reading of two arrays."""
+    try:
+        modulator = loop.Modulator.of(d)
+    except loop.LoopError as e:
+        print(f"loop: {getattr(d, 'name', 'design')}: {e}", file=sys.stderr)
+        return 2
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         print("loop: give --netlist, or run under signoff ($SIGNOFF_NETLIST)", file=sys.stderr)
@@ -51,21 +64,24 @@ def bench(d, netlist: str | None, header: str | None, workdir: str | None) -> in
     extracted = np.array(w) / np.mean(w)
     sets = np.vstack([extracted, np.ones(d.units), loop.mismatch_sets(SPUR_SEEDS, SPUR_SPREAD, d.units)])
     try:
-        m = run_sets(sets)
+        m = run_sets(sets, modulator=modulator)
     except RuntimeError as e:
         print(f"loop: {e}", file=sys.stderr)
         return 1
     spurs = m.spur_dbfs[2:]
-    worst = int(np.argmax(spurs))
-    print(f"sndr_db = {m.sndr_db[0]:.3f}")
-    print(f"sndr_ideal_db = {m.sndr_db[1]:.3f}")
+    highest = worst(spurs)
+    print(f"sndr_db = {m.sndr_db[0]:.1f}")
+    print(f"sndr_ideal_db = {m.sndr_db[1]:.1f}")
     print(f"signal_dbfs = {m.signal_dbfs[0]:.3f}")
-    print(f"spur_extracted_dbfs = {m.spur_dbfs[0]:.3f}")
-    print(f"spur_dbfs = {spurs[worst]:.3f}")
-    print(f"spur_seed = {SPUR_SEEDS[worst]}")
-    print(f"sndr_mismatch_min_db = {np.min(m.sndr_db[2:]):.3f}")
-    print(f"# structure {loop.KEPT}; extracted weights spread {100 * np.max(np.abs(extracted - 1)):.4f} %; "
-          f"worst spur at bin {int(m.spur_bin[2 + worst])} (seed {SPUR_SEEDS[worst]})")
+    # The loop is chaotic: a change in the 13th digit of the weights moves the worst spur
+    # by up to 3 dB, so the spurs are printed to 0.1 dB.
+    print(f"spur_extracted_dbfs = {m.spur_dbfs[0]:.1f}")
+    print(f"spur_dbfs = {spurs[highest]:.1f}")
+    print(f"spur_seed = {SPUR_SEEDS[highest]}")
+    print(f"sndr_mismatch_min_db = {np.min(m.sndr_db[2:]):.1f}")
+    print(f"# structure {loop.KEPT}, {modulator.levels} levels on {modulator.units} units, OSR {modulator.osr}; "
+          f"extracted weights spread {100 * np.max(np.abs(extracted - 1)):.4f} %; "
+          f"worst spur at bin {int(m.spur_bin[2 + highest])} (seed {SPUR_SEEDS[highest]})")
     return 0
 
 
@@ -104,19 +120,20 @@ def spectrum_png(d, w: list[float], png: Path) -> tuple[Path, float]:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from . import spectrum
-    run = loop.simulate(loop.structure(loop.KEPT), -45.0, weights=np.array(w) / np.mean(w))
+    modulator = loop.Modulator.of(d)
+    run = loop.simulate(kept(), AT, weights=np.array(w) / np.mean(w), modulator=modulator)
     v = run.v[0]
-    m = spectrum.measure(v)
-    level = spectrum.bins_dbfs(v)
+    m = modulator.measure(v)
+    level = modulator.bins_dbfs(v)
     f = np.arange(len(level)) * loop.FS / len(v)
     fig, ax = plt.subplots(figsize=(8, 4.5))
     ax.semilogx(f[1:], np.maximum(level[1:], -300), lw=0.6)
-    ax.axvline(loop.FS / (2 * loop.OSR), color="grey", ls="--", lw=0.8)
+    ax.axvline(loop.FS / (2 * modulator.osr), color="grey", ls="--", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("dBFS (one bin)")
     ax.set_ylim(-200, 10)
-    ax.set_title(f"loop output at -45 dBFS, fs/2048, extracted weights: SNDR {m.sndr_db:.1f} dB")
+    ax.set_title(f"loop output at -45 dBFS, fs/2048, {modulator.levels} levels, OSR {modulator.osr}, "
+                 f"extracted weights: SNDR {m.sndr_db:.1f} dB")
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
     fig.savefig(png, dpi=110)

@@ -2,28 +2,105 @@
 
 The paper gives the coefficients but not the drawing of its loop, so each candidate
 structure is a step function over the three integrator states; the linear analysis (NTF
-poles and gain) probes the same function, so the two can never disagree. The quantiser
-has nine levels, -4..4 DAC steps. The DAC is the differential pair of section 2.1: the P
-slice takes code k = v + 4 and the N slice 8 - k, each through its own DWA pointer, and the
-output is half their difference in units of the mean element weight.
+poles and gain) probes the same function, so the two can never disagree. Levels, units and
+OSR come from the design's description: an odd count of levels is quantised mid-tread
+(-4..4 DAC steps for nine), an even count mid-rise (-3.5..3.5 for eight). The DAC is the
+differential pair of section 2.1: the P slice takes code k and the N slice levels - 1 - k,
+each through its own DWA pointer, and the output is half their difference in units of the
+pair's mean element weight.
 """
 from __future__ import annotations
 
+import numbers
 from dataclasses import dataclass
 from typing import Callable
 
 import numpy as np
 
 from ..dwa import Dwa
-from .spectrum import FULL_SCALE, N, SETTLE, SIGNAL_BIN
+from . import spectrum
+from .spectrum import N, SETTLE, SIGNAL_BIN, SpectrumError
 
 COEFFICIENTS = {"a1": 0.64935, "a2": 0.41667, "a3": 0.62176,
                 "g1": 2.93018, "g2": 1.19595, "g3": 0.19686, "b1": 0.00767}
+SERVED_LEVELS = (8, 9)            # the paper gives its coefficients for these two
 LEVELS = 9
-HALF = (LEVELS - 1) // 2          # quantiser levels -HALF..HALF, FULL_SCALE = HALF steps
+OSR = spectrum.OSR
 FS = 2.56e6
-OSR = 64
 BOUND = 1e6                       # a state beyond this counts as a runaway loop
+
+
+class LoopError(ValueError):
+    """A description the loop cannot serve; the message starts with the field's name."""
+
+    def __init__(self, field_name: str, reason: str):
+        super().__init__(f"{field_name}: {reason}")
+        self.field = field_name
+
+
+def _whole(name: str, value) -> int:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise LoopError(name, f"must be a whole number, got {value!r}")
+    return int(value)
+
+
+@dataclass(frozen=True)
+class Modulator:
+    """What the loop takes from a description: quantiser levels, DAC unit elements per slice, OSR."""
+    levels: int = LEVELS
+    units: int = LEVELS
+    osr: int = OSR
+
+    def __post_init__(self):
+        levels, units = _whole("levels", self.levels), _whole("units", self.units)
+        _whole("osr", self.osr)
+        if levels not in SERVED_LEVELS:
+            raise LoopError("levels", f"the loop serves {SERVED_LEVELS[0]} or {SERVED_LEVELS[1]} levels, for which "
+                                      f"the reference paper gives its coefficients; got {levels}")
+        if units < levels - 1:
+            raise LoopError("units", f"{units} units cannot make {levels} levels (at least {levels - 1})")
+        try:
+            spectrum.band(self.osr)
+        except SpectrumError as e:
+            raise LoopError("osr", str(e)) from None
+
+    @classmethod
+    def of(cls, d) -> "Modulator":
+        """The modulator of a design description (anything with levels, units and osr)."""
+        values = {}
+        for name in ("levels", "units", "osr"):
+            if not hasattr(d, name):
+                raise LoopError(name, "is missing from the description")
+            values[name] = getattr(d, name)
+        return cls(**values)
+
+    @property
+    def half(self) -> float:
+        """Largest quantiser output, and the full scale, in DAC steps."""
+        return (self.levels - 1) / 2
+
+    @property
+    def full_scale(self) -> float:
+        return self.half
+
+    @property
+    def band(self) -> range:
+        return spectrum.band(self.osr)
+
+    def quantise(self, y: np.ndarray) -> np.ndarray:
+        if self.levels % 2:
+            return np.clip(np.floor(y + 0.5), -self.half, self.half)
+        return np.clip(np.floor(y) + 0.5, -self.half, self.half)
+
+    def measure(self, v) -> spectrum.Measurement:
+        return spectrum.measure(v, self.full_scale, self.osr)
+
+    def bins_dbfs(self, v) -> np.ndarray:
+        return spectrum.bins_dbfs(v, self.full_scale)
+
+
+NINE = Modulator()
+FULL_SCALE = NINE.full_scale
 
 
 @dataclass(frozen=True)
@@ -152,22 +229,43 @@ def out_of_band_gain(s: Structure, points: int = 4096) -> float:
 # ---- the DAC ----------------------------------------------------------------------------
 
 class PairDac:
-    """The P/N slice pair on one weight vector per trial, each slice with its own DWA pointer."""
+    """The P/N slice pair, one weight vector per slice and trial, each slice with its own DWA pointer.
 
-    def __init__(self, weights: np.ndarray):
+    weights_n None gives the N slice the P slice's vector (one layout for both).
+    """
+
+    def __init__(self, weights_p: np.ndarray, weights_n: np.ndarray | None = None, levels: int = LEVELS):
+        wp = self._checked(weights_p, levels, "P")
+        wn = wp if weights_n is None else self._checked(weights_n, levels, "N")
+        if wn.shape != wp.shape:
+            raise ValueError(f"the slices' weights differ in shape: P {wp.shape}, N {wn.shape}")
+        # One step for the pair, the mean over both slices: a step of each slice's own mean
+        # would hide a gain difference between the two arrays, which shows as an offset.
+        step = 0.5 * (wp.mean(axis=1, keepdims=True) + wn.mean(axis=1, keepdims=True))
+        self.levels = levels
+        self.wp = wp / step
+        self.wn = wn / step
+        self.difference = None if weights_n is None else self.wp - self.wn
+        self.p = Dwa(wp.shape[1], streams=len(wp))
+        self.n = Dwa(wp.shape[1], streams=len(wp))
+
+    @staticmethod
+    def _checked(weights, levels: int, side: str) -> np.ndarray:
         w = np.atleast_2d(np.asarray(weights, float))
-        if w.shape[1] < LEVELS - 1 or not np.all(np.isfinite(w)) or np.any(w <= 0):
-            raise ValueError(f"weights must be positive, at least {LEVELS - 1} per trial")
-        self.w = w / w.mean(axis=1, keepdims=True)
-        m = w.shape[1]
-        self.p = Dwa(m, streams=len(w))
-        self.n = Dwa(m, streams=len(w))
+        if w.ndim != 2 or w.shape[1] < levels - 1 or not np.all(np.isfinite(w)) or np.any(w <= 0):
+            raise ValueError(f"{side} slice: weights must be positive, at least {levels - 1} per trial, "
+                             f"got shape {w.shape}")
+        return w
 
     def __call__(self, v: np.ndarray) -> np.ndarray:
-        k = (v + HALF).astype(np.int64)
+        k = (v + (self.levels - 1) / 2).astype(np.int64)
         sp = self.p.step(k)
-        sn = self.n.step(LEVELS - 1 - k)
-        return 0.5 * np.einsum("tm,tm->t", sp - sn.astype(float), self.w)
+        sn = self.n.step(self.levels - 1 - k)
+        # sp.wp - sn.wn, written so that one vector for both slices keeps the exact sums
+        d = np.einsum("tm,tm->t", sp - sn.astype(float), self.wp)
+        if self.difference is not None:
+            d = d + np.einsum("tm,tm->t", sn.astype(float), self.difference)
+        return 0.5 * d
 
 
 # ---- time domain ------------------------------------------------------------------------
@@ -180,21 +278,32 @@ class Run:
     runaway: np.ndarray        # a state passed BOUND
 
 
-def dbfs_to_amplitude(dbfs) -> np.ndarray:
-    return FULL_SCALE * 10.0 ** (np.asarray(dbfs, float) / 20.0)
+def dbfs_to_amplitude(dbfs, full_scale: float = FULL_SCALE) -> np.ndarray:
+    return full_scale * 10.0 ** (np.asarray(dbfs, float) / 20.0)
 
 
-def simulate(s: Structure, amplitude_dbfs, weights: np.ndarray | None = None, n: int = N,
-             settle: int = SETTLE, signal_bin: int = SIGNAL_BIN) -> Run:
-    """One pass over many trials: amplitude_dbfs and weights (trials, M) broadcast per trial;
-    weights None is the ideal DAC."""
-    amp = np.atleast_1d(dbfs_to_amplitude(amplitude_dbfs))
-    trials = len(amp) if weights is None else max(len(amp), len(np.atleast_2d(weights)))
+def simulate(s: Structure, amplitude_dbfs, weights: np.ndarray | None = None, weights_n: np.ndarray | None = None,
+             n: int = N, settle: int = SETTLE, signal_bin: int = SIGNAL_BIN, modulator: Modulator = NINE) -> Run:
+    """One pass over many trials: amplitude_dbfs and the weights (trials, units) broadcast per
+    trial. weights None is the ideal DAC; weights_n None puts the P slice's weights on the N slice."""
+    amp = np.atleast_1d(dbfs_to_amplitude(amplitude_dbfs, modulator.full_scale))
+    if weights is None and weights_n is not None:
+        raise ValueError("weights for the N slice alone: give the P slice's as well")
+    rows = [len(amp)] + [len(np.atleast_2d(w)) for w in (weights, weights_n) if w is not None]
+    trials = max(rows)
     amp = np.broadcast_to(amp, (trials,))
     dac = None
     if weights is not None:
-        w = np.atleast_2d(weights)
-        dac = PairDac(np.broadcast_to(w, (trials, w.shape[1])))
+        sides = []
+        for w in (weights, weights_n):
+            if w is None:
+                sides.append(None)
+                continue
+            w = np.atleast_2d(w)
+            if w.shape[-1] != modulator.units:
+                raise ValueError(f"{w.shape[-1]} weights per trial for a DAC of {modulator.units} units")
+            sides.append(np.broadcast_to(w, (trials, w.shape[1])))
+        dac = PairDac(*sides, levels=modulator.levels)
     c = s.coefficients()
     x = (np.zeros(trials), np.zeros(trials), np.zeros(trials))
     total = settle + n
@@ -204,7 +313,7 @@ def simulate(s: Structure, amplitude_dbfs, weights: np.ndarray | None = None, n:
     x_max = np.zeros(trials)
     for i in range(total):
         y = s.output(x, c)
-        v = np.clip(np.floor(y + 0.5), -HALF, HALF)
+        v = modulator.quantise(y)
         d = v if dac is None else dac(v)
         u = amp * np.sin(phase * i)
         x = s.step(x, u, d, c)

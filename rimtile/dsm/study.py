@@ -42,7 +42,7 @@ class Row:
 def stable_runs(run: loop.Run, sndr: np.ndarray) -> np.ndarray:
     """A run counts as stable when no state ran away, the quantiser input stayed within two
     full scales and the SNDR is positive."""
-    return ~run.runaway & (run.y_max < 2 * loop.FULL_SCALE) & (sndr > 0)
+    return ~run.runaway & (run.y_max < 2 * loop.NINE.full_scale) & (sndr > 0)
 
 
 def evaluate(s: loop.Structure) -> Row:
