@@ -201,3 +201,104 @@ including a copy with each unit's plate labelled on its own. Nothing found block
      - VREFP, VREFN, PH1, PH2 and the VSS rail now run to both side edges, with their pins
        at the left edge. VDD stays on the row's rail inside the VSS straps.
      - ``test_references_and_clocks_reach_both_side_edges``, signoff's lef check.
+
+Review of a second design
+-------------------------
+
+A user's route to a design of its own was tried with ten variants of the default design
+(100 and 400 fF units, two dummy rings, a 1.5 um guard ring, two-finger switches, 16 units,
+9 units for 8 levels). Each variant that built passed ``rimtile check-layout``, drc and
+lvs. The route there failed in several places, and a review draw of the layout and a second
+loop model found three weaknesses. The rows follow the items of that repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **S0.** The lock gained the next release's specifications (sc2to1, dwa_logic, scdac8),
+       so ``signoff run`` failed its lock check on the project's old copy.
+     - Process only
+     - The lock was copied before anything else. The next release's rows stay pending
+       under ``brief:next:*``.
+     - signoff's lock check in every ``signoff run`` (LOCK PASS, 0 of 4 locked files
+       missing or changed).
+   * - **S1.** ``make DESIGN=designs/x.py`` kept NAME at scdac9, wrote the variant's cells into
+       ``build/scdac9/``, extracted the stale slice and stopped with "no subcircuit".
+     - Process only
+     - ``make`` reads NAME from the description before it builds anything and refuses a
+       NAME that differs. A design without a configuration under ``signoff/`` gets one
+       written beside its views (``rimtile variant-config``), with its own limits copied
+       from the locked specification with the same number of levels. The README has a
+       section on a design of one's own.
+     - ``tests/test_variant.py`` (the name, the refusal, a garbled and a missing design
+       file, the written configuration for 9, 8 and 5 levels and for a locked name, and
+       ``signoff validate`` on it). Report *Two designs of one's own* (``make``,
+       ``make check-layout`` and ``make signoff`` of both variants, SIGNOFF PASS).
+   * - **S2.** A 100 fF unit at 6.0 um pitch was accepted and failed in the router, and 400 fF
+       needed two rounds of pitch errors (9.02 um, then the channel).
+     - Process only
+     - ``pitch`` is optional. Left out, it is the least pitch that holds the plate and the
+       column's wires and lets the switch row's drops clear the channels (6.2, 7.43 and
+       9.5 um at 100, 200 and 400 fF). A pitch that is too small is refused for its first
+       failing reason with that least pitch in the message. The units refusal lists the
+       counts that can be drawn, and a multi-finger driver, which the generator cannot
+       draw, is refused by the description.
+     - ``test_pitch_left_out_is_the_least_that_can_be_drawn`` (10 nm under the least
+       refused, for each reason), ``test_too_small_pitch_names_the_least``,
+       ``test_pitch_search_that_finds_nothing_fails``,
+       ``test_units_must_fill_an_even_square``, ``test_multi_finger_driver_is_refused``.
+   * - **S3.** The loop fixed nine levels and OSR 64, so a variant's datasheet printed the
+       nine-level loop's SNDR, and one weight vector for both slices hid the independent
+       mismatch of two arrays.
+     - Blocks a row (sndr of a variant)
+     - Levels, units and OSR come from the description, with the mid-rise quantiser for
+       even levels. What the loop cannot serve (levels other than 8 and 9, an OSR whose
+       band does not hold the signal) is refused, and the bench prints no figure.
+       ``PairDac`` takes a vector for each slice with one step for the pair. The bench
+       keeps one vector for both slices for the extracted weights (one layout) and for
+       each spur set (the harsher reading). At the project's seeds the two readings give
+       -127.5 and -128.7 dBFS, inside the figure's repeatability.
+     - ``test_bench_follows_the_description``, ``test_refused_with_the_field_named``,
+       ``test_bench_refuses_what_the_loop_cannot_serve``,
+       ``test_one_slice_heavier_is_an_offset``, ``test_eight_levels_against_the_planning_probe``
+       and the nine-level figures of ``test_bench_prints_its_figures``;
+       ``benches/loop_repeatability.py`` (run once, not in CI).
+   * - **S4.** The worst-of-20 spur moves by about 3 dB when the weights change in their 13th
+       digit, yet it was printed to 0.001 dB. The SNDR moves by 1.8 dB in the same way.
+     - Process only
+     - The bench prints spurs and SNDR to 0.1 dB, and the README states the measured
+       spread (worst spur -129.8 to -126.8 dBFS, extracted SNDR 78.9 to 80.7 dB).
+     - ``test_bench_prints_its_figures`` (the one-decimal format);
+       ``benches/loop_repeatability.py``.
+   * - **S5.** Without a sign-off run the datasheet held no figure at all, named no command, and
+       its scale bar had no length.
+     - Process only
+     - The datasheet gives the area from the GDS, TOP's capacitance and its part outside the
+       elements with the feedback factor, each BOTi's capacitance outside its element, the
+       switches' on-resistance at each reference from a DC operating point at tt, and the
+       kT/C noise as a hand figure. Each row of the specification names the command that
+       measures it, and the ruler carries its length.
+     - ``tests/test_datasheet.py``: the sums on a hand-written netlist, the on-resistance
+       against the time constant of a known capacitor (3.068 against 3.070 kohm for TGP),
+       the kT/C formula by hand, a design without limits, a garbled netlist.
+   * - **S6.** A ring with its licon and mcon cuts removed along one side passed check 4,
+       because the tap stays closed and reaches VSS through the other sides. With TOP or a
+       BOTi shorted to VSS the checks said "no element to compare".
+     - Process only
+     - Check 4 bounds the spacing of licon and mcon cuts to VSS on every side by the
+       description's contact pitch, a side's ends included, and fails a side without
+       them or a run without a pitch. The generator's rows now start half the ring's width
+       in from each end, so a narrow ring at the least pitch keeps its ends within a pitch.
+       Every invariant that reads a shorted label names the shorted nets. Not bounded: the
+       step across a corner between a side's row and the next side's (about 1.05 um on the
+       default ring).
+     - ``test_contact_gap_at_the_pitch_and_one_grid_step_over``,
+       ``test_widest_gap_on_either_side_in_both_orders``, ``test_side_without_contacts``,
+       ``test_missing_or_garbled_contact_pitch_is_not_decided``,
+       ``test_slice_with_one_side_of_the_ring_uncontacted`` (patch
+       ``guard_ring_side_uncontacted``), ``test_label_shorted_to_vss``,
+       ``test_ring_contacts_reach_each_side_end_within_a_pitch``.

@@ -22,6 +22,35 @@ four crossings of the specification's ranges that the locked corners leave out
 (`signoff/scdac9_cross.toml`, report *Corner crossings of scdac9*); CI does not run it. `.ci/run` is what CI runs: it installs
 what the project uses, runs `make test` and prints `signoff/pending`.
 
+## A design of one's own
+
+A design is a Python file whose `DESIGN` is a `Description`. The quickest start is a copy
+of the default design:
+
+    cp designs/scdac9.py designs/mine.py        # set name="mine", then change what you need
+    make DESIGN=designs/mine.py                 # views into build/mine/, extraction, datasheet
+    make check-layout DESIGN=designs/mine.py    # the array's own layout checks
+    make signoff DESIGN=designs/mine.py         # drc, lvs, pex, lef and the variant's own rows
+
+The cells and the build folder take the description's name. `make` reads it before it
+builds anything and refuses a `NAME=` that differs from it. When `pitch` is left out, the
+description takes the least pitch that holds the plate and its column's BOT wires and lets
+the switch row's drops clear the channels: 6.2 um at 100 fF, 7.43 um at 200 fF and 9.5 um
+at 400 fF (`tests/test_description.py`). A pitch that is too small is refused with that
+least pitch in the message. The unit count must fill an even square core of four
+sub-units a unit (9, 16, 25 and so on), and a count that does not is refused with the
+counts that can be drawn.
+
+A design with no configuration under `signoff/` gets one written beside its views by
+`python -m rimtile variant-config` (`rimtile/variant.py`): `build/NAME/NAME.toml` lists the
+three cells and the `weights` and `loop` benches, and `build/NAME/NAME.limits.toml` holds
+the rows those benches and the layout measure (unit_weight_spread, sndr, spur and area),
+copied from the locked specification with the same number of levels. These limits are the
+variant's own; only the locked specifications are the project's. The transistor-level
+decks (settle, inl, power, cm) still instantiate scdac9's cells by name, so a variant has
+no settling, INL or current figure yet. A variant that should be held to more gets its own
+`signoff/NAME.toml` and limits file in the project, and `make` then uses those.
+
 ## Tools it needs
 
 Magic (layouts, extraction), Netgen (LVS), KLayout (DRC deck, GDS reading), xschem
@@ -72,7 +101,8 @@ The figures come from `rimtile.magic.router.Router` on the default design, and
 
 Extraction gives R and C only, so a missing dummy or guard ring would not show in any
 bench. `make check-layout` (`python -m rimtile check-layout GDS`, `rimtile/check_layout.py`)
-decides the array's invariants from the slice's GDS alone with klayout.db. It traces nets
+decides the array's invariants from the slice's GDS alone with klayout.db; `--design` gives
+it the description's guard-ring contact pitch, which `make check-layout` passes. It traces nets
 from the top cell's labels through tap, licon, li, mcon, met1 to met5 and their vias, and
 treats a via3 cut over capm as mimcc (capm to met4). It prints one line per invariant and
 exits non-zero on any failure, an unreadable or missing GDS, or a plate on an unlabelled
@@ -83,7 +113,7 @@ net. `make test` runs it on the built slice before signoff.
 | units | every capm shape a rectangle of one size, together a full grid at one pitch | 64 capm shapes of 4.850 um on an 8 x 8 grid at 7.5 um |
 | dummy ring | every position outside the core (the positions whose plates are on TOP and a BOTi) is a unit with both plates on VSS, in rings of equal width on all four sides | 28 positions in 1 ring around the 6 x 6 core |
 | common centroid | the core is full, each BOTi has as many units as the others, and each centroid is the core's centre exactly, in database units | 9 elements of 4 units at (30.000, 30.000) um |
-| guard ring | a p+ tap (tap and psdm) polygon with a hole that holds every capm shape, all of it on VSS | 63.6 um outside, 62.0 um hole, 0.8 um wide |
+| guard ring | a p+ tap (tap and psdm) polygon with a hole that holds every capm shape, all of it on VSS; along each side (bottom and top the full width with the corner squares, left and right between them) the licon cuts from the tap to VSS li and the mcon cuts from VSS li to VSS met1 lie at most the description's contact pitch apart, each side's ends counted half the ring's width inside; a side without either kind of cut fails, and so does a run without a contact pitch | 63.6 um outside, 62.0 um hole, 0.8 um wide; 126 licon and 126 mcon cuts on the bottom and top, 123 and 123 on the left and right, largest gap 0.500 um at the 0.500 um pitch |
 | matched routes | per active window (the pitch cell around a capm), TOP's area and perimeter on capm, met3, met4, met5 and its cuts; per element, the BOTi metal outside and inside the windows as drawn length (area over the width most of it is drawn at) and cuts, and its area under TOP metal | equal, e.g. met1 73.436 um and met2 43.480 um outside, met2 119.040 um inside, 7 mcon and 8 via cuts outside, met3 101.29 um2 under TOP |
 
 The GDS lengths include the pads at the vias, so they exceed the router's centreline
@@ -91,7 +121,12 @@ figures above (met1 68.20 um, met2 149.66 um). The hand figures that the GDS mus
 (capm 23.5225 um2 a unit, met5 15 um2 a window for a 2 um spine, and the fixture's track
 and drop lengths) are asserted in `tests/test_check_layout.py`. The faults
 `guard_ring_deleted` and `dummy_ring_deleted` remove the rings from the generator, and
-signoff's faults check requires `make check-layout` to fail on them.
+signoff's faults check requires `make check-layout` to fail on them. When two labels of the
+top cell land on one net, every invariant that reads one of them fails and names them (for
+example "labels TOP and VSS are on one net (shorted)"). `tests/test_check_layout.py` also
+builds the slice from a copy of the generator patched to leave one side of the ring without
+contacts (`tests/faults/guard_ring_side_uncontacted.patch`) and expects the guard-ring line to
+fail on that side.
 
 ## Data weighted averaging
 
@@ -141,9 +176,27 @@ check-tones` then finds fs/2 for dc4_m9. The same fault in the Verilog
 ## The behavioural modulator
 
 `rimtile/dsm/` holds the third-order modulator of the reference paper (section III) with
-its coefficients, OSR 64, fs 2.56 MHz and a 20 kHz band, and the slice pair as its
-nine-level DAC: the P slice at code k and the N slice at 8 - k, each through its own DWA
-pointer, with the element weights normalised to their mean. The paper does not draw its
+its coefficients, fs 2.56 MHz, and the slice pair as its DAC: the P slice at code k and the
+N slice at levels - 1 - k, each through its own DWA pointer over the description's units.
+Levels, units and OSR come from the description (`loop.Modulator.of`). Odd levels are
+quantised mid-tread and even levels mid-rise (eight levels at -3.5 .. 3.5 steps, *Rimtile
+architecture*, section 7.1), full scale is (levels - 1)/2 steps and the band is bins 4 to
+2^16/(2 OSR), 20 kHz at OSR 64. The loop serves eight and nine levels, for which the paper
+gives its coefficients, and an OSR whose band edge is a whole bin above the signal's
+(powers of two up to 512). Any other description is refused with an error naming the
+field, and the loop bench then prints no figure. `PairDac` takes a weight vector for each
+slice and one step for the pair (the mean of both). The `loop` bench gives both slices the
+same extracted vector, because they are one layout, and gives both slices the same set in
+each of the spur row's 20 fixed-seed sets, the harsher reading of two arrays whose random
+mismatch is in fact independent. At the project's seeds the difference is inside the
+figure's repeatability: -127.5 dBFS with one set for both slices against -128.7 dBFS with
+independent sets (seeds 101 to 120 for N, `benches/loop_repeatability.py`).
+
+The loop is chaotic, so its figures hold only to their repeatability, and the bench prints
+SNDR and spurs to 0.1 dB. With every weight changed by 1e-13 of itself (20 fixed seeds,
+`benches/loop_repeatability.py`), the worst spur of the 20 sets lies between -129.8 and
+-126.8 dBFS (the bench prints -127.5 dBFS), the least SNDR of the sets between 70.0 and
+70.8 dB, and the SNDR with the extracted weights between 78.9 and 80.7 dB. The paper does not draw its
 loop, so report *Reconstruction of the paper's loop* tries eight readings of the
 coefficients and keeps the feed-forward loop of three delaying integrators with the
 resonator b1 inside g2. With an ideal DAC it gives 122.2 dB peak SNDR at -2.5 dBFS and
@@ -155,15 +208,23 @@ defines them.
 
 ## Verilog-A model and datasheet
 
-`make` also writes `build/scdac9/scdac9.va`, a Verilog-A model of the slice with the
+`make` also writes `build/NAME/NAME.va`, a Verilog-A model of the slice with the
 extracted weights at the typical corner as parameters `w0` .. `w8` (farads), each element a
 capacitor between an internal BOTi and TOP with switch conductances driven by D, PH1 and
-PH2 (`rimtile/views/veriloga.py`), and compiles it with OpenVAF to `build/scdac9/scdac9.osdi`.
+PH2 (`rimtile/views/veriloga.py`), and compiles it with OpenVAF to `build/NAME/NAME.osdi`.
 In ngspice it is loaded with `pre_osdi` and instantiated as an `N` device with a `.model`
-of type `scdac9`. `make datasheet` (part of `make`) writes `build/scdac9/datasheet/` with
-the pins, the corners, every row of the specification with the figures of the last sign-off
-run, the weights, a picture of the layout and the loop's spectrum at -45 dBFS (report *The
-datasheet*). Both are built, never committed.
+of type NAME.
+
+`make datasheet` (part of `make`) writes `build/NAME/datasheet/` with the pins, the corners
+and every row of the specification with the figures of the last sign-off run. Without a
+sign-off run the rows read "not measured" and name the command that measures them. The
+datasheet also gives what the views yield without a sign-off run: the slice's area from its
+GDS, TOP's capacitance and its part outside the elements (the array's feedback factor),
+each BOTi's capacitance outside its element, the switches' on-resistance at each reference
+(a DC operating point at tt, `benches/switch_ron.sp`) and the kT/C noise as a hand figure.
+It ends with the weights, a picture of the layout with a scale bar and its length, and the
+loop's spectrum at -45 dBFS. A design without a limits file still gets its datasheet
+(report *The datasheet*). Both views are built, never committed.
 
 ## Benches
 
@@ -235,7 +296,7 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 ## Layout of the project
 
     rimtile/            the library (description, tech, magic/, views/, dsm/, circuit, xschem, weights,
-                        check_layout, dwa, tones, build, cli)
+                        check_layout, dwa, tones, build, variant, datasheet, cli)
     designs/scdac9.py   the default design
     rtl/                the DWA logic (dwa.v) and its Icarus bench
     benches/            ngspice decks and their generators

@@ -95,13 +95,22 @@ weights, an ideal DAC, and 20 weight sets from seeds 1..20, each mean-free and s
 | `spur_dbfs`, worst of the 20 sets (stretch row spur, at most -110 dBFS) | -127.46 (seed 15) | -127.46 | -127.46 |
 | `sndr_mismatch_min_db`, worst SNDR of the 20 sets | 70.33 | 70.33 | 70.33 |
 
-Figures from `signoff sim signoff/scdac9.toml loop` at commit baebc00. The loop's own share
-of the noise is the ideal-DAC figure, 80.35 dB, so the extracted weights cost 0.9 to
-1.8 dB. The corners move the weights only through the ratio of MIM to coupling
-capacitance (spread 0.0120 to 0.0160%). The SNDR does not follow that ratio in order
-(ss_hot, with the smallest spread, is lowest), because one noise record of a chaotic loop
-changes with the last digits of its weights. Single records scatter by a few tenths of
-a dB, which is small against the 6.6 dB margin.
+Figures from `signoff sim signoff/scdac9.toml loop` at commit baebc00. The corners move
+the weights only through the ratio of MIM to coupling capacitance (spread 0.0120 to
+0.0160%). The SNDR does not follow that ratio in order (ss_hot, with the smallest spread,
+is lowest), because one noise record of a chaotic loop changes with the last digits of its
+weights. A later measurement shows how far: with every weight changed by 1e-13 of itself
+(20 fixed seeds, `benches/loop_repeatability.py`) the SNDR with the extracted weights of
+the tt corner lies anywhere from 78.9 to 80.7 dB and the worst spur of the 20 sets from
+-129.8 to -126.8 dBFS. The 0.9 to 1.8 dB between the extracted and the ideal-DAC figures
+in the table is therefore inside one record's scatter, not a measured cost of the extracted
+weights. The bench prints its SNDR and spur figures to 0.1 dB for this reason. The scatter
+is small against the 6.6 dB margin of the sndr row.
+
+The loop now takes its levels, units and OSR from the description, and `PairDac` takes a
+weight vector for each slice (README, section *The behavioural modulator*). The nine-level
+loop's records are unchanged by that, bit for bit, for the extracted weights, the ideal
+DAC and the weight sets above.
 
 ## Budget of the DAC error (finding DR4)
 
