@@ -8,15 +8,24 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 # The cells and the build folder take the description's name, read before anything is built;
-# a NAME that differs from it would mix two designs' views in one folder.
-ifeq ($(filter clean,$(MAKECMDGOALS)),)
-DESIGN_NAME := $(shell PYTHONPATH=. $(PYTHON) -m rimtile name $(DESIGN) 2>&1)
+# a NAME that differs from it would mix two designs' views in one folder. The name is the last
+# word the command prints, so that a design file's own output cannot become part of it.
+ifneq ($(or $(filter-out clean,$(MAKECMDGOALS)),$(if $(MAKECMDGOALS),,all)),)
+DESIGN_NAME := $(lastword $(shell PYTHONPATH=. $(PYTHON) -m rimtile name $(DESIGN) 2>/dev/null))
 ifneq ($(.SHELLSTATUS),0)
-$(error $(DESIGN_NAME))
+$(error $(shell PYTHONPATH=. $(PYTHON) -m rimtile name $(DESIGN) 2>&1 >/dev/null))
 endif
-NAME    ?= $(DESIGN_NAME)
+ifeq ($(origin NAME),command line)
 ifneq ($(NAME),$(DESIGN_NAME))
 $(error NAME=$(NAME) is not the name of $(DESIGN), which is $(DESIGN_NAME); leave NAME out)
+endif
+endif
+NAME    := $(DESIGN_NAME)
+# a project configuration runs its benches on its own design file, never on another one
+ifneq ($(wildcard signoff/$(NAME).toml),)
+ifneq ($(abspath $(DESIGN)),$(abspath designs/$(NAME).py))
+$(error $(DESIGN) is named $(NAME), the name of the project's design designs/$(NAME).py; give it a name of its own)
+endif
 endif
 endif
 OUT     ?= build/$(NAME)
@@ -56,7 +65,7 @@ layout: $(VENV)/.done
 # the datasheet, with the figures of the last sign-off run in build/signoff (make test
 # writes it again after its run)
 datasheet: views
-	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS)
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
 
 # Rimtile's own checks of the built slice's GDS: units, dummy ring, common centroid, guard
 # ring, matched routes
@@ -86,7 +95,7 @@ test: views
 	$(PY) -m pytest -q
 	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds --design $(DESIGN)
 	$(SIGNOFF) run $(CONFIG)
-	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS)
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
 
 clean:
 	rm -rf build

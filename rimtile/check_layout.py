@@ -1,8 +1,9 @@
 """Rimtile's own layout checks of a unit-capacitor array, read from the GDS alone.
 
-The five invariants are units (a full grid of equal capm shapes), the dummy ring, the
-common centroid, the guard ring with its contacts and the matched routes. Nets are traced
-with KLayout's LayoutToNetlist through the kit's layer stack from the labels of the top cell.
+The invariants are units (a full grid of equal capm shapes), the dummy ring, the common
+centroid, the guard ring with its contacts, the matched routes and the labels (no two on one
+net). Nets are traced with KLayout's LayoutToNetlist through the kit's layer stack from the
+labels of the top cell.
 """
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-INVARIANTS = ("units", "dummy ring", "common centroid", "guard ring", "matched routes")
+INVARIANTS = ("units", "dummy ring", "common centroid", "guard ring", "matched routes", "labels")
 
 # sky130 GDS layers
 DRAWING = {
@@ -102,6 +103,47 @@ class Grid:
         return db.Region(self.window(0, 0) + self.window(self.rows - 1, self.cols - 1))
 
 
+class Nets:
+    """Nets of the flattened layout named from its labels, traced through the p+ tap or, with
+    through_tap False, through metal and cuts alone (licon then joins only the li above it)."""
+
+    def __init__(self, layout: db.Layout, top: db.Cell, through_tap: bool):
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        r = {name: l2n.make_layer(layout.layer(*ld), f"{name}_drawn") for name, ld in DRAWING.items()}
+        r["ptap"] = r["tap"] & r["psdm"]
+        # a via3 cut over capm is mimcc: it joins capm to met4, never met3 below
+        r["mimcc"] = r["via3"] & r["capm"]
+        r["via3"] = r["via3"] - r["capm"]
+        for name in ("ptap", "mimcc", "via3"):
+            l2n.register(r[name], name)
+        for name in ("ptap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
+                     "met4", "via4", "met5", "capm", "mimcc"):
+            l2n.connect(r[name])
+        joins = [("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+                 ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"), ("capm", "mimcc"),
+                 ("mimcc", "met4"), ("met4", "via4"), ("via4", "met5")]
+        if through_tap:
+            joins.append(("ptap", "licon"))
+        for a, b in joins:
+            l2n.connect(r[a], r[b])
+        for name, ld in TEXTS.items():
+            l2n.connect(r[name], l2n.make_text_layer(layout.layer(*ld), f"{name}_label"))
+        l2n.extract_netlist()
+        self.l2n, self.r = l2n, r
+        # KLayout names a net that carries several labels with all of them, comma-separated,
+        # and gives one name to every net that carries it
+        self.named: dict[str, list[db.Net]] = defaultdict(list)
+        for net in l2n.netlist().circuit_by_name(top.name).each_net():
+            if net.name:
+                self.named[net.name].append(net)
+
+    def of_net(self, name: str, layer: str) -> db.Region:
+        found = db.Region()
+        for net in self.named.get(name, []):
+            found += self.l2n.shapes_of_net(net, self.r[layer], True)
+        return found
+
+
 class Traced:
     """The flattened layout with its nets, named from the top cell's labels."""
 
@@ -130,32 +172,19 @@ class Traced:
             top.shapes(index).insert(text)
         self.label_names = {t.string for _, t in self.labels}
 
-        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        r = {name: l2n.make_layer(layout.layer(*ld), f"{name}_drawn") for name, ld in DRAWING.items()}
-        r["ptap"] = r["tap"] & r["psdm"]
-        # a via3 cut over capm is mimcc: it joins capm to met4, never met3 below
-        r["mimcc"] = r["via3"] & r["capm"]
-        r["via3"] = r["via3"] - r["capm"]
-        for name in ("ptap", "mimcc", "via3"):
-            l2n.register(r[name], name)
-        for name in ("ptap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
-                     "met4", "via4", "met5", "capm", "mimcc"):
-            l2n.connect(r[name])
-        for a, b in (("ptap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"),
-                     ("via", "met2"), ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"),
-                     ("capm", "mimcc"), ("mimcc", "met4"), ("met4", "via4"), ("via4", "met5")):
-            l2n.connect(r[a], r[b])
-        for name, ld in TEXTS.items():
-            l2n.connect(r[name], l2n.make_text_layer(layout.layer(*ld), f"{name}_label"))
-        l2n.extract_netlist()
-        self.l2n, self.r = l2n, r
-        self.circuit = l2n.netlist().circuit_by_name(top.name)
-        self.nets = {}
-        for net in self.circuit.each_net():
-            if net.name:
-                self.nets.setdefault(net.name, net)
-        # KLayout names a net that carries several labels with all of them, comma-separated
+        traced = Nets(layout, top, through_tap=True)
+        self.l2n, self.r = traced.l2n, traced.r
+        self.nets = {name: nets[0] for name, nets in traced.named.items()}
+        self.net_names = [name for name, nets in traced.named.items() for _ in nets]
         self.shorts = sorted({tuple(sorted(name.split(","))) for name in self.nets if "," in name})
+        self._metal: Nets | None = None
+
+    @property
+    def metal(self) -> Nets:
+        """The nets through metal alone, traced when first asked for."""
+        if self._metal is None:
+            self._metal = Nets(self.layout, self.top, through_tap=False)
+        return self._metal
 
     def _top_labels(self):
         found = []
@@ -384,24 +413,57 @@ def largest_gap(centres: list[int], box: db.Box, horizontal: bool, side: str, cu
     return max(gaps, key=lambda g: g.size)
 
 
+def place(sides: dict[str, tuple[db.Box, bool]], poly: db.Polygon) -> tuple[str, int] | None:
+    """The side a cut lies on, with its doubled centre along that side."""
+    b = poly.bbox()
+    x2, y2 = b.left + b.right, b.bottom + b.top
+    for side, (box, horizontal) in sides.items():
+        if box.contains(db.Point(x2 // 2, y2 // 2)):
+            return side, x2 if horizontal else y2
+    return None
+
+
+def stranded(t: Traced, sides, on_tap: dict[str, db.Region], vss: dict[str, db.Region]) -> list[str]:
+    """The li and met1 pieces holding ring contacts that no metal joins to VSS."""
+    found = []
+    for layer, cut in (("li", "licon"), ("met1", "mcon")):
+        pieces = t.region(layer).merged().interacting(on_tap[cut])
+        off = []
+        for piece in pieces.not_interacting(vss[layer]).each():
+            held = on_tap[cut].inside(db.Region(piece))
+            where = {at[0] for at in (place(sides, c) for c in held.each()) if at}
+            named = [side for side in SIDES if side in where]
+            key = (SIDES.index(named[0]) if named else len(SIDES), piece.bbox().left, piece.bbox().bottom)
+            off.append((key, f"{layer} with {held.count()} {cut} cut{'' if held.count() == 1 else 's'} on the "
+                             f"{join(named) or 'ring'}"))
+        if off:
+            shown = [text for _, text in sorted(off)]
+            more = f" and {len(shown) - 8} more" if len(shown) > 8 else ""
+            found.append(f"{layer} pieces holding ring contacts and joined to VSS only through the tap: "
+                         f"{len(off)} of {pieces.count()} ({', '.join(shown[:8])}{more})")
+    return found
+
+
 def check_contacts(t: Traced, ring: db.Polygon, outer: db.Box, inner: db.Box, pitch: int) -> tuple[bool, str]:
     """Licon cuts on the ring's tap under VSS li, and mcon cuts between VSS li and VSS met1,
     side by side against the contact pitch."""
     on_ring = db.Region(ring)
-    li, met1 = t.of_net("VSS", "li"), t.of_net("VSS", "met1")
+    sides = ring_sides(outer, inner)
+    # VSS metal traced with the tap not conducting: li or met1 that reaches VSS only through
+    # the diffusion (kilohms) must not carry a counted contact
+    vss = {layer: t.metal.of_net("VSS", layer) for layer in ("li", "met1")}
+    on_tap = {cut: t.region(cut).inside(on_ring) for cut in ("licon", "mcon")}
     found = {
-        "licon": t.of_net("VSS", "licon").inside(on_ring).inside(li),
-        "mcon": t.of_net("VSS", "mcon").inside(on_ring).inside(li).inside(met1),
+        "licon": on_tap["licon"].inside(vss["li"]),
+        "mcon": on_tap["mcon"].inside(vss["li"]).inside(vss["met1"]),
     }
     centres = {(side, cut): [] for side in SIDES for cut in found}
-    sides = ring_sides(outer, inner)
     for cut, region in found.items():
         for poly in region.each():
-            c2 = db.Point(poly.bbox().left + poly.bbox().right, poly.bbox().bottom + poly.bbox().top)
-            for side, (box, horizontal) in sides.items():
-                if box.contains(db.Point(c2.x // 2, c2.y // 2)):
-                    centres[(side, cut)].append(c2.x if horizontal else c2.y)
-                    break
+            at = place(sides, poly)
+            if at:
+                centres[(at[0], cut)].append(at[1])
+    off = stranded(t, sides, on_tap, vss)
 
     problems, worst = [], None
     for side, (box, horizontal) in sides.items():
@@ -416,12 +478,15 @@ def check_contacts(t: Traced, ring: db.Polygon, outer: db.Box, inner: db.Box, pi
             if worst is None or gap.size > worst.size:
                 worst = gap
     if problems:
-        return False, f"contacts to VSS metal too sparse for the {um(pitch)} um contact pitch: " + "; ".join(problems)
+        return False, (f"contacts to VSS metal too sparse for the {um(pitch)} um contact pitch: "
+                       + "; ".join(problems + off))
     counts = ", ".join(f"{len(centres[(side, 'licon')])} and {len(centres[(side, 'mcon')])} on the {side}"
                        for side in SIDES)
-    return True, (f"licon and mcon cuts to VSS metal {counts} (corner squares with the bottom and top), "
-                  f"largest gap {um(worst.size / 2)} um ({worst.side} {worst.cut}, a side's ends taken half the "
-                  f"ring's width inside) within the {um(pitch)} um contact pitch")
+    uncounted = f" ({'; '.join(off)}, their cuts not counted)" if off else ""
+    return True, (f"licon and mcon cuts on li and met1 joined to VSS by metal alone {counts} (corner squares "
+                  f"with the bottom and top){uncounted}, largest gap {um(worst.size / 2)} um ({worst.side} "
+                  f"{worst.cut}, a side's ends taken half the ring's width inside) within the {um(pitch)} um "
+                  f"contact pitch")
 
 
 def check_guard_ring(t: Traced, contact_pitch_nm=None) -> Line:
@@ -451,6 +516,9 @@ def check_guard_ring(t: Traced, contact_pitch_nm=None) -> Line:
     pitch, why = pitch_of(contact_pitch_nm)
     if pitch is None:
         return Line("guard ring", False, f"not decided: {text}, but {why}")
+    pieces = len(t.metal.named.get("VSS", []))
+    if pieces > 1:
+        return Line("guard ring", False, f"{text}, but label VSS lies on {pieces} nets that no metal joins")
     ok, contacts = check_contacts(t, poly, outer, inner, pitch)
     return Line("guard ring", ok, f"{text}; {contacts}")
 
@@ -546,6 +614,8 @@ def check_routes(t: Traced, grid: Grid) -> Line:
 
 def join(names) -> str:
     names = list(names)
+    if len(names) < 2:
+        return "".join(names)
     return ", ".join(names[:-1]) + " and " + names[-1]
 
 
@@ -557,14 +627,32 @@ def shorted(t: Traced, invariant: str) -> Line | None:
     return Line(invariant, False, "; ".join(f"labels {join(g)} are on one net (shorted)" for g in groups))
 
 
+def check_labels(t: Traced) -> Line:
+    """Every label of the top cell on a net of its own, each shorted group named."""
+    if not t.label_names:
+        return Line("labels", False, "no label in the top cell")
+    carriers = Counter(name for net in t.net_names for name in net.split(","))
+    problems = [f"labels {join(group)} are on one net (shorted)" for group in t.shorts]
+    problems += [f"label {name} is on {carriers[name]} nets that nothing joins" for name in sorted(carriers)
+                 if carriers[name] > 1]
+    loose = sorted(name for name in t.label_names if name not in carriers)
+    if loose:
+        problems.append(f"label {join(loose)} on no shape of {'its' if len(loose) == 1 else 'their'} layer")
+    if problems:
+        return Line("labels", False, "; ".join(problems))
+    return Line("labels", True, f"{len(t.label_names)} labels of the top cell on {len(t.net_names)} nets, "
+                                "no two on one net")
+
+
 def check(path: Path, contact_pitch_nm=None) -> list[Line]:
     try:
         t = Traced(Path(path))
     except CheckError as e:
         return [Line(name, False, f"not decided: {e}") for name in INVARIANTS]
+    labels = check_labels(t)
     grid, units = find_grid(t)
     if grid is None:
-        return [units] + [Line(name, False, "not decided: no grid of units") for name in INVARIANTS[1:]]
+        return [units] + [Line(name, False, "not decided: no grid of units") for name in INVARIANTS[1:-1]] + [labels]
     classify(t, grid)
     checks = {
         "dummy ring": lambda: check_dummy_ring(t, grid),
@@ -572,7 +660,7 @@ def check(path: Path, contact_pitch_nm=None) -> list[Line]:
         "guard ring": lambda: check_guard_ring(t, contact_pitch_nm),
         "matched routes": lambda: check_routes(t, grid),
     }
-    return [units] + [shorted(t, name) or run() for name, run in checks.items()]
+    return [units] + [shorted(t, name) or run() for name, run in checks.items()] + [labels]
 
 
 def main(path: str, contact_pitch_nm=None) -> int:

@@ -9,7 +9,7 @@
   loop [DESIGN.py] [--peak | --study | --budget]               the behavioural modulator (bench under signoff)
   inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
   veriloga DESIGN.py --netlist F [--out DIR]                   Verilog-A model with the extracted weights, and its OSDI
-  datasheet DESIGN.py [--out DIR] [--limits F]                 the datasheet (figures of the last sign-off run)
+  datasheet DESIGN.py [--out DIR] [--limits F] [--config F]    the datasheet (figures of the last sign-off run)
 """
 from __future__ import annotations
 
@@ -36,7 +36,7 @@ def main(argv=None) -> int:
     w.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
     w.add_argument("--header", help="model header of the corner, default $SIGNOFF_HEADER")
     w.add_argument("--workdir", help="default $SIGNOFF_DIR")
-    c = sub.add_parser("check-layout", help="units, dummy ring, common centroid, guard ring, matched routes")
+    c = sub.add_parser("check-layout", help="units, dummy ring, common centroid, guard ring, matched routes, labels")
     c.add_argument("gds")
     c.add_argument("--design", help="the description whose guard-ring contact pitch the ring is held to")
     sub.add_parser("check-tones", help="DAC noise period and tones of DWA for the paper's five cases")
@@ -59,6 +59,7 @@ def main(argv=None) -> int:
     ds.add_argument("design")
     ds.add_argument("--out", default=None, help="folder (default build/NAME/datasheet)")
     ds.add_argument("--limits", default=None, help="limits file (default signoff/NAME.limits.toml)")
+    ds.add_argument("--config", default=None, help="sign-off configuration that measures the rows")
     args = ap.parse_args(argv)
     if args.cmd == "loop" and (args.peak or args.study or args.budget):
         from .dsm import bench, study
@@ -97,7 +98,7 @@ def main(argv=None) -> int:
         return weights_main(d, args.netlist, args.header, args.workdir)
     if args.cmd == "datasheet":
         from .datasheet import main as datasheet_main
-        return datasheet_main(d, ".", args.out, args.limits)
+        return datasheet_main(d, ".", args.out, args.limits, args.config)
     if args.cmd == "veriloga":
         from .views.veriloga import main as va_main
         return va_main(d, args.netlist, args.out or f"build/{d.name}", f"build/{d.name}/veriloga")

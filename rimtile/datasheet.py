@@ -293,15 +293,15 @@ def on_resistance(d: Description, netlist: Path, header: Path, conditions: dict,
 
 def ktc_noise(w: list[float], levels: int, vrefp: float, vrefn: float, temp_c: float, top_total: float,
               osr: int) -> dict[str, float]:
-    """Hand figures: the noise charge the full-scale code samples in one phase against the
-    full-scale charge, the same per cycle and in band, and the voltage noise on TOP."""
+    """Hand figures: the noise charge that TOP's whole capacitance samples in one phase against
+    the full-scale charge, the same per cycle and in band, and the voltage noise on TOP."""
     kt = BOLTZMANN * (temp_c + 273.15)
-    selected = (levels - 1) * sum(w) / len(w)
-    charge = math.sqrt(kt * selected)
-    full_scale = selected * (vrefp - vrefn)
+    charge = math.sqrt(kt * top_total)
+    full_scale = (levels - 1) * sum(w) / len(w) * (vrefp - vrefn)
     phase_db = 20 * math.log10(charge / full_scale)
     cycle_db = phase_db + 10 * math.log10(2)
-    return {"selected": selected, "charge": charge, "full_scale": full_scale, "phase_db": phase_db,
+    return {"sampled": top_total, "charge": charge, "full_scale": full_scale, "phase_db": phase_db,
+            "sine_db": phase_db + 10 * math.log10(2),
             "cycle_db": cycle_db, "band_db": cycle_db - 10 * math.log10(osr),
             "top_volts": math.sqrt(kt / top_total)}
 
@@ -412,9 +412,9 @@ def views_lines(d: Description, root: Path, v: Views, area_note: str) -> list[st
              f"| on-resistance of TGN at VREFN = {cond['vrefn']:g} V | {ron['tgn']:.0f} ohm, "
              f"{ron['tgn'] * mean * 1e9:.2f} ns with mean(w) | the same, PH1 high and D low, {drop} from BOT "
              f"to VREFN |",
-             f"| kT/C noise charge of the full-scale code, one phase | {noise['charge'] * 1e18:.1f} aC rms, "
-             f"{noise['phase_db']:.1f} dB against the full-scale charge {noise['full_scale'] * 1e12:.3f} pC | "
-             f"hand figure, sqrt(k T C_sel) |",
+             f"| kT/C noise charge on TOP's capacitance, one phase | {noise['charge'] * 1e18:.1f} aC rms, "
+             f"{noise['phase_db']:.1f} dB against the full-scale charge {noise['full_scale'] * 1e12:.3f} pC "
+             f"({noise['sine_db']:.1f} dB against a full-scale sine's rms) | hand figure, sqrt(k T C_TOP) |",
              f"| the same, two phases, in band | {noise['cycle_db']:.1f} dB a cycle, {noise['band_db']:.1f} dB in "
              f"band | hand figure, x sqrt(2), then 1/OSR of it |",
              f"| kT/C voltage noise on TOP | {noise['top_volts'] * 1e6:.1f} uV rms | hand figure, sqrt(k T / C_TOP) |",
@@ -424,11 +424,13 @@ def views_lines(d: Description, root: Path, v: Views, area_note: str) -> list[st
              f"part costs the integrator. With an integrating capacitor C_I the operational amplifier's feedback "
              f"factor in PH2 is C_I / (C_I + C_TOP + C_in), C_in being its own input capacitance, against "
              f"C_I / (C_I + sum(w) + C_in) for bare elements.{top_devices}", "",
-             f"The kT/C figures are worked out by hand from the extracted weights, not simulated. The full-scale "
-             f"code selects C_sel = (levels - 1) mean(w) = {noise['selected'] * 1e15:.1f} fF, and the end of each "
-             f"phase leaves a noise charge sqrt(k T C_sel) on it, with T = {cond['temp'] + 273.15:.2f} K. "
-             f"It is compared with the full-scale charge Q_FS = (levels - 1) mean(w) (VREFP - VREFN) as "
-             f"20 log10(q / Q_FS). PH1 and PH2 each sample it once, so a cycle carries sqrt(2) times as much, and "
+             f"The kT/C figures are worked out by hand from the extraction, not simulated. Every element is "
+             f"switched in both phases, selected or not, so the end of each phase leaves a noise charge "
+             f"sqrt(k T C_TOP) on TOP's whole capacitance (C_TOP = {noise['sampled'] * 1e15:.1f} fF, "
+             f"T = {cond['temp'] + 273.15:.2f} K). It is compared with the full-scale charge "
+             f"Q_FS = (levels - 1) mean(w) (VREFP - VREFN), a peak, as 20 log10(q / Q_FS). The pair's differential charge "
+             f"swings by +-Q_FS, so a full-scale sine's rms is Q_FS / sqrt(2) and the figure against it reads "
+             f"3.0 dB higher. PH1 and PH2 each sample it once, so a cycle carries sqrt(2) times as much, and "
              f"its white spectrum puts 1/OSR of the power (OSR {d.osr}) in band. sqrt(k T / C_TOP) is the noise "
              f"left on TOP when a switch on TOP opens.", "",
              f"The switches' on-resistance is their small-signal resistance at the reference they connect. A "
@@ -453,7 +455,8 @@ def views_lines(d: Description, root: Path, v: Views, area_note: str) -> list[st
                         f"({_ff(x.bot_outside(least))} fF).", ""]
 
 
-def write(d: Description, root: Path, out: Path, limits: str | Path | None = None) -> Path:
+def write(d: Description, root: Path, out: Path, limits: str | Path | None = None,
+          config: str | Path | None = None) -> Path:
     root = Path(root)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -461,7 +464,8 @@ def write(d: Description, root: Path, out: Path, limits: str | Path | None = Non
     if not limits_path.is_absolute():
         limits_path = root / limits_path
     spec = tomllib.loads(limits_path.read_text()) if limits_path.is_file() else None
-    command = f"signoff run {_shown(limits_path.parent / f'{d.name}.toml', root)}"
+    config_path = Path(config) if config else limits_path.parent / f"{d.name}.toml"
+    command = f"signoff run {_shown(config_path if config_path.is_absolute() else root / config_path, root)}"
     values_csv = root / "build" / "signoff" / d.name / "spec" / "values.csv"
     values = read_values(values_csv) if spec and values_csv.is_file() else {}
     v = measure_views(d, root, out, *typical_conditions(spec))
@@ -534,10 +538,11 @@ def _terminals(counts: list[int]) -> str:
     return f"{low}" if low == high else f"{low} to {high}"
 
 
-def main(d: Description, root: str = ".", out: str | None = None, limits: str | None = None) -> int:
+def main(d: Description, root: str = ".", out: str | None = None, limits: str | None = None,
+         config: str | None = None) -> int:
     import sys
     try:
-        md = write(d, Path(root).resolve(), Path(out or f"build/{d.name}/datasheet"), limits)
+        md = write(d, Path(root).resolve(), Path(out or f"build/{d.name}/datasheet"), limits, config)
     except (OSError, DatasheetError, weights_mod.WeightsError, KeyError, ValueError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1

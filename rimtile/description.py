@@ -202,10 +202,14 @@ class Description:
         if self.split != 4:
             raise DescriptionError("split", f"must be 4 (one sub-unit per quadrant), got {self.split}")
         _number("dummy_rings", self.dummy_rings, integer=True)
-        if self.cap_side_nm < tech.CAPM_MIN_W:
+        if self.cap_side_nm < tech.UNIT_SIDE_MIN:
+            # the least unit_cap whose side rounds to UNIT_SIDE_MIN
+            side = (tech.UNIT_SIDE_MIN - 5) / 1000 + tech.MIM_DW_UM
+            least = math.ceil(self.split * tech.MIM_CA_FF_UM2 * side * side * 10) / 10
             raise DescriptionError(
                 "unit_cap", f"{self.unit_cap} fF in {self.split} sub-units is too small to draw: a sub-unit "
-                f"would be {self.cap_side_nm / 1000:.3f} um wide, under capm's minimum {tech.CAPM_MIN_W / 1000} um")
+                f"would be {self.cap_side_nm / 1000:.3f} um wide, under the {tech.UNIT_SIDE_MIN / 1000} um that the "
+                f"top plate's via4 needs; the least unit_cap that can be drawn is {least:g} fF")
         self._check_placement()
         for name in ("switch", "driver", "guard_ring"):
             part = getattr(self, name)
@@ -220,8 +224,11 @@ class Description:
         _on_grid("pitch", self.pitch, 2 * tech.GRID)
         problem = self._pitch_problem(tech.nm(self.pitch))
         if problem:
+            least = self.least_pitch()
+            above = f", and the next above {self.pitch:g} um is {self.least_pitch(tech.nm(self.pitch)):g} um" \
+                if least < self.pitch else ""
             raise DescriptionError("pitch", f"{self.pitch} um {problem}; the least pitch that can be drawn is "
-                                            f"{self.least_pitch():g} um")
+                                            f"{least:g} um{above}")
 
     def _pitch_problem(self, pitch_nm: int) -> str | None:
         """Why a pitch cannot be drawn, or None: the plate, then the column's wires, then the
@@ -235,11 +242,13 @@ class Description:
         if channel < slots:
             return (f"leaves a {channel / 1000:.3f} um channel between the via2 pads, and the {self.core_side} "
                     f"BOT wires of a core column need {slots / 1000:.3f} um")
-        from .magic.router import Router, RowError
+        from .magic.router import RouteError, Router, RowError
         try:
             Router(self._unchecked(pitch=pitch_nm / 1000))
         except RowError as e:
             return f"puts the channels where the switch row's drops cannot clear them ({e})"
+        except RouteError as e:
+            return f"cannot be routed ({e})"
         return None
 
     def _unchecked(self, **changes) -> "Description":
@@ -249,11 +258,11 @@ class Description:
             object.__setattr__(probe, f.name, changes.get(f.name, getattr(self, f.name)))
         return probe
 
-    def least_pitch(self) -> float:
-        """The least pitch (um, on the 10 nm grid) that holds the plate and the column's wires and
-        lets the switch row's drops clear the channels."""
+    def least_pitch(self, above_nm: int = 0) -> float:
+        """The least pitch (um, on the 10 nm grid, above above_nm if given) that holds the plate and
+        the column's wires and lets the switch row's drops clear the channels."""
         step = 2 * tech.GRID
-        start = self.cap_side_nm + 2 * tech.BOT_MARGIN + tech.BOT_PLATE_SPACE
+        start = max(self.cap_side_nm + 2 * tech.BOT_MARGIN + tech.BOT_PLATE_SPACE, above_nm)
         start = -(-start // step) * step
         for k in range(PITCH_SEARCH_STEPS):
             if self._pitch_problem(start + k * step) is None:

@@ -19,6 +19,10 @@ MIM_CA_FF_UM2 = 2.0
 MIM_DW_UM = 0.15
 
 CAPM_MIN_W = 1000             # capm.1
+# Least sub-unit side that Magic draws clean with TOP's via4 over the middle of the top plate:
+# at 2.30 um Magic's mimcc contact under the via4 breaks via3.1 + 2 * via3.4 in every active
+# unit, at 2.32 um drc and lvs pass (signoff drc and lvs on 48 and 49 fF units, 2026-12-23)
+UNIT_SIDE_MIN = 2320
 CAPM_SPACE = 840              # capm.2a
 CAPM_M3_ENC = 140             # capm.3
 CAPM_VIA3_ENC = 200           # mimcc inside capm (the kit's generator uses 0.2 um)

@@ -1,10 +1,10 @@
 """A sign-off configuration for a design that the project has none for (a user's variant).
 
 The configuration lists the design's three cells and the two benches that follow any
-description (weights and loop). Its limits are the variant's own: the corners and the
-rows those benches and the layout can measure, copied from the locked specification with
-the same number of levels. A design named like a locked specification is held to that
-file instead, every row of it.
+description (weights and loop). Its limits are the variant's own: the corners and every row
+of the locked specification with the same number of levels. The rows whose decks still
+instantiate scdac9's cells have no bench here, so they fail and the variant is not signed
+off. A design named like a locked specification is held to that file instead.
 """
 from __future__ import annotations
 
@@ -36,22 +36,21 @@ def _table(header: str, rows: dict) -> list[str]:
 
 
 def limits_for(d: Description, root: Path) -> tuple[str, dict]:
-    """(source, limits) the variant is held to: rows of the locked file of its level count
-    whose bench follows the description, renamed to the variant's cells."""
+    """(source, limits) the variant is held to: every row of the locked file of its level
+    count, renamed to the variant's cells."""
     source = LOCKED_BY_LEVELS.get(d.levels, "scdac9")
     path = root / "signoff" / f"{source}.limits.toml"
     locked = tomllib.loads(path.read_text())
-    benches = ("weights.", "loop.") if d.levels in LOOP_LEVELS else ("weights.",)
     rows = []
     for row in locked.get("spec", []):
         figure = row["figure"]
         if figure == f"{source}.area_um2":
             figure = f"{d.name}.area_um2"
-        elif not figure.startswith(benches):
-            continue
-        rows.append({**row, "figure": figure, "cell": d.name})
+        about = (f"{row['about']} ({source}'s wording; this design has {d.units} units for {d.levels} levels "
+                 f"at OSR {d.osr})") if "about" in row else None
+        rows.append({**row, "figure": figure, "cell": d.name, **({"about": about} if about else {})})
     if not rows:
-        raise ValueError(f"{path} has no row that a variant's benches can measure")
+        raise ValueError(f"{path} has no [[spec]] row")
     return str(path.relative_to(root)), {"kind": locked["kind"], "kit": locked["kit"],
                                          "corner": locked["corner"], "spec": rows}
 
@@ -69,8 +68,8 @@ def write_config(d: Description, design: str, root: Path, out: Path) -> Path:
     else:
         source, limits = limits_for(d, root)
         include = f"{folder}/{d.name}.limits.toml"
-        text = [f"# The variant's own limits, copied from the rows of {source} that its benches can",
-                f"# measure; written by `python -m rimtile variant-config {design}`.",
+        text = [f"# The variant's own limits, every row of {source} with its cells renamed; written by",
+                f"# `python -m rimtile variant-config {design}`.",
                 f"kind = {_value(limits['kind'])}", f"kit = {_value(limits['kit'])}", ""]
         for corner in limits["corner"]:
             text += _table("[[corner]]", corner)

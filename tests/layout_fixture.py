@@ -9,8 +9,10 @@ element's met1 track below the guard ring. BOT1's track lies deeper than BOT0's,
 two elements' drops and tracks come out equal only with BOT0's drop extension and BOT1's
 track extension below. The ring's licon and mcon cuts sit on its centre line at 0.5 um,
 each side's row centred between points half the ring's width inside its ends (66 on the
-bottom and top, 63 on the left and right, end stretches 0.15 and 0.10 um). Every option
-draws one departure from that layout.
+bottom and top, 63 on the left and right, end stretches 0.15 and 0.10 um). VSS is labelled
+on the left side of the ring, and via stacks join its left and right sides to the frame. Six met2 pads below the tracks carry labels that no invariant
+but the labels line reads (VREFP, VREFN, PH1, PH2, D0, D1). Every option draws one departure
+from that layout.
 """
 from __future__ import annotations
 
@@ -38,14 +40,19 @@ DROP_W = 200
 RING_GAP, RING_W = 1000, 800
 CONTACT_PITCH = 500
 CUT = 170
+SLIT = 160
+PADS = ("VREFP", "VREFN", "PH1", "PH2", "D0", "D1")
+PAD_Y = -6500
+LABELS = ("TOP", "VSS", "BOT0", "BOT1") + PADS
 
 
 def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bool = False,
          ring_gap: int = 0, placement: tuple[tuple[int, int], ...] = CORE, track_extra: tuple[int, int] = (0, 0),
          split_via: int | None = None, top_tab: tuple[int, int] | None = None,
-         labels: tuple[str, ...] = ("TOP", "VSS", "BOT0", "BOT1"), truncate: bool = False,
+         labels: tuple[str, ...] = LABELS, truncate: bool = False,
          moved: tuple[tuple[str, int, int], ...] = (), bare: tuple[tuple[str, str], ...] = (),
-         short: str | None = None) -> Path:
+         slits: tuple[tuple[str, int], ...] = (), bridge: int = 0,
+         short: str | None = None, short_gap: int = 0) -> Path:
     """Write the fixture to path.
 
     missing       grid position (row, column) left without a unit
@@ -59,7 +66,12 @@ def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bo
     truncate      cut the GDS file short
     moved         a side's ring contacts from one on moved along it: (side, first index, nm)
     bare          ring sides drawn without one kind of cut: (side, "licon" or "mcon")
-    short         one short drawn: "TOP-VSS", "BOT1-VSS" or "BOT0-BOT1"
+    slits         0.16 um slits across the ring's li and met1, every cut kept: (side, k) between
+                  the side's contacts k and k + 1 (k < 0 counts from the end)
+    bridge        li and met1 left across each slit at the ring's outer edge (nm)
+    short         one short drawn: "TOP-VSS", "BOT1-VSS", "BOT0-BOT1", or a met2 strap between
+                  two pads, "VREFP-VREFN", "PH1-PH2" or "D0-D1"
+    short_gap     space left between a pad strap and its second pad (nm)
     """
     ly = db.Layout()
     ly.dbu = 0.001
@@ -144,29 +156,31 @@ def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bo
 
     # guard ring: p+ tap, licon, li, mcon, met1, closed unless ring_gap
     inner, outer = -RING_GAP, side + RING_GAP
-    sides = [(inner - RING_W, inner - RING_W, outer + RING_W, inner), (inner - RING_W, outer, outer + RING_W, outer + RING_W),
-             (inner - RING_W, inner, inner, outer), (outer, inner, outer + RING_W, outer)]
-    for s in sides:
+    sides = {"bottom": (inner - RING_W, inner - RING_W, outer + RING_W, inner),
+             "top": (inner - RING_W, outer, outer + RING_W, outer + RING_W),
+             "left": (inner - RING_W, inner, inner, outer), "right": (outer, inner, outer + RING_W, outer)}
+    for name, s in sides.items():
         box("psdm", *s)
-        box("li", *s)
-        box("met1", *s)
-    for k, s in enumerate(sides):
-        if k == 0 and ring_gap:
+        if name == "bottom" and ring_gap:
             mid = (s[0] + s[2]) // 2
             box("tap", s[0], s[1], mid, s[3])
             box("tap", mid + ring_gap, s[1], s[2], s[3])
         else:
             box("tap", *s)
-    for name, s in zip(("bottom", "top", "left", "right"), sides):
+
+    # contact rows along the centre line
+    rows = {}
+    for name, s in sides.items():
         horizontal = name in ("bottom", "top")
         lo, hi = (s[0], s[2]) if horizontal else (s[1], s[3])
         lo, hi = lo + RING_W // 2, hi - RING_W // 2
         count = (hi - lo) // CONTACT_PITCH + 1
         start = lo + (hi - lo - (count - 1) * CONTACT_PITCH) // 2
         centres = [start + k * CONTACT_PITCH for k in range(count)]
-        for side, first, shift in moved:
-            if side == name:
+        for where, first, shift in moved:
+            if where == name:
                 centres[first:] = [c + shift for c in centres[first:]]
+        rows[name] = centres
         mid = (s[1] + s[3]) // 2 if horizontal else (s[0] + s[2]) // 2
         for c in centres:
             for cut in ("licon", "mcon"):
@@ -176,12 +190,40 @@ def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bo
                     box(cut, c - CUT // 2, mid - CUT // 2, c + CUT // 2, mid + CUT // 2)
                 else:
                     box(cut, mid - CUT // 2, c - CUT // 2, mid + CUT // 2, c + CUT // 2)
+
+    # li and met1 straps, slit across between two contacts where asked
+    strap = db.Region()
+    for s in sides.values():
+        strap.insert(db.Box(*s))
+    for name, k in slits:
+        x0, y0, x1, y1 = sides[name]
+        centres = rows[name]
+        k %= len(centres)
+        m = (centres[k] + centres[k + 1]) // 2
+        if name == "bottom":
+            cut_box = db.Box(m - SLIT // 2, y0 + bridge, m + SLIT // 2, y1)
+        elif name == "top":
+            cut_box = db.Box(m - SLIT // 2, y0, m + SLIT // 2, y1 - bridge)
+        elif name == "left":
+            cut_box = db.Box(x0 + bridge, m - SLIT // 2, x1, m + SLIT // 2)
+        else:
+            cut_box = db.Box(x0, m - SLIT // 2, x1 - bridge, m + SLIT // 2)
+        strap -= db.Region(cut_box)
+    for name in ("li", "met1"):
+        top.shapes(layer[name]).insert(strap)
     label("VSS", "met1", inner - RING_W // 2, 2 * P)
-    # via stack from the ring's left side to the met4 frame
-    sx, sy = inner - RING_W // 2, P + P // 2
-    for name, half in (("via", 75), ("met2", 200), ("via2", 100), ("met3", 300), ("via3", 100)):
-        box(name, sx - half, sy - half, sx + half, sy + half)
+    # via stacks from the ring's left and right sides to the met4 frame
+    sy = P + P // 2
+    for sx in (inner - RING_W // 2, outer + RING_W // 2):
+        for name, half in (("via", 75), ("met2", 200), ("via2", 100), ("met3", 300), ("via3", 100)):
+            box(name, sx - half, sy - half, sx + half, sy + half)
     box("met4", inner - RING_W, sy - 400, 0, sy + 400)
+    box("met4", side, sy - 400, outer + RING_W, sy + 400)
+
+    # pads with labels no invariant but the labels line reads
+    for k, name in enumerate(PADS):
+        box("met2", k * 2000, PAD_Y, k * 2000 + 1000, PAD_Y + 1000)
+        label(name, "met2", k * 2000 + 500, PAD_Y + 500)
 
     # shorts: a via4 from a TOP spine to the VSS frame of dummy (0, 1), a via2 from BOT1's
     # drop to the bottom plate of dummy (0, 2), or a met1 strap across the two tracks
@@ -192,6 +234,10 @@ def draw(path: Path, *, missing: tuple[int, int] | None = None, dummy_on_top: bo
     elif short == "BOT0-BOT1":
         left = P + 1000 + DROP_W // 2 - 150
         box("met1", left, TRACK_Y[1], left + 300, TRACK_Y[0])
+    elif short in ("VREFP-VREFN", "PH1-PH2", "D0-D1"):
+        first = PADS.index(short.split("-")[0])
+        x = first * 2000 + 1000
+        box("met2", x - 100, PAD_Y + 400, x + 1000 - short_gap, PAD_Y + 600)
     elif short is not None:
         raise ValueError(f"no short {short!r} in the fixture")
 

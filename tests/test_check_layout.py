@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import needs
-from layout_fixture import draw
+from layout_fixture import LABELS, draw
 from rimtile import check_layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +20,17 @@ def lines(path, pitch=PITCH):
 
 def failing(path, pitch=PITCH):
     return {name: line.text for name, line in lines(path, pitch).items() if not line.ok}
+
+
+def added(gds, shapes):
+    """The GDS with (layer, datatype, shape) added to its top cell."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    for layer, datatype, shape in shapes:
+        ly.top_cell().shapes(ly.layer(layer, datatype)).insert(shape)
+    ly.write(str(gds))
+    return gds
 
 
 def test_fixture_passes_every_invariant(tmp_path):
@@ -40,12 +51,14 @@ def test_fixture_passes_every_invariant(tmp_path):
     ring = found["guard ring"].text
     assert "66 and 66 on the bottom, 66 and 66 on the top, 63 and 63 on the left, 63 and 63 on the right" in ring
     assert "largest gap 0.500 um (bottom licon" in ring and "0.500 um contact pitch" in ring
+    assert "joined to VSS by metal alone" in ring and "only through the tap" not in ring
+    assert found["labels"].text == "10 labels of the top cell on 10 nets, no two on one net"
 
 
 def test_main_prints_one_line_per_invariant_and_its_status(tmp_path, capsys):
     assert check_layout.main(str(draw(tmp_path / "a.gds")), PITCH) == 0
     out = capsys.readouterr().out.splitlines()
-    assert [line.split(":")[0] for line in out[:5]] == list(check_layout.INVARIANTS)
+    assert [line.split(":")[0] for line in out[:-1]] == list(check_layout.INVARIANTS)
     assert out[-1].endswith("PASS")
     assert check_layout.main(str(draw(tmp_path / "b.gds", ring_gap=5)), PITCH) == 1
     assert "guard ring: FAIL" in capsys.readouterr().out
@@ -60,7 +73,7 @@ def test_cli_prints_one_line_per_invariant_and_its_status(tmp_path):
     run = cli(gds, "--design", "designs/scdac9.py")
     assert run.returncode == 0, run.stdout + run.stderr
     out = run.stdout.splitlines()
-    assert [line.split(":")[0] for line in out[:5]] == list(check_layout.INVARIANTS)
+    assert [line.split(":")[0] for line in out[:-1]] == list(check_layout.INVARIANTS)
     assert "within the 0.500 um contact pitch" in out[3]
     assert out[-1].endswith("PASS")
 
@@ -132,7 +145,7 @@ def test_top_overlap_differing_by_one_grid_step(tmp_path):
     ("VSS", "dummy ring", "label VSS not found"),
 ])
 def test_missing_label(tmp_path, dropped, invariant, says):
-    keep = tuple(x for x in ("TOP", "VSS", "BOT0", "BOT1") if x != dropped)
+    keep = tuple(x for x in LABELS if x != dropped)
     bad = failing(draw(tmp_path / "a.gds", labels=keep))
     assert says in bad[invariant]
 
@@ -158,6 +171,7 @@ def test_odd_capm_shape_is_not_a_unit(tmp_path):
     ly.write(str(gds))
     bad = failing(gds)
     assert "capm shapes differ in size" in bad["units"]
+    assert "labels" not in bad
 
 
 def test_database_unit_other_than_a_nanometre(tmp_path):
@@ -255,6 +269,84 @@ def test_slice_with_one_side_of_the_ring_uncontacted(tmp_path):
     assert "right side has no licon cut and no mcon cut" in bad["guard ring"]
 
 
+# ---- guard ring metal --------------------------------------------------------------------
+
+EVERY_END = tuple((side, k) for side in ("bottom", "top", "left", "right") for k in (0, -2))
+
+
+def test_slits_near_both_ends_of_every_side_keeping_every_cut(tmp_path):
+    # the left and right straps keep their via stacks to the frame, the bottom and top straps
+    # and the corners reach VSS only through the tap
+    bad = failing(draw(tmp_path / "a.gds", slits=EVERY_END))
+    assert list(bad) == ["guard ring"]
+    ring = bad["guard ring"]
+    for says in ("bottom side has no licon cut and no mcon cut", "top side has no licon cut and no mcon cut",
+                 "left side licon gap 0.600 um from y = -0.600", "right side mcon gap 0.600 um",
+                 "li pieces holding ring contacts and joined to VSS only through the tap: 6 of 8",
+                 "met1 pieces holding ring contacts and joined to VSS only through the tap: 6 of 8",
+                 "li with 64 licon cuts on the bottom", "li with 64 licon cuts on the top"):
+        assert says in ring
+
+
+def test_slits_near_both_ends_of_one_side(tmp_path):
+    bad = failing(draw(tmp_path / "a.gds", slits=(("top", 0), ("top", -2))))
+    assert list(bad) == ["guard ring"]
+    ring = bad["guard ring"]
+    assert "top side licon gap 32.500 um from x = -1.250 to 31.250 um" in ring
+    assert "li pieces holding ring contacts and joined to VSS only through the tap: 1 of 2 (li with 64 licon " \
+           "cuts on the top)" in ring
+    assert "met1 pieces holding ring contacts and joined to VSS only through the tap: 1 of 2 (met1 with 64 " \
+           "mcon cuts on the top)" in ring
+    assert not any(f"{side} side" in ring for side in ("bottom", "left", "right"))
+
+
+def test_one_slit_leaves_the_closed_straps_joined(tmp_path):
+    ring = lines(draw(tmp_path / "a.gds", slits=(("right", 30),)))["guard ring"]
+    assert ring.ok, ring.text
+    assert "63 and 63 on the right" in ring.text and "only through the tap" not in ring.text
+
+
+@pytest.mark.parametrize("bridge, passes", [(5, True), (0, False)])
+def test_slits_bridged_by_one_grid_step_and_cut_through(tmp_path, bridge, passes):
+    ring = lines(draw(tmp_path / "a.gds", slits=(("top", 0), ("top", -2)), bridge=bridge))["guard ring"]
+    assert ring.ok is passes, ring.text
+
+
+@pytest.mark.parametrize("pitch, passes", [(1000, True), (995, False)])
+def test_one_contact_cut_off_at_twice_the_pitch_and_just_over(tmp_path, pitch, passes):
+    ring = lines(draw(tmp_path / "a.gds", slits=(("right", 29), ("right", 30))), pitch)["guard ring"]
+    assert ring.ok is passes, ring.text
+    assert "1 of 2 (li with 1 licon cut on the right)" in ring.text
+    if passes:
+        assert "largest gap 1.000 um (right licon" in ring.text and "their cuts not counted" in ring.text
+    else:
+        assert "right side licon gap 1.000 um from y = 14.000 to 15.000 um" in ring.text
+
+
+@pytest.mark.parametrize("slits, widest", [
+    ((("bottom", 29), ("bottom", 30), ("left", 39), ("left", 41)), "left"),
+    ((("bottom", 39), ("bottom", 41), ("left", 39), ("left", 40)), "bottom"),
+])
+def test_widest_gap_from_cut_off_contacts_in_both_orders(tmp_path, slits, widest):
+    gds = draw(tmp_path / "a.gds", slits=slits)
+    ring = lines(gds, 1500)["guard ring"]
+    assert ring.ok, ring.text
+    assert f"largest gap 1.500 um ({widest} licon" in ring.text
+    narrow = "left" if widest == "bottom" else "bottom"
+    ring = lines(gds, 1000)["guard ring"]
+    assert not ring.ok
+    assert f"{widest} side licon gap 1.500 um" in ring.text and f"{narrow} side" not in ring.text
+
+
+def test_second_vss_label_on_a_strap_joined_only_through_the_tap(tmp_path):
+    # on the bottom strap, cut off from the left and right by the slits
+    import klayout.db as db
+    gds = added(draw(tmp_path / "a.gds", slits=EVERY_END), [(68, 5, db.Text("VSS", 15000, -1400))])
+    bad = failing(gds)
+    assert list(bad) == ["guard ring"]
+    assert "label VSS lies on 2 nets that no metal joins" in bad["guard ring"]
+
+
 # ---- shorted nets -----------------------------------------------------------------------
 
 @pytest.mark.parametrize("short, names", [("TOP-VSS", "TOP and VSS"), ("BOT1-VSS", "BOT1 and VSS")])
@@ -266,5 +358,47 @@ def test_label_shorted_to_vss(tmp_path, short, names):
 
 def test_short_between_elements_leaves_the_guard_ring(tmp_path):
     bad = failing(draw(tmp_path / "a.gds", short="BOT0-BOT1"))
-    assert list(bad) == ["dummy ring", "common centroid", "matched routes"]
+    assert list(bad) == ["dummy ring", "common centroid", "matched routes", "labels"]
     assert all(text == "labels BOT0 and BOT1 are on one net (shorted)" for text in bad.values())
+
+
+@pytest.mark.parametrize("short, names", [("VREFP-VREFN", "VREFN and VREFP"), ("PH1-PH2", "PH1 and PH2"),
+                                          ("D0-D1", "D0 and D1")])
+def test_short_between_labels_no_other_line_reads(tmp_path, short, names):
+    bad = failing(draw(tmp_path / "a.gds", short=short))
+    assert bad == {"labels": f"labels {names} are on one net (shorted)"}
+
+
+@pytest.mark.parametrize("gap, passes", [(5, True), (0, False)])
+def test_pad_strap_one_grid_step_short_of_the_pad_and_touching(tmp_path, gap, passes):
+    found = lines(draw(tmp_path / "a.gds", short="PH1-PH2", short_gap=gap))["labels"]
+    assert found.ok is passes, found.text
+    if passes:
+        assert found.text == "10 labels of the top cell on 10 nets, no two on one net"
+
+
+def test_every_shorted_group_named(tmp_path):
+    import klayout.db as db
+    # PH1 to PH2 and D0 to D1 besides VREFP to VREFN
+    gds = added(draw(tmp_path / "a.gds", short="VREFP-VREFN"),
+                [(69, 20, db.Box(5000, -6100, 6000, -5900)), (69, 20, db.Box(9000, -6100, 10000, -5900))])
+    assert failing(gds)["labels"] == ("labels D0 and D1 are on one net (shorted); labels PH1 and PH2 are on "
+                                      "one net (shorted); labels VREFN and VREFP are on one net (shorted)")
+    # VREFN to PH1 as well: three labels on one net
+    gds = added(gds, [(69, 20, db.Box(3000, -6100, 4000, -5900))])
+    assert "labels PH1, PH2, VREFN and VREFP are on one net (shorted)" in failing(gds)["labels"]
+
+
+def test_label_on_two_nets_or_on_no_shape(tmp_path):
+    import klayout.db as db
+    gds = added(draw(tmp_path / "a.gds"), [(69, 20, db.Box(20000, -6500, 21000, -5500)),
+                                           (69, 5, db.Text("VREFN", 20500, -6000)),
+                                           (68, 5, db.Text("STRAY", 40000, -9000))])
+    bad = failing(gds)
+    assert list(bad) == ["labels"]
+    assert bad["labels"] == "label VREFN is on 2 nets that nothing joins; label STRAY on no shape of its layer"
+
+
+def test_no_label_at_all(tmp_path):
+    bad = failing(draw(tmp_path / "a.gds", labels=()))
+    assert bad["labels"] == "no label in the top cell"

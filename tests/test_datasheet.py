@@ -100,7 +100,7 @@ def test_without_a_sign_off_run_rows_name_their_command_and_the_views_give_their
     assert "| slice area | 71.875 um x 85.875 um = 6172.3 um2 |" in text
     assert "TOP, outside the elements | 127.11 fF (VSS 127.11)" in text
     assert "The ruler under the slice is 10 um long." in text
-    assert "`benches/switch_ron.sp`" in text and "hand figure, sqrt(k T C_sel)" in text
+    assert "`benches/switch_ron.sp`" in text and "hand figure, sqrt(k T C_TOP)" in text
 
 
 # capacitance outside the elements
@@ -243,13 +243,15 @@ def test_a_missing_or_foreign_switch_netlist_fails(tmp_path):
 # hand figures and the picture
 
 def test_ktc_noise_against_the_hand_sum():
-    # 3 levels on 1 pF elements: C_sel 2 pF; kT at 300.15 K is 4.14402e-21 J, so q = 91.04 aC
-    # against Q_FS = 2 pF x 0.9 V = 1.8 pC, -85.92 dB; a cycle +3.01 dB; OSR 64 takes 18.06 dB
+    # 3 levels on 1 pF elements, C_TOP 4 pF; kT at 300.15 K is 4.14402e-21 J, so q = 128.75 aC
+    # against Q_FS = 2 pF x 0.9 V = 1.8 pC, -82.91 dB (-79.90 dB against a full-scale sine's rms);
+    # a cycle +3.01 dB; OSR 64 takes 18.06 dB
     noise = datasheet.ktc_noise([1e-12] * 3, 3, 1.35, 0.45, 27, 4e-12, 64)
-    assert noise["charge"] == pytest.approx(91.04e-18, rel=1e-3)
-    assert noise["phase_db"] == pytest.approx(-85.92, abs=0.01)
-    assert noise["cycle_db"] == pytest.approx(-82.91, abs=0.01)
-    assert noise["band_db"] == pytest.approx(-100.97, abs=0.01)
+    assert noise["charge"] == pytest.approx(128.75e-18, rel=1e-3)
+    assert noise["phase_db"] == pytest.approx(-82.91, abs=0.01)
+    assert noise["sine_db"] == pytest.approx(-79.90, abs=0.01)
+    assert noise["cycle_db"] == pytest.approx(-79.90, abs=0.01)
+    assert noise["band_db"] == pytest.approx(-97.96, abs=0.01)
     assert noise["top_volts"] == pytest.approx(32.19e-6, rel=1e-3)
 
 

@@ -56,12 +56,13 @@ def test_split_must_be_four(design):
 
 
 def test_unit_too_small_to_draw(design):
-    # side = sqrt(unit_cap / 4 / 2) - 0.15: 1.00 um is capm's minimum width
-    ok = 4 * 2 * 1.15 ** 2              # 10.58 fF: a 1.00 um sub-unit
-    small = 4 * 2 * 1.14 ** 2           # a 0.99 um sub-unit
-    assert replace(design, "unit_cap", ok).cap_side_nm == 1000
-    msg = rejects(design, "unit_cap", small)
-    assert "too small to draw" in msg
+    # side = sqrt(unit_cap / 4 / 2) - 0.15 on a 10 nm grid: 2.32 um is the least Magic draws
+    # clean under the top plate's via4 (48.61 fF rounds up to it, 2.31 um rounds down)
+    assert replace(design, "unit_cap", 48.7).cap_side_nm == 2320
+    assert replace(design, "unit_cap", 4 * 2 * 2.47 ** 2).cap_side_nm == 2320
+    msg = rejects(design, "unit_cap", 48.5)
+    assert "too small to draw" in msg and "least unit_cap that can be drawn is 48.7 fF" in msg
+    assert "least unit_cap" in rejects(design, "unit_cap", 12.0)
 
 
 def test_pitch_must_hold_the_sub_unit(design):
@@ -239,3 +240,13 @@ def test_description_applies_the_bounds(design):
     with pytest.raises(DescriptionError) as e:
         dataclasses.replace(design, levels=11)
     assert e.value.field == "units" and "would select an element twice" in str(e.value)
+
+
+def test_a_refused_pitch_above_the_least_names_the_next(design):
+    # at 50 fF the drops clear the channels at 5.07 um but not from 5.22 to 6.19 um
+    d = dataclasses.replace(design, unit_cap=50.0, pitch=None)
+    assert d.pitch == 5.07
+    msg = rejects(d, "pitch", 5.5)
+    assert "least pitch that can be drawn is 5.07 um, and the next above 5.5 um is 6.2 um" in msg
+    assert "next above" not in rejects(d, "pitch", 5.06)
+    assert replace(d, "pitch", 6.2).pitch == 6.2

@@ -1,4 +1,6 @@
 """The matched router: equal routes for every element, nothing of BOT under TOP, and the slice."""
+import dataclasses
+
 import pytest
 
 from rimtile import tech
@@ -172,3 +174,42 @@ def test_references_and_clocks_reach_both_side_edges(design):
     for name in ("VREFP", "VREFN", "PH1", "PH2"):
         assert labels[name].x0 == box.x0
         assert any(r.y0 <= labels[name].y0 and labels[name].y1 <= r.y1 for r in full), name
+
+
+def _design(design, units, cap=200.0):
+    q = int(units ** 0.5)
+    placement = tuple(tuple(range(q * r, q * r + q)) for r in range(q))
+    return dataclasses.replace(design, units=units, unit_cap=cap, placement=placement, pitch=None)
+
+
+@pytest.mark.parametrize("units, cap", [(16, 100.0), (25, 200.0)])
+def test_drops_clear_a_wide_fan_out(design, monkeypatch, units, cap):
+    # a drop 1.6 um from a channel with 8 or 10 rows landed on another element's fan-out wire
+    d = _design(design, units, cap)
+    r = router.Router(d)
+    assert min(abs(x - c) for x in r.bot_x for c in r.channels) >= router.drop_clearance(d.core_side) > 1600
+    monkeypatch.setattr(router, "drop_clearance", lambda rows: 1600)
+    with pytest.raises(router.ClashError, match="come within 140 nm on m2"):
+        router.Router(d)
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("gap, clash", [(140, False), (135, True), (-50, True)])
+def test_clearance_between_elements(design, first, second, gap, clash):
+    r = router.Router(design)
+    a = r.routes[first].array_wires[-1].rects()[0]          # the drop, clear of via landings inside
+    x = a.x1 + gap + router.W2 // 2
+    r.routes[second].top_wires.append(router.Wire("m2", router.W2, [(x, a.y0 + 500), (x, a.y1 - 1000)]))
+    if clash:
+        with pytest.raises(router.ClashError, match=f"elements {min(first, second)} and {max(first, second)}"):
+            r._check_clearance()
+    else:
+        r._check_clearance()
+
+
+def test_same_element_may_touch_itself(design):
+    r = router.Router(design)
+    a = r.routes[3].array_wires[-1].rects()[0]
+    x = a.x0 - router.W2 // 2 + 20                       # overlaps its own drop by 20 nm
+    r.routes[3].top_wires.append(router.Wire("m2", router.W2, [(x, a.y0 + 500), (x, a.y1 - 1000)]))
+    r._check_clearance()

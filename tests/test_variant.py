@@ -81,9 +81,12 @@ def test_variant_configuration_lists_its_cells_and_benches(tmp_path):
     assert [b["name"] for b in config["bench"]] == ["weights", "loop"]
     assert "tests/cases/designs/c100.py" in config["bench"][0]["command"]
     rows = {r["name"]: r for r in limits["spec"]}
-    assert sorted(rows) == ["area", "sndr", "spur", "unit_weight_spread"]
+    locked = tomllib.loads((ROOT / "signoff" / "scdac9.limits.toml").read_text())
+    assert sorted(rows) == sorted(r["name"] for r in locked["spec"])      # every row, measured or not
     assert rows["area"]["figure"] == "c100.area_um2" and rows["sndr"]["min"] == 72
+    assert rows["current"]["max"] == 20 and rows["inl_mismatch"]["samples"] == 30
     assert all(r["cell"] == "c100" for r in rows.values())
+    assert "9 units for 9 levels at OSR 64" in rows["unit_weight_spread"]["about"]
     assert [c["name"] for c in limits["corner"]] == ["tt", "ss_hot", "ff_cold"]
 
 
@@ -95,14 +98,14 @@ def test_eight_levels_take_the_eight_level_limits(tmp_path):
     assert {r["name"]: r for r in limits["spec"]}["sndr"]["min"] == 70
 
 
-def test_levels_the_loop_cannot_serve_get_no_loop_rows(tmp_path):
+def test_levels_the_loop_cannot_serve_get_no_loop_bench(tmp_path):
     d, _, _, root = _written("c100.py", tmp_path)
     five = dataclasses.replace(d, name="l5", levels=5, units=9, osr=64)
     path = variant.write_config(five, "x.py", root, root / "build" / "l5")
     config = tomllib.loads(path.read_text())
     limits = tomllib.loads((path.parent / "l5.limits.toml").read_text())
     assert [b["name"] for b in config["bench"]] == ["weights"]
-    assert sorted(r["name"] for r in limits["spec"]) == ["area", "unit_weight_spread"]
+    assert "sndr" in {r["name"] for r in limits["spec"]}          # kept, and failing without its bench
 
 
 def test_a_locked_name_is_held_to_the_locked_file(tmp_path):
@@ -123,3 +126,39 @@ def test_written_configuration_is_valid_for_signoff(tmp_path):
     _, _, _, root = _written("c400.py", tmp_path)
     run = subprocess.run(["signoff", "validate", "build/c400/c400.toml"], cwd=root, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_make_all_after_clean_keeps_the_name():
+    run = make("clean", "all")
+    assert run.returncode == 0, run.stderr
+    assert "rm -rf build" in run.stdout and "--out build/scdac9" in run.stdout
+
+
+def test_a_name_from_the_environment_is_ignored():
+    run = subprocess.run(["make", "-n", "views"], cwd=ROOT, capture_output=True, text=True,
+                         env={**__import__("os").environ, "NAME": "bob"})
+    assert run.returncode == 0, run.stderr
+    assert "--out build/scdac9" in run.stdout
+
+
+def test_a_design_that_prints_keeps_its_name(tmp_path):
+    chatty = tmp_path / "chatty.py"
+    chatty.write_text(f"""print("chatty: building a variant")
+import dataclasses
+from rimtile.description import load_design
+DESIGN = dataclasses.replace(load_design("{ROOT}/designs/scdac9.py"), name="chatty")
+""")
+    run = make("views", f"DESIGN={chatty}")
+    assert run.returncode == 0, run.stderr
+    assert "--out build/chatty" in run.stdout and "building" not in run.stdout
+
+
+def test_a_copy_that_keeps_the_projects_name_is_refused(tmp_path):
+    forgot = tmp_path / "forgot.py"
+    forgot.write_text(f"""import dataclasses
+from rimtile.description import load_design
+DESIGN = dataclasses.replace(load_design("{ROOT}/designs/scdac9.py"), unit_cap=100.0, pitch=None)
+""")
+    run = make("views", f"DESIGN={forgot}")
+    assert run.returncode != 0
+    assert "is named scdac9, the name of the project's design designs/scdac9.py" in run.stderr

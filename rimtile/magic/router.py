@@ -52,7 +52,7 @@ VIA_TO_SWITCH = 500     # via1 to the switch cell's upper edge (met1 pad clears 
 # most keeps neighbouring meanders 0.58 um apart at the 7.5 um switch pitch.
 M2_EXCURSION = (400, 3500)
 M1_EXCURSION = (600, 3400)
-DROP_CLEARANCE = 1600   # drop to the centre of a used channel (fan-out half width, spacing, pad)
+DROP_CLEARANCE = 1600   # drop to the centre of a used channel, at least (fan-out half width, spacing, pad)
 
 
 class RouteError(ValueError):
@@ -61,6 +61,10 @@ class RouteError(ValueError):
 
 class RowError(RouteError):
     """The switch row's drops cannot clear the channels at this pitch."""
+
+
+class ClashError(RouteError):
+    """Two elements' wires on one layer closer than the layer's spacing."""
 
 
 @dataclass
@@ -132,6 +136,13 @@ def _levels_for(deficit: int, low: int, high: int) -> int:
     return count
 
 
+def drop_clearance(rows: int) -> int:
+    """Least distance from a drop to a used channel's centre: the channel's fan-out half width,
+    a via landing, the met2 spacing and half the drop."""
+    fan_half = (rows - 1) * FAN // 2 + PAD_M2 // 2 + tech.M2[1] + W2 // 2
+    return max(DROP_CLEARANCE, -(-fan_half // tech.GRID) * tech.GRID)
+
+
 class Router:
     """BOT routes of every element, from the description and the array's and switch row's
     placement."""
@@ -152,7 +163,9 @@ class Router:
         if self.slot_offset > room:
             raise RouteError(f"{self.rows} slots of {SLOT} nm do not fit the {2 * pad.x0} nm channel between pads")
 
-        # switch row: the BOT stubs at the switch pitch, each clear of the used channels
+        # switch row: the BOT stubs at the switch pitch, each clear of the used channels and of
+        # the widest fan-out below them
+        self.drop_clearance = drop_clearance(self.rows)
         self.channels = sorted({self._channel_x(c) for c in range(self.cols)})
         self.row_x = self._row_origin()
         self.bot_x = [x + sg.bot_col.c for x in self.row_x]
@@ -174,6 +187,7 @@ class Router:
             r.array_wires.append(Wire("m2", W2, [(x, self._track_y(e)), (x, self.y_cut)]))
             r.port = Rect(x - W2 // 2, self.y_cut, x + W2 // 2, self.y_cut + W2)
         self._meanders()
+        self._check_clearance()
 
     # ---- placement -------------------------------------------------------------------------
     def _channel_x(self, c: int) -> int:
@@ -195,7 +209,7 @@ class Router:
                 xs = [x0 + e * sg.width + b for e in range(units)]
                 if any(x % (2 * tech.GRID) for x in xs):
                     continue
-                if all(abs(x - c) >= DROP_CLEARANCE for x in xs for c in self.channels):
+                if all(abs(x - c) >= self.drop_clearance for x in xs for c in self.channels):
                     return [x0 + e * sg.width for e in range(units)]
         raise RowError("no switch row position keeps every drop clear of the channels")
 
@@ -263,6 +277,31 @@ class Router:
             r.top_wires.append(Wire("m2", W2, [(x, via_b), (x, self.switch_top)]))
         half = max(M2_EXCURSION[1] + W2 // 2, M1_EXCURSION[1] + W1 // 2)
         self.zone_x = (min(self.bot_x) - half, max(self.bot_x) + half)
+
+    def shapes(self, e: int) -> dict[str, list[Rect]]:
+        """Element e's met1 and met2 rectangles, via landings included."""
+        r = self.routes[e]
+        out: dict[str, list[Rect]] = {"m1": [], "m2": []}
+        for w in r.array_wires + r.top_wires:
+            out[w.layer] += w.rects()
+        p = PAD_M2 // 2
+        for layer, x, y in r.array_vias + r.top_vias:
+            if layer == "via1":
+                out["m2"].append(Rect(x - p, y - p, x + p, y + p))
+        return out
+
+    def _check_clearance(self) -> None:
+        """Refuse a route in which two elements' met1 or met2 come closer than the layer's spacing."""
+        shapes = [self.shapes(e) for e in range(self.d.units)]
+        for layer, space in (("m1", tech.M1[1]), ("m2", tech.M2[1])):
+            rects = sorted(((r, e) for e in range(self.d.units) for r in shapes[e][layer]), key=lambda t: t[0].x0)
+            for i, (a, ea) in enumerate(rects):
+                for b, eb in rects[i + 1:]:
+                    if b.x0 - a.x1 >= space:
+                        break
+                    if ea != eb and max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1) < space:
+                        raise ClashError(f"elements {min(ea, eb)} and {max(ea, eb)} come within {space} nm on {layer} "
+                                         f"near ({max(a.x0, b.x0) / 1000:g}, {max(a.y0, b.y0) / 1000:g}) um")
 
     # ---- drawing ---------------------------------------------------------------------------
     def draw_array(self, cell: Cell) -> None:

@@ -30,26 +30,31 @@ of the default design:
     cp designs/scdac9.py designs/mine.py        # set name="mine", then change what you need
     make DESIGN=designs/mine.py                 # views into build/mine/, extraction, datasheet
     make check-layout DESIGN=designs/mine.py    # the array's own layout checks
-    make signoff DESIGN=designs/mine.py         # drc, lvs, pex, lef and the variant's own rows
+    make signoff DESIGN=designs/mine.py         # drc, lvs, pex, lef and the variant's own limits
 
 The cells and the build folder take the description's name. `make` reads it before it
 builds anything and refuses a `NAME=` that differs from it. When `pitch` is left out, the
 description takes the least pitch that holds the plate and its column's BOT wires and lets
 the switch row's drops clear the channels: 6.2 um at 100 fF, 7.43 um at 200 fF and 9.5 um
 at 400 fF (`tests/test_description.py`). A pitch that is too small is refused with that
-least pitch in the message. The unit count must fill an even square core of four
+least pitch in the message (and, where drawable pitches are not contiguous, the next one
+above the pitch given). The pitch that was taken is stored in the description, so a copy
+made with `dataclasses.replace` that changes the unit must give `pitch=None` again. Units
+under 48.7 fF are refused, because below a sub-unit of 2.32 um Magic cannot fit its mimcc
+contact under the top plate's via4. The unit count must fill an even square core of four
 sub-units a unit (9, 16, 25 and so on), and a count that does not is refused with the
 counts that can be drawn.
 
 A design with no configuration under `signoff/` gets one written beside its views by
 `python -m rimtile variant-config` (`rimtile/variant.py`): `build/NAME/NAME.toml` lists the
 three cells and the `weights` and `loop` benches, and `build/NAME/NAME.limits.toml` holds
-the rows those benches and the layout measure (unit_weight_spread, sndr, spur and area),
-copied from the locked specification with the same number of levels. These limits are the
-variant's own; only the locked specifications are the project's. The transistor-level
-decks (settle, inl, power, cm) still instantiate scdac9's cells by name, so a variant has
-no settling, INL or current figure yet. A variant that should be held to more gets its own
-`signoff/NAME.toml` and limits file in the project, and `make` then uses those.
+every row of the locked specification with the same number of levels, renamed to the
+variant's cells. These limits are the variant's own; only the locked specifications are
+the project's. The transistor-level decks (settle, inl, power, cm) still instantiate
+scdac9's cells by name, so the settling, INL and current rows of a variant have no bench,
+fail, and leave its verdict at SIGNOFF FAIL: a variant is not signed off until those decks
+take the cell from the description. A design file named like the project's own design
+(scdac9) is refused, because that configuration's benches read `designs/scdac9.py`.
 
 ## Tools it needs
 
@@ -93,7 +98,10 @@ each layer and the same number of vias:
 
 No BOT metal lies under TOP metal outside a unit's own plate. The channels run between the
 met5 spines under the met4 VSS shield, and everything else is outside the grid. The row of
-switch cells sits 1.0 um off the array's centre line so that every drop clears the channels.
+switch cells sits 1.0 um off the array's centre line so that every drop clears the channels
+by at least the fan-out's half width (1.6 um for six rows, more for larger cores). The router
+refuses a route in which two elements' met1 or met2 come closer than the layer's spacing,
+and the description then takes or asks for another pitch.
 The figures come from `rimtile.magic.router.Router` on the default design, and
 `tests/test_router.py` measures them again as merged area over drawn width.
 
@@ -104,7 +112,9 @@ bench. `make check-layout` (`python -m rimtile check-layout GDS`, `rimtile/check
 decides the array's invariants from the slice's GDS alone with klayout.db; `--design` gives
 it the description's guard-ring contact pitch, which `make check-layout` passes. It traces nets
 from the top cell's labels through tap, licon, li, mcon, met1 to met5 and their vias, and
-treats a via3 cut over capm as mimcc (capm to met4). It prints one line per invariant and
+treats a via3 cut over capm as mimcc (capm to met4). For the guard ring's contacts it
+traces VSS a second time with the tap not conducting, so li or met1 tied to VSS only through
+the diffusion carries no counted contact. It prints one line per invariant and
 exits non-zero on any failure, an unreadable or missing GDS, or a plate on an unlabelled
 net. `make test` runs it on the built slice before signoff.
 
@@ -113,8 +123,9 @@ net. `make test` runs it on the built slice before signoff.
 | units | every capm shape a rectangle of one size, together a full grid at one pitch | 64 capm shapes of 4.850 um on an 8 x 8 grid at 7.5 um |
 | dummy ring | every position outside the core (the positions whose plates are on TOP and a BOTi) is a unit with both plates on VSS, in rings of equal width on all four sides | 28 positions in 1 ring around the 6 x 6 core |
 | common centroid | the core is full, each BOTi has as many units as the others, and each centroid is the core's centre exactly, in database units | 9 elements of 4 units at (30.000, 30.000) um |
-| guard ring | a p+ tap (tap and psdm) polygon with a hole that holds every capm shape, all of it on VSS; along each side (bottom and top the full width with the corner squares, left and right between them) the licon cuts from the tap to VSS li and the mcon cuts from VSS li to VSS met1 lie at most the description's contact pitch apart, each side's ends counted half the ring's width inside; a side without either kind of cut fails, and so does a run without a contact pitch | 63.6 um outside, 62.0 um hole, 0.8 um wide; 126 licon and 126 mcon cuts on the bottom and top, 123 and 123 on the left and right, largest gap 0.500 um at the 0.500 um pitch |
+| guard ring | a p+ tap (tap and psdm) polygon with a hole that holds every capm shape, all of it on VSS; along each side (bottom and top the full width with the corner squares, left and right between them) the licon cuts from the tap to li and the mcon cuts from li to met1, counted only where that li and met1 reach the VSS label through metal alone, lie at most the description's contact pitch apart, each side's ends counted half the ring's width inside; a side without either kind of cut fails, and so do a run without a contact pitch and a VSS label on two nets that only the tap joins | 63.6 um outside, 62.0 um hole, 0.8 um wide; 126 licon and 126 mcon cuts on the bottom and top, 123 and 123 on the left and right, largest gap 0.500 um at the 0.500 um pitch |
 | matched routes | per active window (the pitch cell around a capm), TOP's area and perimeter on capm, met3, met4, met5 and its cuts; per element, the BOTi metal outside and inside the windows as drawn length (area over the width most of it is drawn at) and cuts, and its area under TOP metal | equal, e.g. met1 73.436 um and met2 43.480 um outside, met2 119.040 um inside, 7 mcon and 8 via cuts outside, met3 101.29 um2 under TOP |
+| labels | every label of the top cell is on a shape and on a net of its own; every group of labels on one net is named, and so is a name on two nets | 25 labels of the top cell on 25 nets |
 
 The GDS lengths include the pads at the vias, so they exceed the router's centreline
 figures above (met1 68.20 um, met2 149.66 um). The hand figures that the GDS must give
@@ -123,7 +134,9 @@ and drop lengths) are asserted in `tests/test_check_layout.py`. The faults
 `guard_ring_deleted` and `dummy_ring_deleted` remove the rings from the generator, and
 signoff's faults check requires `make check-layout` to fail on them. When two labels of the
 top cell land on one net, every invariant that reads one of them fails and names them (for
-example "labels TOP and VSS are on one net (shorted)"). `tests/test_check_layout.py` also
+example "labels TOP and VSS are on one net (shorted)"), and the labels line fails on any
+such group, including labels that no other invariant reads (VREFP and VREFN, PH1 and PH2,
+D0 and D1). `tests/test_check_layout.py` also
 builds the slice from a copy of the generator patched to leave one side of the ring without
 contacts (`tests/faults/guard_ring_side_uncontacted.patch`) and expects the guard-ring line to
 fail on that side.
@@ -275,8 +288,8 @@ Each figure names the run that made it.
 | `make check-layout` on the slice | PASS on all five invariants (figures in the section above), 0.5 s | `.ci/run` below |
 | `.ci/run` on 2 cores, with the layout checks and three faults | 67 s wall, rc 0; 162 tests passed in 8.8 s; spec check 31 s; faults check 8 s (three faults caught); SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit 40bbbb0 |
 | `.ci/run` on 2 cores, with the DWA models, the tone tests and four faults | 75 s wall, rc 0; 199 tests passed in 12.5 s; spec check 32 s; faults check 9 s (four faults caught); SIGNOFF OPEN on pending rows only | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit f7f9beb |
-| SNDR at -45 dBFS, fs/2048, extracted weights (row `sndr`, at least 72 dB) | tt 79.37 dB, ss_hot 78.59 dB, ff_cold 79.42 dB; ideal DAC 80.35 dB | `signoff run signoff/scdac9.toml` in the `.ci/run` below, `spec/values.csv`; report *Reconstruction of the paper's loop* |
-| worst in-band spur of 20 weight sets of 0.5% largest mismatch (stretch row `spur`, at most -110 dBFS) | -127.46 dBFS (seed 15) | same run |
+| SNDR at -45 dBFS, fs/2048, extracted weights (row `sndr`, at least 72 dB) | tt 79.4 dB, ss_hot 78.6 dB, ff_cold 79.4 dB; ideal DAC 80.3 dB; repeatable only to 78.9 to 80.7 dB at tt (a 1e-13 change of the weights) | `signoff run signoff/scdac9.toml` in the `.ci/run` of commit 9f12b3d (316 s on 8 cores, rc 0), `spec/values.csv`; repeatability `benches/loop_repeatability.py`; report *Reconstruction of the paper's loop* |
+| worst in-band spur of 20 weight sets of 0.5% largest mismatch (stretch row `spur`, at most -110 dBFS) | -127.5 dBFS (seed 15), one set for both slices; repeatable only to -129.8 to -126.8 dBFS; independent sets for the two slices give -128.7 dBFS | same run; `benches/loop_repeatability.py` |
 | recomputed peak SNDR, ideal DAC (`python -m rimtile loop --peak`; printed, never gated) | 122.2 dB at -2.5 dBFS (the paper: 121 dB) | commit e6b4442 |
 | `.ci/run` on 2 cores, with the loop bench | 100 s wall, rc 0; 242 tests passed in 23.7 s; spec check 44 s; faults check 8 s; SIGNOFF OPEN on pending rows only (settling_error, inl, inl_mismatch, current not built yet) | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit e6b4442 |
 | settling error of the full-scale step at 150 ns (row `settling_error`, at most 0.01% of full scale), extracted | 0 at tt, ss_hot and ff_cold (the simulator's floor; at 10 ns 6.6e-5, 1.2e-3 and 7.7e-5 %, tau 0.88 ns at ss_hot) | `signoff run` in the `.ci/run` below, `spec/values.csv`; settle logs |
@@ -288,6 +301,8 @@ Each figure names the run that made it.
 | current with the step-capped power deck (row `current`) | tt 9.636 uA, ss_hot 10.912 uA, ff_cold 8.861 uA | same run |
 | Verilog-A model against the hand sum of weights, all 81 codes and pointers (fixture weights) | within 3.3e-5% of full scale (test allows 0.01%) | `tests/test_veriloga.py` in the same run |
 | Verilog-A model against the extracted slice, code 4 at pointer 0, tt | 752.617 fC both, difference 1.2e-8% of full scale (test allows 0.05%) | `tests/test_veriloga.py`, and the INL charges of the same run |
+| datasheet figures of `make` alone (tt) | TOP 2008.73 fF, 127.11 fF of it outside the elements (all to VSS, feedback factor of the array 0.9367); BOTi outside its element 40.56 fF (BOT8) to 57.79 fF (BOT3); on-resistance TGP 3070 ohm at VREFP, TGN 1332 ohm at VREFN (time constant of a 1 pF discharge 3.068 and 1.329 kohm); kT/C of the full-scale code 83.3 aC rms, -85.1 dB of full scale a phase (hand figure) | `python -m rimtile datasheet designs/scdac9.py`, working tree on commit 79ed107; `tests/test_datasheet.py` |
+| variants c100 and c400, pitch left out (`tests/cases/designs/`) | pitch 6.2 and 9.5 um; `make` 13.0 and 11.4 s; check-layout, drc, lvs, pex and lef pass; SIGNOFF PASS against their own limits (spread 0.0266 and 0.0084% at worst, SNDR 79.0 and 79.4 dB at least, area 4975.7 and 9207.3 um2) | report *Two designs of one's own*, commit 5a60a0d |
 | every bench at the four crossings (`make crossings`) | every row holds; worst INL 0.0037% (ss_fast_passives), largest current 11.13 uA (ff_hot_low) | report *Corner crossings of scdac9* |
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 
