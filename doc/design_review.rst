@@ -237,7 +237,8 @@ loop model found three weaknesses. The rows follow the items of that repair.
      - ``tests/test_variant.py`` (the name, the refusal, a garbled and a missing design
        file, the written configuration for 9, 8 and 5 levels and for a locked name, and
        ``signoff validate`` on it). Report *Two designs of one's own* (``make``,
-       ``make check-layout`` and ``make signoff`` of both variants, SIGNOFF PASS).
+       ``make check-layout`` and ``make signoff`` of both variants: check-layout, drc and
+       lvs pass).
    * - **S2.** A 100 fF unit at 6.0 um pitch was accepted and failed in the router, and 400 fF
        needed two rounds of pitch errors (9.02 um, then the channel).
      - Process only
@@ -302,3 +303,105 @@ loop model found three weaknesses. The rows follow the items of that repair.
        ``test_slice_with_one_side_of_the_ring_uncontacted`` (patch
        ``guard_ring_side_uncontacted``), ``test_label_shorted_to_vss``,
        ``test_ring_contacts_reach_each_side_end_within_a_pitch``.
+
+Review of the repair
+--------------------
+
+The repair above went to one reviewer who had no part in it, with the requirements, the
+plan and the issue's text. The reviewer built and checked probe designs in a folder of its
+own (drc and lvs by ``signoff``, ``rimtile check-layout``, small ngspice and Python runs).
+V2 was reproduced here by a drc run before the fix; the other failing cases are the
+reviewer's runs. Each fix was checked here by the tests or runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **V1.** 25 units (any pitch) and 16 units at 100 fF (its least pitch, 6.53 um) were
+       accepted and drawn with shorted BOT nets: a drop 1.6 um from a channel landed on
+       another element's fan-out, which spreads 1.68 um (8 rows) or 2.16 um (10 rows).
+     - Blocks a row (lvs)
+     - The drop's clearance grows with the fan-out's half width, and the router refuses any
+       route in which two elements' met1 or met2 come closer than the layer's spacing, so
+       the description takes or asks for another pitch. scdac9's layout is unchanged, byte
+       for byte.
+     - ``test_drops_clear_a_wide_fan_out`` (the old clearance raises the clash),
+       ``test_clearance_between_elements`` (140 nm passes, 135 nm fails, both orders);
+       16 units at 100 fF and 25 units at 200 fF built here: check-layout, drc and lvs
+       pass.
+   * - **V2.** Units from 12 to 48 fF were accepted but break Magic's mimcc contact rule
+       under the top plate's via4 (and lvs below 30 fF).
+     - Blocks a row (drc)
+     - Sub-units under 2.32 um are refused, with the least unit capacitance (48.7 fF) in
+       the message: 2.30 um fails drc, 2.32 um passes drc and lvs (runs of 48 and 49 fF
+       units).
+     - ``test_unit_too_small_to_draw``
+   * - **V3.** Slits across the guard ring's li and met1 near both ends of every side, with
+       every cut kept, still passed check 4: nets were traced through the p+ tap.
+     - Degrades a margin (latch-up margin of the ring)
+     - Contacts count only where their li and met1 reach the VSS label by metal alone; the
+       line names the pieces joined only through the tap. The dummy ring's plates are still
+       traced through the tap.
+     - ``test_slits_near_both_ends_of_every_side_keeping_every_cut``,
+       ``test_slits_near_both_ends_of_one_side``,
+       ``test_slits_bridged_by_one_grid_step_and_cut_through``,
+       ``test_second_vss_label_on_a_strap_joined_only_through_the_tap``.
+   * - **V4.** A variant was held only to the rows its own benches measure, so a 700 fF variant
+       (about 26 uA by the hand formula, limit 20 uA) reached SIGNOFF PASS.
+     - Blocks a row (current, settling_error, inl of a variant)
+     - The written limits hold every row of the locked file of the same level count. The
+       rows whose decks still name scdac9's cells fail for want of a bench, so a variant's
+       verdict is SIGNOFF FAIL until those decks take the cell from the description.
+     - ``test_variant_configuration_lists_its_cells_and_benches``; report *Two designs of
+       one's own*.
+   * - **V5.** Shorts between labels that no invariant reads (VREFP and VREFN, PH1 and PH2,
+       D0 and D1) passed check-layout.
+     - Process only
+     - A labels line names every group of labels on one net.
+     - ``test_short_between_labels_no_other_line_reads``, ``test_every_shorted_group_named``.
+   * - **V6.** ``make clean all`` built with an empty NAME, an exported NAME stopped every
+       make, and a design file's own output became part of NAME.
+     - Process only
+     - The name is read unless clean is the only goal, only a NAME given on the command
+       line is compared, and the name is the last word the command prints.
+     - ``test_make_all_after_clean_keeps_the_name``,
+       ``test_a_name_from_the_environment_is_ignored``,
+       ``test_a_design_that_prints_keeps_its_name``.
+   * - **V7.** A copy of the default design left named scdac9 was built over the default
+       design's views and signed off with benches that read ``designs/scdac9.py``.
+     - Process only
+     - A design whose name has a configuration under ``signoff/`` must be that design's
+       own file.
+     - ``test_a_copy_that_keeps_the_projects_name_is_refused``
+   * - **V8.** A pitch that was left out is stored, so ``dataclasses.replace`` with another unit
+       keeps the old pitch; at 50 fF, pitches from 5.22 to 6.19 um are refused with a least
+       pitch (5.07 um) below the one given.
+     - Process only
+     - The README says to give ``pitch=None`` again. A refused pitch above the least also
+       names the next pitch above it that can be drawn.
+     - ``test_a_refused_pitch_above_the_least_names_the_next``
+   * - **V9.** The written limits kept the locked rows' wording (nine elements, OSR 64) for any
+       variant, and the datasheet of a variant named like a locked specification named a
+       configuration that does not exist.
+     - Process only
+     - Each row's text says whose wording it is and gives the variant's units, levels and
+       OSR. ``make`` passes the configuration it uses to the datasheet.
+     - ``test_variant_configuration_lists_its_cells_and_benches``
+   * - **V10.** The kT/C figure took the selected elements' capacitance, although every element
+       is switched in both phases, and compared an rms charge with a peak full scale
+       without saying so.
+     - Process only
+     - The noise charge is sqrt(k T C_TOP) on TOP's whole capacitance, and the datasheet
+       gives it against the full-scale charge and against a full-scale sine's rms.
+     - ``test_ktc_noise_against_the_hand_sum``
+   * - **V11.** The guard ring's contact pitch has no upper bound (100 um gives one cut a side
+       and passes), and a ring without contacts in its corner squares reads 0.62 um at a
+       0.5 um pitch; the step across a corner is not bounded either.
+     - Process only
+     - None yet. The pitch is the description's own choice, and the generator contacts its
+       corner squares; both are listed as weaknesses in the issue's closing note.
+     - Not covered.

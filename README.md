@@ -302,7 +302,7 @@ Each figure names the run that made it.
 | Verilog-A model against the hand sum of weights, all 81 codes and pointers (fixture weights) | within 3.3e-5% of full scale (test allows 0.01%) | `tests/test_veriloga.py` in the same run |
 | Verilog-A model against the extracted slice, code 4 at pointer 0, tt | 752.617 fC both, difference 1.2e-8% of full scale (test allows 0.05%) | `tests/test_veriloga.py`, and the INL charges of the same run |
 | datasheet figures of `make` alone (tt) | TOP 2008.73 fF, 127.11 fF of it outside the elements (all to VSS, feedback factor of the array 0.9367); BOTi outside its element 40.56 fF (BOT8) to 57.79 fF (BOT3); on-resistance TGP 3070 ohm at VREFP, TGN 1332 ohm at VREFN (time constant of a 1 pF discharge 3.068 and 1.329 kohm); kT/C of the full-scale code 83.3 aC rms, -85.1 dB of full scale a phase (hand figure) | `python -m rimtile datasheet designs/scdac9.py`, working tree on commit 79ed107; `tests/test_datasheet.py` |
-| variants c100 and c400, pitch left out (`tests/cases/designs/`) | pitch 6.2 and 9.5 um; `make` 13.0 and 11.4 s; check-layout, drc, lvs, pex and lef pass; SIGNOFF PASS against their own limits (spread 0.0266 and 0.0084% at worst, SNDR 79.0 and 79.4 dB at least, area 4975.7 and 9207.3 um2) | report *Two designs of one's own*, commit 5a60a0d |
+| variants c100 and c400, pitch left out (`tests/cases/designs/`) | pitch 6.2 and 9.5 um; `make` 19.4 and 19.3 s; check-layout, drc, lvs, pex and lef pass; spread 0.0266 and 0.0084% at worst, SNDR 79.0 and 79.4 dB at least, area 4975.7 and 9207.3 um2; SIGNOFF FAIL on settling_error, inl, inl_mismatch and current, which have no bench for a variant yet | report *Two designs of one's own*, commit 59f6846 |
 | every bench at the four crossings (`make crossings`) | every row holds; worst INL 0.0037% (ss_fast_passives), largest current 11.13 uA (ff_hot_low) | report *Corner crossings of scdac9* |
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 
