@@ -83,12 +83,14 @@ The other parts of ``make test``:
      - 0.3, measured from a clean clone on 2 cores (15.8 s at commit 5f7b77a, 20.4 s at
        debe39a)
    * - pytest
-     - 0.8 (266 tests and one listed miss in 46.2 s, with a power-bench run and the
-       Verilog-A and transistor runs of code 4, timed 2-core ``.ci/run`` of commit b4e4367)
+     - 1.8 (446 tests and one listed miss in 105.3 s, timed 2-core ``.ci/run`` of commit
+       e1816e6; 266 tests took 46.2 s at commit b4e4367). The additions are Magic builds of
+       patched generators, the datasheet's ngspice runs and the loop at eight levels.
    * - signoff's spec check (weights, loop, cm, settle, power and inl at three corners, and
        inl's 30 samples)
-     - 13.5, measured in the timed 2-core ``.ci/run`` of commit b4e4367 (811 s; the whole
-       ``.ci/run`` 896 s)
+     - 16.3, measured in the timed 2-core ``.ci/run`` of commit e1816e6 (978 s; the whole
+       ``.ci/run`` 1142 s). The decks are unchanged since commit b4e4367, where the same
+       check took 811 s; the difference was not traced.
    * - drc, lvs, pex and lef of the cells
      - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
        ``.ci/run`` of commit debe39a

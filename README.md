@@ -305,6 +305,7 @@ Each figure names the run that made it.
 | variants c100 and c400, pitch left out (`tests/cases/designs/`) | pitch 6.2 and 9.5 um; `make` 19.4 and 19.3 s; check-layout, drc, lvs, pex and lef pass; spread 0.0266 and 0.0084% at worst, SNDR 79.0 and 79.4 dB at least, area 4975.7 and 9207.3 um2; SIGNOFF FAIL on settling_error, inl, inl_mismatch and current, which have no bench for a variant yet | report *Two designs of one's own*, commit 59f6846 |
 | every bench at the four crossings (`make crossings`) | every row holds; worst INL 0.0037% (ss_fast_passives), largest current 11.13 uA (ff_hot_low) | report *Corner crossings of scdac9* |
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
+| `.ci/run` on 2 cores, with the layout check's labels line, the variant route and the loop that follows the description | 1142 s wall, rc 0; 446 tests passed and 1 listed miss in 105.3 s; spec check 978 s (every row passes); faults check 15 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit e1816e6 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
