@@ -212,13 +212,18 @@ def test_end_stretch_at_the_pitch_and_one_grid_step_over(tmp_path, shift, passes
 @pytest.mark.parametrize("bottom, left, widest", [(10, 5, "bottom"), (5, 10, "left")])
 def test_widest_gap_on_either_side_in_both_orders(tmp_path, bottom, left, widest):
     gds = draw(tmp_path / "a.gds", moved=(("bottom", 30, bottom), ("left", 30, left)))
-    ring = lines(gds, 510)["guard ring"]
+    widest_side_named(gds, 510, 505, "0.510", widest)
+
+
+def widest_side_named(gds, holds, fails, gap, widest):
+    """The ring passes at the pitch `holds` naming the widest side, and at `fails` fails on it alone."""
+    ring = lines(gds, holds)["guard ring"]
     assert ring.ok, ring.text
-    assert f"largest gap 0.510 um ({widest} licon" in ring.text
+    assert f"largest gap {gap} um ({widest} licon" in ring.text
     narrow = "left" if widest == "bottom" else "bottom"
-    ring = lines(gds, 505)["guard ring"]
+    ring = lines(gds, fails)["guard ring"]
     assert not ring.ok
-    assert f"{widest} side licon gap 0.510 um" in ring.text and f"{narrow} side" not in ring.text
+    assert f"{widest} side licon gap {gap} um" in ring.text and f"{narrow} side" not in ring.text
 
 
 @pytest.mark.parametrize("bare, says", [
@@ -328,14 +333,7 @@ def test_one_contact_cut_off_at_twice_the_pitch_and_just_over(tmp_path, pitch, p
     ((("bottom", 39), ("bottom", 41), ("left", 39), ("left", 40)), "bottom"),
 ])
 def test_widest_gap_from_cut_off_contacts_in_both_orders(tmp_path, slits, widest):
-    gds = draw(tmp_path / "a.gds", slits=slits)
-    ring = lines(gds, 1500)["guard ring"]
-    assert ring.ok, ring.text
-    assert f"largest gap 1.500 um ({widest} licon" in ring.text
-    narrow = "left" if widest == "bottom" else "bottom"
-    ring = lines(gds, 1000)["guard ring"]
-    assert not ring.ok
-    assert f"{widest} side licon gap 1.500 um" in ring.text and f"{narrow} side" not in ring.text
+    widest_side_named(draw(tmp_path / "a.gds", slits=slits), 1500, 1000, "1.500", widest)
 
 
 def test_second_vss_label_on_a_strap_joined_only_through_the_tap(tmp_path):
