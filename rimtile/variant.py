@@ -12,9 +12,17 @@ import tomllib
 from pathlib import Path
 
 from .description import Description
+from .dsm import loop
 
 LOCKED_BY_LEVELS = {9: "scdac9", 8: "scdac8"}
-LOOP_LEVELS = (8, 9)
+
+
+def loop_serves(d: Description) -> bool:
+    try:
+        loop.Modulator.of(d)
+    except loop.LoopError:
+        return False
+    return True
 
 
 def _value(v) -> str:
@@ -84,7 +92,7 @@ def write_config(d: Description, design: str, root: Path, out: Path) -> Path:
         lines += _table("[[cell]]", {"name": cell, "layout": f"{folder}/{cell}.mag", "parasitics": "c"})
     lines += _table("[[bench]]", {"name": "weights", "command": f".venv/bin/python -m rimtile weights {design}",
                                   "cell": d.name, "minutes": 1})
-    if d.levels in LOOP_LEVELS:
+    if loop_serves(d):
         lines += _table("[[bench]]", {"name": "loop", "command": f".venv/bin/python -m rimtile loop {design}",
                                       "cell": d.name, "minutes": 2})
     path = out / f"{d.name}.toml"
