@@ -211,8 +211,8 @@ class Extraction:
 
 def extraction(netlist: Path, d: Description, header: Path, workdir: Path) -> Extraction:
     """The weights and the capacitance outside the elements, MIM devices at the header's corner."""
-    w, _ = weights_mod.weights(netlist, d.name, d.units, header, workdir)
-    cell = weights_mod.parse(Path(netlist).read_text(), str(netlist))[d.name.lower()]
+    cell = weights_mod.read_cell(netlist, d.name)
+    w, _ = weights_mod.weights_of(cell, d.units, header, workdir)
     found = outside(cell, d.units)
     mims = found.top_mims + [pair for group in found.bot_mims for pair in group]
     if mims:

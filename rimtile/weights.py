@@ -205,6 +205,11 @@ def model_capacitance(devices: list[Device], header: Path, workdir: Path, timeou
 
 def weights(netlist: Path, cell: str, units: int, header: Path, workdir: Path) -> tuple[list[float], Pairs]:
     """w_i in farads, and the pieces they were summed from."""
+    return weights_of(read_cell(netlist, cell), units, header, workdir)
+
+
+def read_cell(netlist: Path, cell: str) -> Subckt:
+    """One subcircuit of a netlist file, parsed."""
     try:
         text = Path(netlist).read_text()
     except OSError as e:
@@ -212,7 +217,12 @@ def weights(netlist: Path, cell: str, units: int, header: Path, workdir: Path) -
     cells = parse(text, str(netlist))
     if cell.lower() not in cells:
         raise WeightsError(f"{netlist}: no subcircuit {cell}")
-    pairs = collect(cells[cell.lower()], units)
+    return cells[cell.lower()]
+
+
+def weights_of(cell: Subckt, units: int, header: Path, workdir: Path) -> tuple[list[float], Pairs]:
+    """w_i of a parsed subcircuit, and the pieces they were summed from."""
+    pairs = collect(cell, units)
     flat = [dev for group in pairs.mims for dev in group]
     caps = iter(model_capacitance(flat, Path(header), Path(workdir)))
     w = [sum(next(caps) for _ in group) + pairs.coupling[i] for i, group in enumerate(pairs.mims)]
