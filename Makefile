@@ -39,8 +39,11 @@ CONFIG  := $(OUT)/$(NAME).toml
 endif
 LIMITS  := $(if $(wildcard signoff/$(NAME).limits.toml),signoff/$(NAME).limits.toml,$(OUT)/$(NAME).limits.toml)
 
-.PHONY: all views layout datasheet crossings check-layout check-tones test pytest signoff clean
-all: views datasheet
+.PHONY: all views layout cace datasheet crossings check-layout check-tones test pytest signoff clean
+
+# every view and the datasheet without CACE's run, which takes minutes (make datasheet)
+all: views
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -62,10 +65,22 @@ endif
 layout: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT) --views schematic,layout,lef
 
-# the datasheet, with the figures of the last sign-off run in build/signoff (make test
-# writes it again after its run)
-datasheet: views
-	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
+# CACE's datasheet of the extracted slice: rimtile writes its description, templates and scripts,
+# and CACE runs the project's decks at every corner. --nofail lets a failed row still reach
+# CACE's documentation; the datasheet step below fails on a parameter that did not run.
+JOBS      ?= 2
+define run_cace
+	$(PY) -m rimtile cace $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --out $(OUT)/cace
+	cd $(OUT)/cace && $(abspath $(VENV))/bin/cace $(NAME).yaml -s pex -j $(JOBS) --nofail --no-progress-bar --max-runs 1
+endef
+
+cace: views
+	$(run_cace)
+
+# the datasheet with CACE's figures beside those of the last sign-off run in build/signoff
+# (make test writes it again after its own run)
+datasheet: cace
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace
 
 # Rimtile's own checks of the built slice's GDS: units, dummy ring, common centroid, guard
 # ring, matched routes
@@ -79,7 +94,6 @@ check-tones: $(VENV)/.done
 
 # every bench once at the four crossings of the specification's ranges (not in CI)
 CROSSINGS ?= ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
-JOBS      ?= 2
 crossings: views
 	$(SIGNOFF) sim signoff/$(NAME)_cross.toml weights settle power inl loop cm --corner $(CROSSINGS) \
 		--samples 0 -j $(JOBS) --out build/crossings
@@ -95,7 +109,9 @@ test: views
 	$(PY) -m pytest -q
 	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds --design $(DESIGN)
 	$(SIGNOFF) run $(CONFIG)
-	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
+	$(run_cace)
+	$(PY) -m rimtile cace-compare $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace
 
 clean:
 	rm -rf build

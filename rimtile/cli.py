@@ -10,6 +10,8 @@
   inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
   veriloga DESIGN.py --netlist F [--out DIR]                   Verilog-A model with the extracted weights, and its OSDI
   datasheet DESIGN.py [--out DIR] [--limits F] [--config F]    the datasheet (figures of the last sign-off run)
+  cace DESIGN.py --limits F --config F [--out DIR]             CACE's datasheet description, templates and scripts
+  cace-compare DESIGN.py --limits F --config F [--out DIR]     CACE's last run against the last sign-off run
 """
 from __future__ import annotations
 
@@ -60,6 +62,18 @@ def main(argv=None) -> int:
     ds.add_argument("--out", default=None, help="folder (default build/NAME/datasheet)")
     ds.add_argument("--limits", default=None, help="limits file (default signoff/NAME.limits.toml)")
     ds.add_argument("--config", default=None, help="sign-off configuration that measures the rows")
+    ca = sub.add_parser("cace", help="CACE's datasheet description, testbench templates and scripts")
+    ca.add_argument("design")
+    ca.add_argument("--limits", required=True)
+    ca.add_argument("--config", required=True)
+    ca.add_argument("--out", default=None, help="folder (default build/NAME/cace)")
+    cc = sub.add_parser("cace-compare", help="every figure of CACE's last run beside the last sign-off run's")
+    cc.add_argument("design")
+    cc.add_argument("--limits", required=True)
+    cc.add_argument("--config", required=True)
+    cc.add_argument("--out", default=None, help="CACE's folder (default build/NAME/cace)")
+    cc.add_argument("--signoff", default=None, help="the sign-off run (default build/signoff/NAME)")
+    ds.add_argument("--cace", action="store_true", help="add CACE's last run (build/NAME/cace), which must exist")
     args = ap.parse_args(argv)
     if args.cmd == "loop" and (args.peak or args.study or args.budget):
         from .dsm import bench, study
@@ -98,7 +112,26 @@ def main(argv=None) -> int:
         return weights_main(d, args.netlist, args.header, args.workdir)
     if args.cmd == "datasheet":
         from .datasheet import main as datasheet_main
-        return datasheet_main(d, ".", args.out, args.limits, args.config)
+        return datasheet_main(d, ".", args.out, args.limits, args.config, args.cace)
+    if args.cmd == "cace":
+        from .cace import CaceError, write as cace_write
+        build = Path(f"build/{d.name}")
+        out = Path(args.out or build / "cace")
+        try:
+            params = cace_write(d, design, Path("."), out, Path(args.limits), Path(args.config), build,
+                                Path(f"build/extracted/{d.name}.spice"))
+        except (CaceError, OSError) as e:
+            print(f"rimtile: cace of {d.name}: {e}", file=sys.stderr)
+            return 1
+        for p in params:
+            for row in p.rows:
+                print(f"{row.name}: " + (f"CACE parameter {p.name}" if p.name else f"not run by CACE, {row.reason}"))
+        print(f"rimtile: {out / (d.name + '.yaml')}")
+        return 0
+    if args.cmd == "cace-compare":
+        from .cace import main_compare
+        return main_compare(d, Path("."), Path(args.out or f"build/{d.name}/cace"), Path(args.limits),
+                            Path(args.config), Path(args.signoff or f"build/signoff/{d.name}"))
     if args.cmd == "veriloga":
         from .views.veriloga import main as va_main
         return va_main(d, args.netlist, args.out or f"build/{d.name}", f"build/{d.name}/veriloga")

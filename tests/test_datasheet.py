@@ -273,3 +273,35 @@ def test_the_picture_carries_its_ruler(tmp_path):
     # the ruler and its label are the only thing drawn in the band below the slice
     band = image[-65:, :, :3].max(axis=2)
     assert (band > 0.5).sum() > 100
+
+
+def cace_tree(tmp_path) -> Path:
+    """A tree with the recorded CACE run and the sign-off table it was compared with."""
+    fixtures = ROOT / "tests" / "fixtures" / "cace"
+    root = tmp_path / "root"
+    shutil.copytree(fixtures / "cace", root / "build" / "scdac9" / "cace")
+    shutil.copytree(fixtures / "signoff", root / "build" / "signoff" / "scdac9")
+    (root / "benches").symlink_to(ROOT / "benches")
+    return root
+
+
+def test_cace_section_puts_each_figure_beside_the_signoff_one(tmp_path):
+    root = cace_tree(tmp_path)
+    values = datasheet.read_values(root / "build" / "signoff" / "scdac9" / "spec" / "values.csv")
+    lines = datasheet.cace_lines(SCDAC9, root, ROOT / "signoff" / "scdac9.limits.toml",
+                                 ROOT / "signoff" / "scdac9.toml", values)
+    text = "\n".join(lines)
+    assert "RUN_2026-12-23_05-29-45" in text
+    assert "| `current` | i_total_ua | ss_hot | 10.91 | 10.91 | uA | yes |" in lines
+    assert "Mismatch samples compared one by one: 30 of 30 agree." in lines
+    assert any(l.startswith("| `input_common_mode` | its deck instantiates scdac9_array") and "25.38 mV" in l
+               for l in lines)
+
+
+def test_cace_section_stops_on_a_parameter_that_did_not_run(tmp_path):
+    root = cace_tree(tmp_path)
+    summary = next((root / "build" / "scdac9" / "cace").glob("runs/RUN_*/summary.md"))
+    summary.write_text(summary.read_text().replace("Pass ✅", "Error ❗", 1))
+    with pytest.raises(datasheet.DatasheetError, match="Error"):
+        datasheet.cace_lines(SCDAC9, root, ROOT / "signoff" / "scdac9.limits.toml", ROOT / "signoff" / "scdac9.toml",
+                             {})

@@ -35,6 +35,20 @@ def worst(spurs: np.ndarray) -> int:
     return int(np.argmax(spurs))
 
 
+def measure(modulator: loop.Modulator, w: list[float]):
+    """The loop with the weights w, an ideal DAC and the 20 mismatch sets, in one pass."""
+    extracted = np.array(w) / np.mean(w)
+    sets = np.vstack([extracted, np.ones(len(w)), loop.mismatch_sets(SPUR_SEEDS, SPUR_SPREAD, len(w))])
+    return run_sets(sets, modulator=modulator), extracted
+
+
+def figures(d, w: list[float]) -> dict[str, float]:
+    """The bench's two row figures for weights w, rounded as the bench prints them."""
+    m, _ = measure(loop.Modulator.of(d), w)
+    spurs = m.spur_dbfs[2:]
+    return {"sndr_db": round(float(m.sndr_db[0]), 1), "spur_dbfs": round(float(spurs[worst(spurs)]), 1)}
+
+
 def bench(d, netlist: str | None, header: str | None, workdir: str | None) -> int:
     """The signoff bench: SNDR at -45 dBFS with the extracted weights and with an ideal DAC,
     and the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch. Each
@@ -61,10 +75,8 @@ def bench(d, netlist: str | None, header: str | None, workdir: str | None) -> in
     except weights_mod.WeightsError as e:
         print(f"loop: {e}", file=sys.stderr)
         return 1
-    extracted = np.array(w) / np.mean(w)
-    sets = np.vstack([extracted, np.ones(d.units), loop.mismatch_sets(SPUR_SEEDS, SPUR_SPREAD, d.units)])
     try:
-        m = run_sets(sets, modulator=modulator)
+        m, extracted = measure(modulator, w)
     except RuntimeError as e:
         print(f"loop: {e}", file=sys.stderr)
         return 1

@@ -14,10 +14,11 @@ data weighted averaging over nine unit elements (one more than nine levels need)
 ## Two commands
 
     make         # sets up .venv on first use, builds every view of designs/scdac9.py into build/scdac9/
-    make test    # the tests (pytest), then `signoff run signoff/scdac9.toml`
+    make test    # the tests (pytest), `signoff run signoff/scdac9.toml`, then CACE's datasheet
 
 `make layout` rebuilds only layouts, schematics and LEF, and `make check-layout` runs the
-project's own layout checks on the built slice. `make crossings` runs every bench at the
+project's own layout checks on the built slice. `make datasheet` runs CACE on the extracted
+slice (about 14 minutes on two cores) and writes both datasheets. `make crossings` runs every bench at the
 four crossings of the specification's ranges that the locked corners leave out
 (`signoff/scdac9_cross.toml`, report *Corner crossings of scdac9*); CI does not run it. `.ci/run` is what CI runs: it installs
 what the project uses, runs `make test` and prints `signoff/pending`.
@@ -60,8 +61,8 @@ take the cell from the description. A design file named like the project's own d
 
 Magic (layouts, extraction), Netgen (LVS), KLayout (DRC deck, GDS reading), xschem
 (schematics and their SPICE), ngspice (benches), Icarus Verilog (the DWA model), OpenVAF
-(the Verilog-A model), Python 3.11 or newer with numpy and klayout (installed into `.venv`
-by `make`), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and **`signoff`**, the
+(the Verilog-A model), Python 3.11 or newer with numpy, klayout and CACE 2.13 (installed
+into `.venv` by `make`), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and **`signoff`**, the
 project's sign-off. A block counts as signed off only when the last line of
 `signoff run signoff/scdac9.toml` reads `SIGNOFF PASS`; `SIGNOFF OPEN` means what failed
 is all on the pending list `signoff/pending`, which is not signed off.
@@ -228,8 +229,14 @@ PH2 (`rimtile/views/veriloga.py`), and compiles it with OpenVAF to `build/NAME/N
 In ngspice it is loaded with `pre_osdi` and instantiated as an `N` device with a `.model`
 of type NAME.
 
-`make datasheet` (part of `make`) writes `build/NAME/datasheet/` with the pins, the corners
-and every row of the specification with the figures of the last sign-off run. Without a
+`make datasheet` runs CACE (`rimtile/cace.py` writes its datasheet description and
+testbench templates into `build/NAME/cace/`). CACE simulates the project's decks on the
+extracted slice at every corner and writes its own datasheet in `build/NAME/cace/doc/`,
+with its summary table and plot. `make` alone writes the Python datasheet,
+`build/NAME/datasheet/`, with the pins, the corners and every row of the specification with
+the figures of the last sign-off run; after `make datasheet` it also holds CACE's figure
+beside each sign-off figure, and names the row CACE does not run (`input_common_mode`,
+whose deck takes the array and switch cells) with its reason. Without a
 sign-off run the rows read "not measured" and name the command that measures them. The
 datasheet also gives what the views yield without a sign-off run: the slice's area from its
 GDS, TOP's capacitance and its part outside the elements (the array's feedback factor),
@@ -237,7 +244,9 @@ each BOTi's capacitance outside its element, the switches' on-resistance at each
 (a DC operating point at tt, `benches/switch_ron.sp`) and the kT/C noise as a hand figure.
 It ends with the weights, a picture of the layout with a scale bar and its length, and the
 loop's spectrum at -45 dBFS. A design without a limits file still gets its datasheet
-(report *The datasheet*). Both views are built, never committed.
+(report *The datasheet*). `make test` runs CACE after the sign-off run and fails unless
+`rimtile cace-compare` finds every CACE figure within a factor of 1.5 (or 4 dB) of the
+sign-off's. These views are built, never committed.
 
 ## Benches
 
@@ -304,6 +313,7 @@ Each figure names the run that made it.
 | datasheet figures of `make` alone (tt) | TOP 2008.73 fF, 127.11 fF of it outside the elements (all to VSS, feedback factor of the array 0.9367); BOTi outside its element 40.56 fF (BOT8) to 57.79 fF (BOT3); on-resistance TGP 3070 ohm at VREFP, TGN 1332 ohm at VREFN (time constant of a 1 pF discharge 3.068 and 1.329 kohm); kT/C of the full-scale code 83.3 aC rms, -85.1 dB of full scale a phase (hand figure) | `python -m rimtile datasheet designs/scdac9.py`, working tree on commit 79ed107; `tests/test_datasheet.py` |
 | variants c100 and c400, pitch left out (`tests/cases/designs/`) | pitch 6.2 and 9.5 um; `make` 19.4 and 19.3 s; check-layout, drc, lvs, pex and lef pass; spread 0.0266 and 0.0084% at worst, SNDR 79.0 and 79.4 dB at least, area 4975.7 and 9207.3 um2; SIGNOFF FAIL on settling_error, inl, inl_mismatch and current, which have no bench for a variant yet | report *Two designs of one's own*, commit 59f6846 |
 | every bench at the four crossings (`make crossings`) | every row holds; worst INL 0.0037% (ss_fast_passives), largest current 11.13 uA (ff_hot_low) | report *Corner crossings of scdac9* |
+| CACE's datasheet beside the sign-off run (`make datasheet`) | every row CACE runs agrees with the sign-off run: current, INL, INL of all 30 mismatch samples, settling error at 10 ns and area to four digits; spread 0.01334/0.01173/0.01559 % against 0.01377/0.01197/0.01597 %; SNDR 80.0/79.3/80.1 dB against 79.4/78.6/79.4 dB; CACE 14 min 18 s on two cores | report *The datasheet*, CACE run `RUN_2026-12-23_05-29-45` under `taskset -c 0,1`, commit f004402 with this change in the working tree |
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 | `.ci/run` on 2 cores, with the layout check's labels line, the variant route and the loop that follows the description | 1142 s wall, rc 0; 446 tests passed and 1 listed miss in 105.3 s; spec check 978 s (every row passes); faults check 15 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit e1816e6 |
 
@@ -312,7 +322,7 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 ## Layout of the project
 
     rimtile/            the library (description, tech, magic/, views/, dsm/, circuit, xschem, weights,
-                        check_layout, dwa, tones, build, variant, datasheet, cli)
+                        check_layout, dwa, tones, build, variant, datasheet, cace, cli)
     designs/scdac9.py   the default design
     rtl/                the DWA logic (dwa.v) and its Icarus bench
     benches/            ngspice decks and their generators

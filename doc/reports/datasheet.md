@@ -1,11 +1,104 @@
 # The datasheet
 
-`make datasheet` (and `make`) writes `build/NAME/datasheet/datasheet.md` with
-`rimtile/datasheet.py`. It holds the slice's pins, its operating conditions and corners,
-every row of the specification with its limit and the figure of each corner, the figures
-that the built views give without a sign-off run, the extracted unit weights, a picture of
-the layout and the spectrum of the behavioural loop at -45 dBFS with the extracted weights.
-The datasheet is built, never committed.
+The slice has two datasheets. CACE's is the one the specification asks for: CACE 2.13
+(PyPI `cace`, installed into `.venv` by `make`) runs the project's own decks on the
+extracted slice at every corner and writes its summary, plots and pin list. The Python
+writer (`rimtile/datasheet.py`) writes `build/NAME/datasheet/datasheet.md` beside it, with
+every row's sign-off figure, CACE's figure next to it, the figures that the views give
+without a simulation run, the layout and the loop's spectrum.
+
+`make` writes only the Python datasheet, because CACE's run takes about 14 minutes on two
+cores. `make datasheet` runs CACE first, and `make test` runs it after the sign-off run and
+compares the two. Both datasheets are built, never committed.
+
+## CACE
+
+`python -m rimtile cace` (`rimtile/cace.py`) writes everything CACE reads into
+`build/NAME/cace/`, from the description, the limits file and the sign-off configuration.
+Nothing in it is typed by hand, and every `make datasheet` writes it again and removes the
+previous run.
+
+| file | what it holds |
+|---|---|
+| `NAME.yaml` | CACE's datasheet description (format 5.2): the pins, the corners as the condition `corner`, the kit's mismatch switch and the seed as conditions, and one CACE parameter for each deck, whose results carry the rows' limits |
+| `templates/PARAMETER.sch` | an xschem testbench: a code block that sets `MC_MM_SWITCH` and the seed, includes the corner's header, the extracted slice and the deck, and echoes the figures into CACE's result file |
+| `templates/decks/PARAMETER.spice` | the project's deck without its title line and `.end`, with `$ROOT` resolved |
+| `templates/corners/CORNER.spice` | the kit's model files for the corner's process and passives (`weights.kit_header`), its temperature, VDD and parameters |
+| `scripts/weights.py`, `scripts/inl.py` | two-line scripts that call `rimtile.cace.post_weights` and `post_inl` after each simulation |
+| `netlist/pex/NAME.spice` | a copy of the netlist that `signoff extract` writes |
+
+CACE is run as `cace NAME.yaml -s pex -j 2 --nofail --max-runs 1`. Because the copied pex
+netlist is newer than the layout, CACE does not extract the slice again, so CACE and the
+sign-off simulate one netlist. CACE still extracts its own LVS netlist with Magic and
+writes a GDS of the `.mag` into `build/NAME/cace/layout/`; neither is used. `--nofail`
+lets CACE write its documentation when a row fails. A parameter that CACE could not run
+shows as an error in its summary, and the Python writer then stops with that error. CACE
+exits 0 on a description it cannot read, which is why the previous run is removed first.
+
+What each row runs under CACE:
+
+| row | CACE parameter | deck | figure |
+|---|---|---|---|
+| `unit_weight_spread`, `sndr`, `spur` | `weights` | `benches/weights_onehot.sp` | the nine weights from one-hot transfers; the script takes the spread and runs the behavioural loop with them (`dsm.bench.figures`, the loop bench's own code) |
+| `settling_error` | `settle` | `benches/settle.sp` | `error_pct_fs`, and `error_10ns_pct` without a limit |
+| `inl` | `inl` | `benches/inl.sp` | the script reads `inl_charges.txt` from the run's folder (`inl.endpoint_inl`) |
+| `inl_mismatch` | `inl_mismatch` | `benches/inl.sp` | the same, at tt with `MC_MM_SWITCH=1` and seeds 1 to 30, as the sign-off's samples |
+| `current` | `power` | `benches/power.sp` | `i_total_ua` |
+| `area` | `area` | CACE's `magic_area` tool | the top cell's bounding box in Magic |
+
+The sign-off measures the weights with a Python command that sums the netlist's
+capacitors, which CACE cannot run as a testbench. CACE takes the one-hot deck instead, the
+second measurement of the weights that report *Unit weights of the extracted slice*
+describes, so the weights, their spread and the loop's figures come from a real transient
+on the slice. The project's own row `input_common_mode` is not run by CACE. Its deck
+instantiates the array and switch cells, each extracted by itself, and CACE takes one
+netlist, the slice's. The Python datasheet says so and gives that row's sign-off figure.
+A design of another name (a variant) gets only its area from CACE, because the decks still
+instantiate scdac9 by name.
+
+CACE compares a limit after scaling it by its unit's prefix (20 uA becomes 2e-5, 0.01 %
+becomes 1e-4). The template therefore scales each figure the deck prints by the same
+factor before it echoes it, from one table in `rimtile/cace.py`, and the test
+`test_limits_and_figures_use_one_unit` holds that table to CACE's own conversion.
+
+### One run beside the sign-off's
+
+`make datasheet` under `taskset -c 0,1` at commit f004402 with this change in the working
+tree, CACE run `RUN_2026-12-23_05-29-45` (14 min 18 s for CACE, 14 min 34 s for the whole
+target), against `signoff run signoff/scdac9.toml` of the same tree:
+
+| row | figure | corner | CACE | sign-off |
+|---|---|---|---|---|
+| `unit_weight_spread` | spread (%) | tt, ss_hot, ff_cold | 0.01334, 0.01173, 0.01559 | 0.01377, 0.01197, 0.01597 |
+| `settling_error` | error after 150 ns (% of full scale) | every corner | 0 | 0 |
+| `settling_error` | error after 10 ns (%) | tt, ss_hot, ff_cold | 6.629e-05, 0.001153, 7.678e-05 | the same |
+| `inl` | INL (% of full scale) | tt, ss_hot, ff_cold | 0.002246, 0.003381, 0.002693 | the same |
+| `inl_mismatch` | INL, worst of 30 samples | tt | 0.02171 (seed 24) | 0.02171 (sample 24) |
+| `sndr` | SNDR (dB) | tt, ss_hot, ff_cold | 80.0, 79.3, 80.1 | 79.4, 78.6, 79.4 |
+| `spur` | worst spur (dBFS) | every corner | -127.5 | -127.5 |
+| `current` | current (uA) | tt, ss_hot, ff_cold | 9.636, 10.91, 8.861 | 9.636, 10.91, 8.861 |
+| `area` | area (um2) | the cell | 6172.266 | 6172.265625 |
+
+The decks on one netlist give the same figures to CACE's four digits, sample by sample for
+the INL under mismatch, since the seeds are the sign-off's. The spread from one-hot
+transfers is 2 to 3% lower than the netlist sum (the 1.1 aF that report *Unit weights of
+the extracted slice* leaves unexplained), and the loop's SNDR with those weights is 0.6 to
+0.7 dB higher, inside the 2 dB that the loop moves under a change in the 13th digit of
+its weights (report *Reconstruction of the paper's loop*).
+
+`rimtile cace-compare` holds every CACE figure to the sign-off's in `make test`: within a
+factor of 1.5 either way, or within 4 dB for a figure in dB, so that a factor of 2 (6 dB
+on an amplitude) or a swapped corner fails. A zero agrees only with a zero. The settling
+error reads at the simulator's floor in both, so the comparison also takes its 10 ns
+error from each corner's sign-off log. A figure that either run lacks fails the
+comparison. The tests in `tests/test_cace.py` run it on a copy of this run and of the
+sign-off's table, with one figure doubled, one removed, one made unreadable and one
+parameter marked as an error.
+
+CACE's summary rounds every figure to three decimals in the row's unit, so the settling
+error shows as 0.000 % and the INL as 0.003 %. Its plot of the INL by seed takes the
+figure in percent from the script, because CACE plots a figure in its base unit under the
+label of the shown unit.
 
 ## Rows of the specification
 
@@ -70,15 +163,3 @@ the slice with its length as text (10 um for scdac9, the largest 1, 2 or 5 times
 ten within a quarter of the slice's width). The loop's spectrum comes from
 `rimtile.dsm.bench.spectrum_png`. A design whose level count the behavioural loop does not
 serve gets a sentence with the loop's reason instead of a spectrum.
-
-## Why not CACE
-
-CACE (PyPI `cace`) was not installed and not tried. By its own description (its PyPI page,
-read on 2026-12-22) it takes a datasheet description in its own format together with
-CACE-compatible testbenches and analysis scripts, runs the characterization itself and
-then writes the datasheet from those runs. Here every figure must come from the
-project's own benches under `signoff`, on the extracted netlists and with signoff's
-corners and mismatch samples, and name the run that made it. Using CACE would mean
-writing each bench a second time as a CACE testbench and simulating the slice again,
-with figures that are CACE's rather than the sign-off's. The Python writer reads the
-sign-off's own table instead.
