@@ -70,7 +70,7 @@ layout: $(VENV)/.done
 # CACE's documentation; the datasheet step below fails on a parameter that did not run.
 JOBS      ?= 2
 define run_cace
-	$(PY) -m rimtile cace $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --out $(OUT)/cace
+	$(PY) -m rimtile cace $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --views $(OUT) --out $(OUT)/cace
 	cd $(OUT)/cace && $(abspath $(VENV))/bin/cace $(NAME).yaml -s pex -j $(JOBS) --nofail --no-progress-bar --max-runs 1
 endef
 
@@ -80,7 +80,7 @@ cace: views
 # the datasheet with CACE's figures beside those of the last sign-off run in build/signoff
 # (make test writes it again after its own run)
 datasheet: cace
-	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace $(OUT)/cace
 
 # Rimtile's own checks of the built slice's GDS: units, dummy ring, common centroid, guard
 # ring, matched routes
@@ -110,8 +110,8 @@ test: views
 	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds --design $(DESIGN)
 	$(SIGNOFF) run $(CONFIG)
 	$(run_cace)
-	$(PY) -m rimtile cace-compare $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
-	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace
+	$(PY) -m rimtile cace-compare $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --out $(OUT)/cace
+	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace $(OUT)/cace
 
 clean:
 	rm -rf build

@@ -99,9 +99,10 @@ The other parts of ``make test``:
    * - CACE's datasheet: its run of the weights, settle, inl and power decks at three
        corners and the inl deck's 30 samples, its area, ``rimtile cace-compare`` and the
        Python datasheet
-     - 14.6, measured (``make datasheet`` under ``taskset -c 0,1``, 2026-12-23, commit
-       f004402 with the change in the working tree: 874 s, of which CACE 858 s). The 30
-       INL samples take about two thirds of it. ``make`` alone does not run CACE.
+     - 15.1, measured (``make datasheet`` under ``taskset -c 0,1``, 2026-12-23, commit
+       a7800ac with the review's fixes in the working tree: 906 s, of which CACE 886 s;
+       874 s for the first version of the change). The 30 INL samples take about two
+       thirds of it. ``make`` alone does not run CACE.
    * - the five faults of the specification
      - four measured: 41 s together on 8 cores (``signoff run signoff/scdac9.toml --only
        faults``, 2026-12-22) and 9 s inside the timed 2-core ``.ci/run``; the switch-width

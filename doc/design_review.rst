@@ -405,3 +405,141 @@ reviewer's runs. Each fix was checked here by the tests or runs named.
      - None yet. The pitch is the description's own choice, and the generator contacts its
        corner squares; both are listed as weaknesses in the issue's closing note.
      - Not covered.
+
+Review of the CACE datasheet
+----------------------------
+
+The CACE datasheet (report *The datasheet*, section *CACE*) went to one reviewer who had
+no part in it, with the issue's text, the plan's row for the datasheet, the locked
+specification and the change at commit a7800ac. The reviewer read CACE 2.13's source and
+ran probes in a folder of its own: the comparison on a copy of CACE's run with its
+corners relabelled, one-seed CACE runs, CACE's area on a variant and toy ngspice decks.
+Each fix was checked here by the tests named, and by the CACE run and the ``.ci/run``
+named in the report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **C1.** The comparison allowed a factor of 1.5, wider than the step between corners
+       of the current (1.23), the spread (1.33) and most INL figures, so a run whose corners
+       were relabelled (tt for ff_cold, say) still agreed in 53 of 53 comparisons.
+     - Degrades a margin (the second simulation of every row)
+     - The deck figures, which CACE and the sign-off take from one netlist, must agree within
+       1%, the one-hot spread within 5% and the loop's figures within 2.5 dB. Each run
+       also echoes the supply and temperature it was simulated at, which must be those of
+       the corner its own conditions name.
+     - ``test_a_run_folder_that_simulated_another_corner_fails``,
+       ``test_swapped_corners_of_the_figures_fail_the_comparison`` (every pair of corners),
+       ``test_tolerances_are_tighter_than_a_factor_of_two_and_the_step_between_corners``
+   * - **C2.** SNDR and spur were allowed 4 dB, but both are power ratios, so a factor of 2
+       (3 dB) passed.
+     - Degrades a margin
+     - 2.5 dB, above the 1.8 dB the loop moves under a change in the weights' 13th digit.
+     - ``test_agreement_in_decibels`` (2.5 dB passes, 2.6 dB fails, both orders)
+   * - **C3.** The stretch row (spur) was written with ``fail: false``, and CACE checks a limit
+       only where fail is true, so a missed spur would have read Pass.
+     - Degrades a margin (a wrong verdict in CACE's document)
+     - The row keeps its limit and is shown as "spur (stretch)". The comparison reads a
+       failed row as well as a passed one; only an error or a skip stops it.
+     - ``test_stretch_rows_keep_their_limit_in_cace``,
+       ``test_a_stretch_row_cace_failed_is_still_read``
+   * - **C4.** CACE's summary printed three decimals in the row's unit, so the settling error
+       read 0.000 %, the INL 0.003 % and the spread 0.016 %, and no commit was named.
+     - Process only
+     - Rows in percent are shown in ppm (the INL 33.813 ppm against a limit of 500 ppm), and
+       the description carries the commit, which CACE prints.
+     - ``test_units_take_cace_prefixes``
+   * - **C5.** The plot of INL by seed drew the fraction under the label "%", and the recorded
+       run came from an earlier version of the generator than the one committed.
+     - Process only
+     - The plot takes the script's figure in percent, and ``make datasheet`` ran again on the
+       tree with these fixes; its run is the one the report and the fixtures hold.
+     - The CACE run named in report *The datasheet*; ``tests/fixtures/cace``
+   * - **C6.** The project's own row ``input_common_mode`` was missing from CACE's datasheet,
+       and its reason ("CACE simulates one netlist") was not accurate, since a template can
+       include other netlists.
+     - Process only
+     - The reason now says that the deck takes the array and switch cells while CACE
+       simulates the slice's extracted netlist alone, and CACE's description lists the row
+       with that reason. Running the row under CACE would need both cells extracted on
+       their own, which ``make`` does not do; it is not done.
+     - ``test_a_row_whose_deck_takes_other_cells_says_so``,
+       ``test_corners_are_described_with_their_conditions``
+   * - **C7.** CACE's datasheet named the corners but not their conditions.
+     - Process only
+     - The corner condition's description gives each corner's process, VDD, temperature,
+       passives and parameters, written from the limits file.
+     - ``test_corners_are_described_with_their_conditions``
+   * - **C8.** The pins were typed into a table in the generator, and the kit's name was fixed.
+     - Process only
+     - The pins come from the slice's port list (``circuit.slice_ports``) with the Python
+       datasheet's meanings, and the kit from ``$PDK``.
+     - ``test_corners_are_described_with_their_conditions``
+   * - **C9.** CACE drops a condition's column from its table when the condition has one
+       value, so a row of one sample would have lost its seed.
+     - Process only
+     - The corner, the seed and the mismatch switch of each run are read from its own
+       ``conditions.yaml``; a sample run without the mismatch switch, or a corner run with
+       it, stops the reading.
+     - ``test_a_run_without_its_conditions_fails``, ``test_a_sample_run_without_mismatch_fails``,
+       ``test_each_sample_is_compared_with_its_own``
+   * - **C10.** A hand-typed unit table refused units CACE converts (``us`` of the next block's
+       limits).
+     - Process only
+     - Units go through CACE's own prefix conversion.
+     - ``test_units_take_cace_prefixes``
+   * - **C11.** A corner with crossed passives was refused with "the kit pairs res and cap",
+       which is false: the kit has ``res_high__cap_low`` and ``res_low__cap_high``.
+     - Process only
+     - ``weights.kit_header`` takes the capacitors' corner on its own, and a pair the kit does
+       not have is refused by the missing file.
+     - ``test_corner_header_names_the_passives``
+   * - **C12.** ``rimtile cace`` copied the extracted netlist with a new time, so CACE's own
+       check for an out-of-date netlist always passed, and a netlist older than the layout
+       was simulated without a word outside ``make``.
+     - Process only
+     - A netlist older than any of the views' ``.mag`` files is refused.
+     - ``test_a_netlist_older_than_the_layout_is_refused``
+   * - **C13.** ``make datasheet`` compared CACE with whatever sign-off run lay in the tree,
+       however old.
+     - Process only
+     - The slice's subcircuit in the sign-off run's benches must be CACE's, line for line;
+       otherwise ``rimtile cace-compare`` fails and the datasheet shows CACE's figures alone
+       and says why.
+     - ``test_another_netlist_in_the_signoff_run_is_named``,
+       ``test_a_signoff_run_without_its_cells_fails``
+   * - **C14.** The commands took ``build/NAME`` while the Makefile's ``OUT`` could differ.
+     - Process only
+     - ``make`` passes its ``OUT`` to ``rimtile cace`` (``--views``, ``--out``), to
+       ``cace-compare`` (``--out``) and to the datasheet (``--cace``).
+     - The ``.ci/run`` named in the README.
+   * - **C15.** Two rows agree by construction: the spur's 20 weight sets do not depend on the
+       simulated weights, and the settling error is 0 in both runs.
+     - Process only
+     - None. The report says so; the settling error is compared at 10 ns as well.
+     - Report *The datasheet*
+   * - **C16.** No ``make datasheet`` on a clean clone and no timed ``.ci/run`` with CACE was
+       recorded, and the datasheet said ``make datasheet`` made a run that ``make test``
+       made.
+     - Process only
+     - The README records the ``.ci/run`` on a clean clone with CACE, and the datasheet names
+       the run alone.
+     - The ``.ci/run`` named in the README.
+   * - **C17.** An aborted transient leaves ngspice's index vector 0, 1, 2 ... in the charges
+       file, which is perfectly linear and would read an INL of 0 (ngspice then exits 1,
+       which CACE reads as an error, so the case is closed today).
+     - Process only
+     - The INL script refuses charges of 1 nC or more.
+     - ``test_inl_script_refuses_an_index_vector``
+   * - **C18.** ``cace.worst`` was dead code with tests; CACE runs up to four parameters at
+       once, so its scripts, xschem and Magic run beside the two ngspice jobs; ``echo``
+       keeps six digits of each weight.
+     - Process only
+     - ``worst`` is gone. The other two are left: the ngspice jobs dominate the run's time,
+       and six digits resolve the spread to 0.0005%.
+     - ``tests/test_cace.py``

@@ -1,32 +1,22 @@
 """The slice's CACE datasheet: its description, testbench templates and post-processing scripts,
-written from the design, its limits and its sign-off configuration."""
+written from the design, its limits and its sign-off configuration, and CACE's run read back."""
 from __future__ import annotations
 
 import csv
 import os
 import re
 import shutil
+import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from . import inl as inl_mod, weights as weights_mod
+from . import circuit, inl as inl_mod, weights as weights_mod
 from .description import Description
 
 CACE_FORMAT = 5.2
-
-# limit units as CACE reads them, and the factor from the figure as printed to CACE's unit
-UNITS = {
-    "%": ("%", 0.01),
-    "% of full scale": ("%", 0.01),
-    "uA": ("µA", 1e-6),
-    "dB": ("dB", 1.0),
-    "dBFS": ("dBFS", 1.0),
-    "um2": ("µm²", 1e-12),
-    "mV": ("mV", 1e-3),
-}
 
 # The weights and loop benches are Python commands that read the netlist's capacitors. CACE
 # simulates instead: the one-hot deck gives the nine weights at each corner, and the
@@ -38,15 +28,13 @@ WEIGHTS_BENCHES = ("weights", "loop")
 # error reads at the simulator's floor after 150 ns, so its 10 ns value is the one to compare.
 ALSO = {"settle": {"error_10ns_pct": "%"}}
 
-PINS = {
-    "TOP": ("inout", "summing node, to the integrator's virtual ground"),
-    "VREFP": ("inout", "upper reference"),
-    "VREFN": ("inout", "lower reference"),
-    "PH1": ("input", "reset phase, every BOTi to VREFN"),
-    "PH2": ("input", "transfer phase, BOTi to VREFP where Di is high"),
-    "VDD": ("inout", "supply of the switch drivers"),
-    "VSS": ("inout", "ground, the only net that taps the substrate"),
-}
+# Agreement with the sign-off run. The decks simulate the sign-off's own netlist, so their
+# figures agree to CACE's four digits; the one-hot spread lies 2 to 3% under the netlist sum,
+# and the chaotic loop moves by up to 1.8 dB under a change in the weights' 13th digit. Each
+# is tighter than a factor of 2 (3 dB on a power ratio) and than the step between corners.
+DECK_RATIO = 1.01
+SPREAD_RATIO = 1.05
+LOOP_DB = 2.5
 
 
 class CaceError(Exception):
@@ -66,6 +54,8 @@ class Row:
     result: str = ""
     reason: str = ""
     about: str = ""
+    ratio: float = DECK_RATIO
+    db: float = 0.0
 
 
 @dataclass
@@ -79,6 +69,28 @@ class Parameter:
     samples: int = 0
     rows: list[Row] = field(default_factory=list)
     also: dict[str, str] = field(default_factory=dict)
+
+
+def _prefix(unit: str) -> float:
+    from cace.parameter.parameter_manager import ParameterManager  # noqa: F401, CACE's own import order
+    from cace.common.spiceunits import spice_unit_convert
+    return float(spice_unit_convert((unit, "1")))
+
+
+def cace_unit(unit: str) -> tuple[str, float]:
+    """The unit CACE shows a row in, and the factor from the figure as printed to CACE's base
+    unit. CACE scales a limit by its unit's prefix and prints three decimals, so percentages
+    go to ppm, where those decimals still hold the figure."""
+    if unit in ("%", "% of full scale"):
+        return "ppm", 0.01
+    shown = {"um2": "µm²"}.get(unit) or (("µ" + unit[1:]) if unit.startswith("u") and len(unit) > 1 else unit)
+    return shown, _prefix(shown)
+
+
+def cace_limit(value: float, unit: str) -> float:
+    shown, scale = cace_unit(unit)
+    limit = float(f"{value * scale / _prefix(shown):.12g}")
+    return int(limit) if limit.is_integer() else limit
 
 
 def read_config(config: Path, limits: Path) -> tuple[dict, list[dict], list[dict]]:
@@ -116,6 +128,11 @@ def deck_body(text: str, root: Path) -> str:
     return "\n".join(body[:-1]).replace("$ROOT", str(root)) + "\n"
 
 
+def _other_cells(cells: set[str], d: Description) -> str:
+    return (f"its deck instantiates {', '.join(sorted(cells))}, and CACE simulates the slice's extracted "
+            f"netlist {d.name} alone")
+
+
 def plan(d: Description, root: Path, limits: dict, benches: list[dict], rows: list[dict]) -> list[Parameter]:
     """CACE's parameters for the rows it can run; every other row keeps its reason."""
     by_name = {b["name"]: b for b in benches}
@@ -126,53 +143,55 @@ def plan(d: Description, root: Path, limits: dict, benches: list[dict], rows: li
         row = Row(spec["name"], spec["figure"], unit, limit, bool(spec.get("stretch")), int(spec.get("samples", 0)),
                   about=spec.get("about", ""))
         bench_name, _, figure = spec["figure"].partition(".")
-        if unit not in UNITS:
-            row.reason = f"CACE has no unit for '{unit}'"
-        elif bench_name == d.name and figure == "area_um2":
+        if bench_name == d.name and figure == "area_um2":
             row.parameter, row.result = "area", "area"
             params.setdefault("area", Parameter("area")).rows.append(row)
         elif bench_name not in by_name:
             row.reason = f"the configuration has no bench {bench_name}"
-        elif bench_name in WEIGHTS_BENCHES and deck_cells((root / WEIGHTS_DECK).read_text()) != {d.name}:
-            row.reason = (f"its CACE deck {WEIGHTS_DECK} instantiates "
-                          f"{', '.join(sorted(deck_cells((root / WEIGHTS_DECK).read_text())))}, not {d.name}")
         elif bench_name in WEIGHTS_BENCHES:
-            p = params.setdefault("weights", Parameter(
-                "weights", WEIGHTS_DECK, bench_name, echo={f"w{i}": (f"w{i}_ff", 1e-15) for i in range(d.units)},
-                script="weights", script_results=["spread", "sndr", "spur"]))
+            cells = deck_cells((root / WEIGHTS_DECK).read_text())
             result = {"spread_pct": "spread", "sndr_db": "sndr", "spur_dbfs": "spur"}.get(figure)
-            if result is None:
+            if cells != {d.name}:
+                row.reason = _other_cells(cells, d)
+            elif result is None:
                 row.reason = f"the one-hot deck gives no {figure}"
             else:
+                p = params.setdefault("weights", Parameter(
+                    "weights", WEIGHTS_DECK, bench_name,
+                    echo={f"w{i}": (f"w{i}_ff", 1e-15) for i in range(d.units)},
+                    script="weights", script_results=["spread", "sndr", "spur"]))
                 row.parameter, row.result = "weights", result
+                row.ratio, row.db = (SPREAD_RATIO, 0.0) if result == "spread" else (0.0, LOOP_DB)
                 p.rows.append(row)
         else:
             bench = by_name[bench_name]
             deck = bench.get("deck")
+            cells = deck_cells((root / deck).read_text()) if deck else set()
             if not deck:
                 row.reason = f"bench {bench_name} is a command, not a deck"
+            elif cells != {d.name}:
+                row.reason = _other_cells(cells, d)
+            elif bench.get("post") and "rimtile inl" not in bench["post"]:
+                row.reason = f"CACE has no script for the post '{bench['post']}'"
             else:
-                cells = deck_cells((root / deck).read_text())
-                if cells != {d.name}:
-                    row.reason = (f"its deck instantiates {', '.join(sorted(cells))}; CACE simulates one netlist, "
-                                  f"the slice {d.name}")
-                elif bench.get("post") and "rimtile inl" not in bench["post"]:
-                    row.reason = f"CACE has no script for the post '{bench['post']}'"
+                name = bench_name + ("_mismatch" if row.samples else "")
+                p = params.setdefault(name, Parameter(name, deck, bench_name, samples=row.samples))
+                if bench.get("post"):
+                    p.echo = {"cycles": ("cs_cycles", 1.0)}
+                    p.script, p.script_results = "inl", [figure, "inl_in_percent"]
                 else:
-                    name = bench_name + ("_mismatch" if row.samples else "")
-                    p = params.setdefault(name, Parameter(name, deck, bench_name, samples=row.samples))
-                    if bench.get("post"):
-                        p.echo = {"cycles": ("cs_cycles", 1.0)}
-                        p.script, p.script_results = "inl", [figure, "inl_in_percent"]
-                    else:
-                        p.echo[figure] = (figure, UNITS[unit][1])
-                        for extra, extra_unit in ALSO.get(bench_name, {}).items():
-                            p.echo[extra] = (extra, UNITS[extra_unit][1])
-                            p.also[extra] = extra_unit
-                    row.parameter, row.result = name, figure
-                    p.rows.append(row)
+                    p.echo[figure] = (figure, cace_unit(unit)[1])
+                    for extra, extra_unit in ALSO.get(bench_name, {}).items():
+                        p.echo[extra] = (extra, cace_unit(extra_unit)[1])
+                        p.also[extra] = extra_unit
+                row.parameter, row.result = name, figure
+                p.rows.append(row)
         if not row.parameter:
             params.setdefault("", Parameter("")).rows.append(row)
+    for p in params.values():
+        if p.deck:
+            # the corner's supply and temperature as the simulation saw them, held to the label
+            p.echo |= {"vdd": ("cace_vdd", 1.0), "temp": ("cace_temp", 1.0)}
     return list(params.values())
 
 
@@ -180,16 +199,22 @@ def corner_header(corner: dict, pdk_root: str | None) -> str:
     """Models, temperature, supply and parameters of one corner, without the mismatch switch
     and the seed, which the template sets."""
     res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
-    if res != cap:
-        raise CaceError(f"corner {corner['name']}: the kit pairs res and cap, got {res} and {cap}")
     try:
-        header = weights_mod.kit_header(corner["process"], res, corner["temp"], pdk_root)
+        header = weights_mod.kit_header(corner["process"], res, corner["temp"], pdk_root, cap=cap)
     except weights_mod.WeightsError as e:
         raise CaceError(f"corner {corner['name']}: {e}") from None
     lines = [l for l in header.splitlines() if not l.startswith(".param MC_MM_SWITCH")]
     lines.append(f".param vdd={corner['vdd']}")
     lines += [f".param {k}={v}" for k, v in corner.get("params", {}).items()]
+    lines += [".csparam cace_vdd={vdd}", f".csparam cace_temp={corner['temp']}"]
     return "\n".join(lines) + "\n"
+
+
+def corner_words(corner: dict) -> str:
+    passives = corner.get("res", "nom") if corner.get("res", "nom") == corner.get("cap", "nom") else \
+        f"res {corner.get('res', 'nom')}, cap {corner.get('cap', 'nom')}"
+    params = ", ".join(f"{k} {v:g}" for k, v in corner.get("params", {}).items())
+    return f"{corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, passives {passives}, {params}"
 
 
 def template(p: Parameter, d: Description) -> str:
@@ -226,33 +251,51 @@ def postprocess(results, conditions):
 
 
 def _limit(row: Row) -> dict:
-    out = {}
-    for key, entry in (("min", "minimum"), ("max", "maximum")):
-        if key in row.limit:
-            out[entry] = {"value": row.limit[key]} | ({"fail": False} if row.stretch else {})
-    return out
+    return {entry: {"value": cace_limit(row.limit[key], row.unit)}
+            for key, entry in (("min", "minimum"), ("max", "maximum")) if key in row.limit}
 
 
-def datasheet(d: Description, params: list[Parameter], limits: dict, schematic: str, netlist: str) -> dict:
+def _spec(row: Row) -> dict:
+    shown = row.name + (" (stretch)" if row.stretch else "")
+    bound = " and ".join(f"{'at least' if k == 'min' else 'at most'} {v} {row.unit}" for k, v in row.limit.items())
+    return {"display": shown, "description": f"{row.about} (limit {bound})".strip(), "unit": cace_unit(row.unit)[0],
+            **_limit(row)}
+
+
+def commit(root: Path) -> str:
+    run = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty"], capture_output=True, text=True)
+    return run.stdout.strip() or "unknown"
+
+
+def datasheet(d: Description, params: list[Parameter], limits: dict, schematic: str, netlist: str,
+              root: Path | None = None) -> dict:
+    from .datasheet import PIN_MEANING
     corners = [c["name"] for c in limits["corner"]]
     typical = next((c["name"] for c in limits["corner"] if c.get("process") == "tt"), corners[0])
-    pins = {name: {"description": meaning, "direction": direction} for name, (direction, meaning) in PINS.items()}
-    for i in range(d.units):
-        pins[f"D{i}"] = {"description": f"selection of element {i}, CMOS 0/VDD, changes only in PH1",
-                         "direction": "input"}
+    pins = {}
+    for name, direction in circuit.slice_ports(d):
+        meaning = PIN_MEANING.get(name) or f"selection of element {name[1:]}, CMOS 0/VDD, changes only while PH1 is high"
+        pins[name] = {"description": meaning, "direction": direction}
+    skipped = [r for p in params if not p.name for r in p.rows]
+    description = f"{d.levels}-level switched-capacitor DAC slice with DWA over {d.units} unit elements."
+    if skipped:
+        description += " Not run by CACE: " + "; ".join(f"{r.name}, {r.reason}" for r in skipped) + "."
     sheet = {
         "name": d.name,
-        "description": f"{d.levels}-level switched-capacitor DAC slice with DWA over {d.units} unit elements",
-        "PDK": "sky130A",
+        "description": description,
+        "commit": commit(root) if root else "unknown",
+        "PDK": os.environ.get("PDK", "sky130A"),
         "cace_format": CACE_FORMAT,
         "paths": {"root": ".", "schematic": schematic, "magic": schematic, "layout": "layout",
                   "netlist": netlist, "templates": "templates", "scripts": "scripts", "runs": "runs",
                   "documentation": "doc"},
         "pins": pins,
         "default_conditions": {
-            "corner": {"display": "corner", "description": "process, supply, temperature and passives of the limits",
+            "corner": {"display": "corner",
+                       "description": "; ".join(corner_words(c) for c in limits["corner"]),
                        "enumerate": corners},
-            "mismatch": {"display": "mismatch", "description": "the kit's mismatch switch", "typical": 0},
+            "mismatch": {"display": "mismatch", "description": "the kit's mismatch switch MC_MM_SWITCH",
+                         "typical": 0},
             "seed": {"display": "seed", "description": "ngspice's seed", "typical": 1},
         },
         "parameters": {},
@@ -260,9 +303,8 @@ def datasheet(d: Description, params: list[Parameter], limits: dict, schematic: 
     for p in params:
         if not p.name:
             continue
+        spec = {r.result: _spec(r) for r in p.rows}
         if p.name == "area":
-            spec = {r.result: {"display": r.name, "description": r.about, "unit": UNITS[r.unit][0], **_limit(r)}
-                    for r in p.rows}
             sheet["parameters"]["area"] = {"display": "area", "description": "the slice's bounding box",
                                            "spec": spec, "tool": "magic_area"}
             continue
@@ -270,10 +312,8 @@ def datasheet(d: Description, params: list[Parameter], limits: dict, schematic: 
                 "variables": list(p.echo), "spiceinit_path": "templates/spiceinit"}
         if p.script:
             tool |= {"script": f"{p.script}.py", "script_variables": p.script_results}
-        spec = {r.result: {"display": r.name, "description": r.about, "unit": UNITS[r.unit][0], **_limit(r)}
-                for r in p.rows}
         for extra, unit in p.also.items():
-            spec[extra] = {"display": extra, "unit": UNITS[unit][0], "maximum": {"value": "any"}}
+            spec[extra] = {"display": extra, "unit": cace_unit(unit)[0], "maximum": {"value": "any"}}
         param = {"display": p.name, "description": f"the project's deck {p.deck}", "spec": spec,
                  "tool": {"ngspice": tool}}
         if p.samples:
@@ -297,6 +337,10 @@ def write(d: Description, design: str, root: Path, out: Path, limits_path: Path,
     for name in (f"{d.name}.sch", f"{d.name}.sym", f"{d.name}.mag"):
         if not (build / name).is_file():
             raise CaceError(f"no {name} in {build}")
+    newer = [m.name for m in build.glob("*.mag") if m.stat().st_mtime > netlist.stat().st_mtime]
+    if newer:
+        raise CaceError(f"{netlist} is older than {', '.join(sorted(newer))}: extract the slice again (make views)")
+
     # CACE exits 0 on a description it cannot read, so an earlier run must not stay behind to be read
     for old in ("runs", "doc"):
         shutil.rmtree(out / old, ignore_errors=True)
@@ -319,10 +363,10 @@ def write(d: Description, design: str, root: Path, out: Path, limits_path: Path,
         (templates / f"{p.name}.sch").write_text(template(p, d))
         if p.script:
             (out / "scripts" / f"{p.script}.py").write_text(SCRIPT.format(design=design_path, kind=p.script))
-    sheet = datasheet(d, params, limits, os.path.relpath(build, out), "netlist")
+    sheet = datasheet(d, params, limits, os.path.relpath(build, out), "netlist", root)
     (out / f"{d.name}.yaml").write_text(
         f"# generated by rimtile/cace.py from {design}, {limits_path} and {config_path}; do not edit\n"
-        + yaml.safe_dump(sheet, sort_keys=False, allow_unicode=True))
+        + yaml.safe_dump(sheet, sort_keys=False, allow_unicode=True, width=100))
     return params
 
 
@@ -354,15 +398,15 @@ def post_inl(design: str, results: dict, conditions: dict) -> dict:
     if not folder:
         raise CaceError("the run's folder is not among the conditions")
     q = inl_mod.read_charges(Path(folder) / "inl_charges.txt", d.units * d.levels).reshape(d.units, d.levels)
+    # an aborted transient leaves ngspice's index vector 0, 1, 2 ... in place of the charges
+    if abs(q).max() >= 1e-9:
+        raise CaceError(f"{folder}: charges up to {abs(q).max():g} C are not a slice's (under 1 nC)")
     inl, _, _ = inl_mod.endpoint_inl(q)
     return {"inl_pct_fs": [inl * 0.01], "inl_in_percent": [inl]}
 
 
 # CACE's figures, read back from its run, beside the sign-off's
 
-DB_UNITS = ("dB", "dBFS")
-RATIO = 1.5
-DB = 4.0
 STATUS = {"Pass": "pass", "Fail": "fail", "Error": "error", "Skip": "skip", "Unknown": "unknown", "Cancel": "cancel"}
 
 
@@ -382,7 +426,7 @@ def latest_run(out: Path) -> Path:
 
 
 def read_summary(run: Path) -> dict[str, dict]:
-    """CACE's summary table: display name -> status and the values as shown."""
+    """CACE's summary table: shown row name -> status and the values as shown."""
     path = run / "summary.md"
     try:
         text = path.read_text()
@@ -404,7 +448,7 @@ def read_summary(run: Path) -> dict[str, dict]:
         status = STATUS.get(entry.get("Status", "").split(" ")[0])
         if status is None:
             raise CaceError(f"{path}:{number}: unknown status '{entry.get('Status')}'")
-        rows[entry["Parameter"]] = {**entry, "status": status}
+        rows[entry["Parameter"].removesuffix(" (stretch)")] = {**entry, "status": status}
     if header is None:
         raise CaceError(f"{path} has no table")
     return rows
@@ -420,56 +464,78 @@ def _number(text: str, where: str) -> float:
     return value
 
 
-def read_figures(run: Path, params: list[Parameter], typical: str) -> list[Figure]:
-    """Every row's figure at each corner (and each sample) from CACE's run, in the row's unit."""
+def _conditions(folder: Path) -> dict:
+    path = folder / "conditions.yaml"
+    try:
+        found = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise CaceError(f"cannot read {path}: {e}") from None
+    if not isinstance(found, dict) or not found.get("corner"):
+        raise CaceError(f"{path} names no corner")
+    return found
+
+
+def read_figures(run: Path, params: list[Parameter], limits: dict) -> list[Figure]:
+    """Every row's figure at each corner (and each sample) from CACE's run, in the row's unit.
+    Each run's corner and sample come from its own conditions, and its echoed supply and
+    temperature must be the corner's."""
+    corners = {c["name"]: c for c in limits["corner"]}
     summary = read_summary(run)
     figures = []
     for p in params:
-        for row in p.rows if p.name else []:
+        if not p.name:
+            continue
+        for row in p.rows:
             shown = summary.get(row.name)
             if shown is None:
                 raise CaceError(f"CACE's summary has no row {row.name}")
             if shown["status"] not in ("pass", "fail"):
                 raise CaceError(f"CACE's {row.name}: {shown['Status']}")
-            if p.name == "area":
-                figures.append(Figure(row.name, "", _number(shown["Max Value"], f"CACE's {row.name}")))
-                continue
-            path = run / "parameters" / p.name / "simulation_summary.csv"
-            try:
-                records = list(csv.DictReader(path.open(newline="")))
-            except OSError as e:
-                raise CaceError(f"cannot read {path}: {e}") from None
-            if not records:
-                raise CaceError(f"{path} is empty")
-            scale = UNITS[row.unit][1]
-            columns = [(row.name, row.result, scale)]
-            if row is p.rows[0]:
-                columns += [(extra, extra, UNITS[unit][1]) for extra, unit in p.also.items()]
-            for number, rec in enumerate(records, 2):
-                for name, column, factor in columns:
-                    if rec.get(column) is None:
-                        raise CaceError(f"{path}:{number}: no column {column}")
-                    value = _number(rec[column], f"{path}:{number}") / factor
-                    figures.append(Figure(name, rec.get("corner", typical), value, int(rec.get("seed", 0) or 0)))
+        if p.name == "area":
+            for row in p.rows:
+                value = _number(summary[row.name]["Max Value"], f"CACE's {row.name}")
+                figures.append(Figure(row.name, "", value * _prefix(cace_unit(row.unit)[0]) / cace_unit(row.unit)[1]))
+            continue
+        path = run / "parameters" / p.name / "simulation_summary.csv"
+        try:
+            records = list(csv.DictReader(path.open(newline="")))
+        except OSError as e:
+            raise CaceError(f"cannot read {path}: {e}") from None
+        if not records:
+            raise CaceError(f"{path} is empty")
+        columns = [(row.name, row.result, cace_unit(row.unit)[1]) for row in p.rows]
+        columns += [(extra, extra, cace_unit(unit)[1]) for extra, unit in p.also.items()]
+        for number, rec in enumerate(records, 2):
+            where = f"{path}:{number}"
+            cond = _conditions(path.parent / rec.get("run", ""))
+            corner = corners.get(str(cond["corner"]))
+            if corner is None:
+                raise CaceError(f"{where}: corner {cond['corner']} is not in the limits")
+            for name, want in (("vdd", corner["vdd"]), ("temp", corner["temp"])):
+                got = _number(rec.get(name) or "", f"{where}: {name}")
+                if abs(got - float(want)) > 1e-6 * max(1.0, abs(float(want))):
+                    raise CaceError(f"{where}: simulated at {name} {got:g}, but corner {corner['name']} has {want}")
+            mismatch = str(cond.get("mismatch", "0"))
+            if mismatch != ("1" if p.samples else "0"):
+                raise CaceError(f"{where}: mismatch switch {mismatch} in a run {'with' if p.samples else 'without'} "
+                                f"samples")
+            sample = int(cond.get("seed", 1)) if p.samples else 0
+            for name, column, factor in columns:
+                if rec.get(column) is None:
+                    raise CaceError(f"{where}: no column {column}")
+                figures.append(Figure(name, corner["name"], _number(rec[column], where) / factor, sample))
     return figures
 
 
-def worst(figures: list[Figure], row: Row) -> Figure:
-    """The figure that comes closest to the row's limit, or goes furthest past it."""
-    if not figures:
-        raise CaceError(f"no figure of {row.name}")
-    return (min if "min" in row.limit else max)(figures, key=lambda f: f.value)
-
-
-def agree(cace: float, signoff: float, unit: str) -> bool:
-    """Within 4 dB, or within a factor of 1.5; a factor of 2 or 6 dB never passes."""
-    if unit in DB_UNITS:
-        return abs(cace - signoff) <= DB
+def agree(cace: float, signoff: float, ratio: float, db: float = 0.0) -> bool:
+    """Within db decibels, or within the ratio either way; a zero agrees only with a zero."""
+    if db:
+        return abs(cace - signoff) <= db
     if cace == signoff:
         return True
     if cace == 0 or signoff == 0 or (cace > 0) != (signoff > 0):
         return False
-    return 1 / RATIO <= cace / signoff <= RATIO
+    return 1 / ratio <= cace / signoff <= ratio
 
 
 _SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
@@ -508,6 +574,39 @@ def read_printed(log: Path, name: str) -> float:
     return _number(found[0], str(log))
 
 
+def subckt(text: str, name: str) -> list[str]:
+    """The lines of one subcircuit, without comments."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        if inside:
+            lines.append(line.rstrip())
+            if words[0].lower() == ".ends":
+                return lines
+    return lines
+
+
+def same_netlist(signoff_dir: Path, netlist: Path, name: str) -> bool:
+    """Whether the sign-off run simulated the netlist CACE did, as far as its benches' cells show."""
+    ours = subckt(netlist.read_text(), name)
+    if not ours:
+        raise CaceError(f"{netlist} has no subcircuit {name}")
+    seen = 0
+    for cells in sorted(Path(signoff_dir).glob("spec/*/*/cells.spice")):
+        theirs = subckt(cells.read_text(), name)
+        if theirs:
+            seen += 1
+            if theirs != ours:
+                return False
+    if not seen:
+        raise CaceError(f"no bench of the sign-off run in {signoff_dir} shows which netlist of {name} it simulated")
+    return True
+
+
 @dataclass
 class Comparison:
     row: str
@@ -517,10 +616,16 @@ class Comparison:
     cace: float | None
     signoff: float | None
     unit: str
+    ratio: float = DECK_RATIO
+    db: float = 0.0
 
     @property
     def agrees(self) -> bool:
-        return self.cace is not None and self.signoff is not None and agree(self.cace, self.signoff, self.unit)
+        return self.cace is not None and self.signoff is not None and agree(self.cace, self.signoff, self.ratio, self.db)
+
+    @property
+    def tolerance(self) -> str:
+        return f"{self.db:g} dB" if self.db else f"{100 * (self.ratio - 1):.3g} %"
 
 
 def compare(params: list[Parameter], cace: list[Figure], signoff: list[Figure], signoff_dir: Path,
@@ -535,12 +640,13 @@ def compare(params: list[Parameter], cace: list[Figure], signoff: list[Figure], 
             ours = {(f.corner, f.sample): f.value for f in cace if f.row == row.name}
             theirs = {(f.corner, f.sample): f.value for f in signoff if f.row == row.name}
             for key in sorted(set(ours) | set(theirs)):
-                out.append(Comparison(row.name, row.result, key[0], key[1], ours.get(key), theirs.get(key), row.unit))
+                out.append(Comparison(row.name, row.result, key[0], key[1], ours.get(key), theirs.get(key), row.unit,
+                                      row.ratio, row.db))
             if row.samples and ours and theirs:
                 pick = min if "min" in row.limit else max
                 corner = min(key[0] for key in ours)
                 out.append(Comparison(row.name, f"worst of {len(ours)} and {len(theirs)} samples", corner, 0,
-                                      pick(ours.values()), pick(theirs.values()), row.unit))
+                                      pick(ours.values()), pick(theirs.values()), row.unit, row.ratio, row.db))
         for extra, unit in p.also.items():
             for corner in corners:
                 ours = [f.value for f in cace if f.row == extra and f.corner == corner]
@@ -560,24 +666,25 @@ class Result:
     params: list[Parameter]
     figures: list[Figure]
     comparisons: list[Comparison]
+    same_netlist: bool | None = None
 
 
 def read_result(d: Description, root: Path, out: Path, limits_path: Path, config_path: Path,
                 signoff_dir: Path | None) -> Result:
     limits, benches, rows = read_config(config_path, limits_path)
     corners = [c["name"] for c in limits["corner"]]
-    typical = next((c["name"] for c in limits["corner"] if c.get("process") == "tt"), corners[0])
     params = plan(d, root, limits, benches, rows)
     run = latest_run(out)
-    figures = read_figures(run, params, typical)
-    comparisons = []
-    if signoff_dir is not None:
-        signoff = read_signoff(signoff_dir / "spec" / "values.csv", corners)
-        order = {c: i for i, c in enumerate(corners)}
-        rows = {r["name"]: i for i, r in enumerate(rows)}
-        comparisons = sorted(compare(params, figures, signoff, signoff_dir, corners),
-                             key=lambda c: (rows.get(c.row, len(rows)), c.figure, order.get(c.corner, -1), c.sample))
-    return Result(run, params, figures, comparisons)
+    figures = read_figures(run, params, limits)
+    if signoff_dir is None:
+        return Result(run, params, figures, [])
+    same = same_netlist(signoff_dir, Path(out) / "netlist" / "pex" / f"{d.name}.spice", d.name)
+    signoff = read_signoff(signoff_dir / "spec" / "values.csv", corners)
+    order = {c: i for i, c in enumerate(corners)}
+    rows = {r["name"]: i for i, r in enumerate(rows)}
+    comparisons = sorted(compare(params, figures, signoff, signoff_dir, corners),
+                         key=lambda c: (rows.get(c.row, len(rows)), c.figure, order.get(c.corner, -1), c.sample))
+    return Result(run, params, figures, comparisons, same)
 
 
 def main_compare(d: Description, root: Path, out: Path, limits_path: Path, config_path: Path,
@@ -589,6 +696,10 @@ def main_compare(d: Description, root: Path, out: Path, limits_path: Path, confi
     except CaceError as e:
         print(f"cace-compare: {e}", file=sys.stderr)
         return 1
+    if not result.same_netlist:
+        print(f"cace-compare: the sign-off run in {signoff_dir} simulated another netlist of {d.name} than CACE's",
+              file=sys.stderr)
+        return 1
     if not result.comparisons:
         print("cace-compare: nothing to compare", file=sys.stderr)
         return 1
@@ -599,7 +710,6 @@ def main_compare(d: Description, root: Path, out: Path, limits_path: Path, confi
         verdict = "agree" if c.agrees else "DIFFER"
         bad += not c.agrees
         print(f"{c.row:20s} {c.figure:28s} {where:16s} CACE {shown(c.cace):>12s}  sign-off {shown(c.signoff):>12s}  "
-              f"{c.unit:16s} {verdict}")
-    print(f"cace-compare: {len(result.comparisons) - bad} of {len(result.comparisons)} agree "
-          f"(within a factor of {RATIO}, or {DB} dB), CACE run {result.run.name}")
+              f"{c.unit:16s} within {c.tolerance:8s} {verdict}")
+    print(f"cace-compare: {len(result.comparisons) - bad} of {len(result.comparisons)} agree, CACE run {result.run.name}")
     return 1 if bad else 0

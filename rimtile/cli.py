@@ -9,8 +9,8 @@
   loop [DESIGN.py] [--peak | --study | --budget]               the behavioural modulator (bench under signoff)
   inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
   veriloga DESIGN.py --netlist F [--out DIR]                   Verilog-A model with the extracted weights, and its OSDI
-  datasheet DESIGN.py [--out DIR] [--limits F] [--config F]    the datasheet (figures of the last sign-off run)
-  cace DESIGN.py --limits F --config F [--out DIR]             CACE's datasheet description, templates and scripts
+  datasheet DESIGN.py [--out D] [--limits F] [--config F] [--cace D]  the datasheet (last sign-off and CACE runs)
+  cace DESIGN.py --limits F --config F [--views D] [--out D]    CACE's datasheet description, templates and scripts
   cace-compare DESIGN.py --limits F --config F [--out DIR]     CACE's last run against the last sign-off run
 """
 from __future__ import annotations
@@ -66,14 +66,15 @@ def main(argv=None) -> int:
     ca.add_argument("design")
     ca.add_argument("--limits", required=True)
     ca.add_argument("--config", required=True)
-    ca.add_argument("--out", default=None, help="folder (default build/NAME/cace)")
+    ca.add_argument("--out", default=None, help="folder (default VIEWS/cace)")
+    ca.add_argument("--views", default=None, help="the design's built views (default build/NAME)")
     cc = sub.add_parser("cace-compare", help="every figure of CACE's last run beside the last sign-off run's")
     cc.add_argument("design")
     cc.add_argument("--limits", required=True)
     cc.add_argument("--config", required=True)
     cc.add_argument("--out", default=None, help="CACE's folder (default build/NAME/cace)")
     cc.add_argument("--signoff", default=None, help="the sign-off run (default build/signoff/NAME)")
-    ds.add_argument("--cace", action="store_true", help="add CACE's last run (build/NAME/cace), which must exist")
+    ds.add_argument("--cace", default=None, metavar="DIR", help="add CACE's last run in DIR, which must exist")
     args = ap.parse_args(argv)
     if args.cmd == "loop" and (args.peak or args.study or args.budget):
         from .dsm import bench, study
@@ -115,7 +116,7 @@ def main(argv=None) -> int:
         return datasheet_main(d, ".", args.out, args.limits, args.config, args.cace)
     if args.cmd == "cace":
         from .cace import CaceError, write as cace_write
-        build = Path(f"build/{d.name}")
+        build = Path(args.views or f"build/{d.name}")
         out = Path(args.out or build / "cace")
         try:
             params = cace_write(d, design, Path("."), out, Path(args.limits), Path(args.config), build,

@@ -455,40 +455,43 @@ def views_lines(d: Description, root: Path, v: Views, area_note: str) -> list[st
                         f"({_ff(x.bot_outside(least))} fF).", ""]
 
 
-def cace_lines(d: Description, root: Path, limits_path: Path, config_path: Path, values: dict) -> list[str]:
+def cace_lines(d: Description, root: Path, limits_path: Path, config_path: Path, values: dict,
+               folder: Path | None = None) -> list[str]:
     """CACE's figures of its last run beside the sign-off's, and the rows CACE does not run."""
     from . import cace
-    folder = root / "build" / d.name / "cace"
+    folder = Path(folder) if folder else root / "build" / d.name / "cace"
     signoff_dir = root / "build" / "signoff" / d.name
     try:
         result = cace.read_result(d, root, folder, limits_path, config_path,
                                   signoff_dir if (signoff_dir / "spec" / "values.csv").is_file() else None)
     except cace.CaceError as e:
         raise DatasheetError(f"CACE: {e}") from None
-    run = _shown(result.run, root)
+    doc = folder / "doc"
     lines = ["## CACE", "",
-             f"CACE 2.13 characterised the extracted slice in run `{run}` (`make datasheet`, "
-             f"netlist source pex, the netlist that `signoff extract` writes). Its own datasheet is "
-             f"`{_shown(folder / 'doc' / (d.name + '.md'), root)}`, with its summary and plots in "
-             f"`{_shown(folder / 'doc' / (d.name + '_pex.md'), root)}`. Its testbenches are the project's decks, "
-             f"included by the templates that `rimtile cace` writes into `{_shown(folder / 'templates', root)}`.", ""]
-    if result.comparisons:
-        lines += [f"Each figure beside the sign-off run's. The two agree within a factor of {cace.RATIO} "
-                  f"(or {cace.DB} dB), so a factor of 2 shows; `rimtile cace-compare` gates on it in `make test`.", "",
-                  "| row | figure | corner | CACE | sign-off | unit | agree |", "|---|---|---|---|---|---|---|"]
+             f"CACE 2.13 characterised the extracted slice in run `{_shown(result.run, root)}`, with the netlist that "
+             f"`signoff extract` writes as its pex netlist. Its own datasheet is `{_shown(doc / (d.name + '.md'), root)}`, "
+             f"with its summary and plot in `{_shown(doc / (d.name + '_pex.md'), root)}`. Its testbenches are the "
+             f"project's decks, included by the templates that `rimtile cace` writes into "
+             f"`{_shown(folder / 'templates', root)}`.", ""]
+    if result.comparisons and result.same_netlist:
+        lines += ["Each figure beside the sign-off run's, with the tolerance `rimtile cace-compare` holds it to in "
+                  "`make test`.", "",
+                  "| row | figure | corner | CACE | sign-off | unit | within | agree |",
+                  "|---|---|---|---|---|---|---|---|"]
         for c in result.comparisons:
             if c.sample:
                 continue
             shown = lambda v: "missing" if v is None else f"{v:.4g}"
             lines.append(f"| `{c.row}` | {c.figure} | {c.corner or 'the cell'} | {shown(c.cace)} | {shown(c.signoff)} | "
-                         f"{c.unit} | {'yes' if c.agrees else 'NO'} |")
+                         f"{c.unit} | {c.tolerance} | {'yes' if c.agrees else 'NO'} |")
         samples = [c for c in result.comparisons if c.sample]
         if samples:
             differ = [c for c in samples if not c.agrees]
             lines += ["", f"Mismatch samples compared one by one: {len(samples) - len(differ)} of {len(samples)} agree."]
     else:
-        lines += ["There is no sign-off run in this tree, so CACE's figures stand alone:", "",
-                  "| row | corner | sample | CACE |", "|---|---|---|---|"]
+        why = ("The sign-off run in this tree simulated another netlist of the slice, so CACE's figures stand alone:"
+               if result.comparisons else "There is no sign-off run in this tree, so CACE's figures stand alone:")
+        lines += [why, "", "| row | corner | sample | CACE |", "|---|---|---|---|"]
         for f in result.figures:
             lines.append(f"| `{f.row}` | {f.corner or 'the cell'} | {f.sample or ''} | {f.value:.4g} |")
     skipped = [r for p in result.params if not p.name for r in p.rows]
@@ -503,7 +506,7 @@ def cace_lines(d: Description, root: Path, limits_path: Path, config_path: Path,
 
 
 def write(d: Description, root: Path, out: Path, limits: str | Path | None = None,
-          config: str | Path | None = None, cace: bool = False) -> Path:
+          config: str | Path | None = None, cace: str | Path | None = None) -> Path:
     root = Path(root)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -562,7 +565,7 @@ def write(d: Description, root: Path, out: Path, limits: str | Path | None = Non
 
     if cace:
         lines += [""] + cace_lines(d, root, limits_path, config_path if config_path.is_absolute() else root / config_path,
-                                   values)
+                                   values, Path(cace) if Path(cace).is_absolute() else root / cace)
     else:
         lines += ["", "## CACE", "", "`make datasheet` runs CACE on the extracted slice and adds its figures here.", ""]
 
@@ -592,7 +595,7 @@ def _terminals(counts: list[int]) -> str:
 
 
 def main(d: Description, root: str = ".", out: str | None = None, limits: str | None = None,
-         config: str | None = None, cace: bool = False) -> int:
+         config: str | None = None, cace: str | None = None) -> int:
     import sys
     try:
         md = write(d, Path(root).resolve(), Path(out or f"build/{d.name}/datasheet"), limits, config, cace)

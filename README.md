@@ -245,8 +245,8 @@ each BOTi's capacitance outside its element, the switches' on-resistance at each
 It ends with the weights, a picture of the layout with a scale bar and its length, and the
 loop's spectrum at -45 dBFS. A design without a limits file still gets its datasheet
 (report *The datasheet*). `make test` runs CACE after the sign-off run and fails unless
-`rimtile cace-compare` finds every CACE figure within a factor of 1.5 (or 4 dB) of the
-sign-off's. These views are built, never committed.
+`rimtile cace-compare` finds every CACE figure of the sign-off's netlist within 1% of the
+sign-off's (the one-hot spread within 5%, the loop's figures within 2.5 dB). These views are built, never committed.
 
 ## Benches
 
@@ -313,7 +313,7 @@ Each figure names the run that made it.
 | datasheet figures of `make` alone (tt) | TOP 2008.73 fF, 127.11 fF of it outside the elements (all to VSS, feedback factor of the array 0.9367); BOTi outside its element 40.56 fF (BOT8) to 57.79 fF (BOT3); on-resistance TGP 3070 ohm at VREFP, TGN 1332 ohm at VREFN (time constant of a 1 pF discharge 3.068 and 1.329 kohm); kT/C of the full-scale code 83.3 aC rms, -85.1 dB of full scale a phase (hand figure) | `python -m rimtile datasheet designs/scdac9.py`, working tree on commit 79ed107; `tests/test_datasheet.py` |
 | variants c100 and c400, pitch left out (`tests/cases/designs/`) | pitch 6.2 and 9.5 um; `make` 19.4 and 19.3 s; check-layout, drc, lvs, pex and lef pass; spread 0.0266 and 0.0084% at worst, SNDR 79.0 and 79.4 dB at least, area 4975.7 and 9207.3 um2; SIGNOFF FAIL on settling_error, inl, inl_mismatch and current, which have no bench for a variant yet | report *Two designs of one's own*, commit 59f6846 |
 | every bench at the four crossings (`make crossings`) | every row holds; worst INL 0.0037% (ss_fast_passives), largest current 11.13 uA (ff_hot_low) | report *Corner crossings of scdac9* |
-| CACE's datasheet beside the sign-off run (`make datasheet`) | every row CACE runs agrees with the sign-off run: current, INL, INL of all 30 mismatch samples, settling error at 10 ns and area to four digits; spread 0.01334/0.01173/0.01559 % against 0.01377/0.01197/0.01597 %; SNDR 80.0/79.3/80.1 dB against 79.4/78.6/79.4 dB; CACE 14 min 18 s on two cores | report *The datasheet*, CACE run `RUN_2026-12-23_05-29-45` under `taskset -c 0,1`, commit f004402 with this change in the working tree |
+| CACE's datasheet beside the sign-off run (`make datasheet`) | every row CACE runs agrees with the sign-off run: current, INL, INL of all 30 mismatch samples, settling error at 10 ns and area to four digits; spread 0.01334/0.01173/0.01559 % against 0.01377/0.01197/0.01597 %; SNDR 80.0/79.3/80.1 dB against 79.4/78.6/79.4 dB; CACE 14 min 46 s on two cores | report *The datasheet*, CACE run `RUN_2026-12-23_06-19-15` under `taskset -c 0,1`, commit a7800ac with the review's fixes in the working tree |
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 | `.ci/run` on 2 cores, with the layout check's labels line, the variant route and the loop that follows the description | 1142 s wall, rc 0; 446 tests passed and 1 listed miss in 105.3 s; spec check 978 s (every row passes); faults check 15 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit e1816e6 |
 

@@ -29,11 +29,12 @@ previous run.
 
 CACE is run as `cace NAME.yaml -s pex -j 2 --nofail --max-runs 1`. Because the copied pex
 netlist is newer than the layout, CACE does not extract the slice again, so CACE and the
-sign-off simulate one netlist. CACE still extracts its own LVS netlist with Magic and
-writes a GDS of the `.mag` into `build/NAME/cace/layout/`; neither is used. `--nofail`
-lets CACE write its documentation when a row fails. A parameter that CACE could not run
-shows as an error in its summary, and the Python writer then stops with that error. CACE
-exits 0 on a description it cannot read, which is why the previous run is removed first.
+sign-off simulate one netlist. `rimtile cace` refuses a netlist older than any of the
+views' `.mag` files. CACE still extracts its own LVS netlist with Magic and writes a GDS
+of the `.mag` into `build/NAME/cace/layout/`; neither is used. `--nofail` lets CACE write
+its documentation when a row fails. A parameter that CACE could not run shows as an error
+in its summary, and the Python writer then stops with that error. CACE exits 0 on a
+description it cannot read, which is why the previous run is removed first.
 
 What each row runs under CACE:
 
@@ -49,23 +50,29 @@ What each row runs under CACE:
 The sign-off measures the weights with a Python command that sums the netlist's
 capacitors, which CACE cannot run as a testbench. CACE takes the one-hot deck instead, the
 second measurement of the weights that report *Unit weights of the extracted slice*
-describes, so the weights, their spread and the loop's figures come from a real transient
-on the slice. The project's own row `input_common_mode` is not run by CACE. Its deck
-instantiates the array and switch cells, each extracted by itself, and CACE takes one
-netlist, the slice's. The Python datasheet says so and gives that row's sign-off figure.
-A design of another name (a variant) gets only its area from CACE, because the decks still
-instantiate scdac9 by name.
+describes, so the weights, their spread and the loop's figures come from a transient on
+the slice. The project's own row `input_common_mode` is not run by CACE: its deck
+instantiates the array and switch cells, each extracted on its own, and CACE simulates
+the slice's extracted netlist alone. CACE's description and the Python datasheet give
+that reason, and the Python datasheet gives the row's sign-off figure. A design of another
+name (a variant) gets only its area from CACE, because the decks still instantiate scdac9
+by name.
 
-CACE compares a limit after scaling it by its unit's prefix (20 uA becomes 2e-5, 0.01 %
-becomes 1e-4). The template therefore scales each figure the deck prints by the same
-factor before it echoes it, from one table in `rimtile/cace.py`, and the test
-`test_limits_and_figures_use_one_unit` holds that table to CACE's own conversion.
+CACE compares a limit after scaling it by its unit's prefix (20 uA becomes 2e-5), so the
+template scales each figure the deck prints by the same factor before it echoes it, with
+CACE's own conversion. Rows in percent are shown in ppm (a limit of 0.05 % reads 500 ppm),
+because CACE's summary prints three decimals. The stretch row keeps its limit and reads
+"spur (stretch)". Each template also echoes the supply and temperature that its corner's
+header set, and the figures are read only where those are the corner's that the run's own
+`conditions.yaml` names.
 
 ### One run beside the sign-off's
 
-`make datasheet` under `taskset -c 0,1` at commit f004402 with this change in the working
-tree, CACE run `RUN_2026-12-23_05-29-45` (14 min 18 s for CACE, 14 min 34 s for the whole
-target), against `signoff run signoff/scdac9.toml` of the same tree:
+`make datasheet` under `taskset -c 0,1` at commit a7800ac with the review's fixes in the
+working tree, CACE run `RUN_2026-12-23_06-19-15` (14 min 46 s for CACE, 15 min 6 s for the
+whole target), against the `signoff run signoff/scdac9.toml` of the same netlist made
+earlier that day (`rimtile cace-compare` checks that its benches simulated the slice's
+netlist line for line):
 
 | row | figure | corner | CACE | sign-off |
 |---|---|---|---|---|
@@ -81,24 +88,25 @@ target), against `signoff run signoff/scdac9.toml` of the same tree:
 
 The decks on one netlist give the same figures to CACE's four digits, sample by sample for
 the INL under mismatch, since the seeds are the sign-off's. The spread from one-hot
-transfers is 2 to 3% lower than the netlist sum (the 1.1 aF that report *Unit weights of
-the extracted slice* leaves unexplained), and the loop's SNDR with those weights is 0.6 to
-0.7 dB higher, inside the 2 dB that the loop moves under a change in the 13th digit of
-its weights (report *Reconstruction of the paper's loop*).
+transfers is 2 to 3% lower than the netlist sum, the size of the 1.1 aF by which the two
+measurements differ on some elements (report *Unit weights of the extracted slice*). The
+loop's SNDR with those weights is 0.6 to 0.7 dB higher, inside the 1.8 dB that the loop
+moves under a change in the 13th digit of its weights (report *Reconstruction of the
+paper's loop*). Two rows agree by construction and show little: the spur comes from 20
+fixed weight sets that do not depend on the simulated weights, and the settling error is 0
+in both runs, which is why its 10 ns error is compared as well.
 
-`rimtile cace-compare` holds every CACE figure to the sign-off's in `make test`: within a
-factor of 1.5 either way, or within 4 dB for a figure in dB, so that a factor of 2 (6 dB
-on an amplitude) or a swapped corner fails. A zero agrees only with a zero. The settling
-error reads at the simulator's floor in both, so the comparison also takes its 10 ns
-error from each corner's sign-off log. A figure that either run lacks fails the
-comparison. The tests in `tests/test_cace.py` run it on a copy of this run and of the
-sign-off's table, with one figure doubled, one removed, one made unreadable and one
-parameter marked as an error.
+`rimtile cace-compare` holds every CACE figure to the sign-off's in `make test`. The deck
+figures must agree within 1%, the one-hot spread within 5% and the loop's figures within
+2.5 dB, each tighter than a factor of 2 (3 dB on a power ratio) and than the figure's step
+between corners, so a run of the wrong corner fails as well. A zero agrees only with a
+zero, a figure that either run lacks fails, and a sign-off run of another netlist fails
+the comparison as a whole. The tests in `tests/test_cace.py` run it on a copy of this run
+and of the sign-off's table, with a figure doubled or 1% off, removed or unreadable, two
+corners or two samples swapped, and a parameter marked as an error.
 
-CACE's summary rounds every figure to three decimals in the row's unit, so the settling
-error shows as 0.000 % and the INL as 0.003 %. Its plot of the INL by seed takes the
-figure in percent from the script, because CACE plots a figure in its base unit under the
-label of the shown unit.
+CACE's plot of the INL by seed takes the figure in percent from the script, because CACE
+plots a figure in its base unit under the label of the shown unit.
 
 ## Rows of the specification
 
