@@ -45,7 +45,7 @@ only a check, a fault or the budget of CI is at stake.
      - Weights are normalised to their own mean, and bins 0 to 3 belong to neither signal
        nor noise (*Rimtile architecture*, section 2.5). The window is the periodic
        4-term Blackman-Harris, so a coherent tone stays within 3 bins of its own.
-     - ``test_a_gain_error_changes_nothing`` (the ideal set and the same set times 1.04
+     - ``test_gain_errors_change_nothing_and_slice_differences_show`` (the ideal set and the same set times 1.04
        give the same SNDR), ``test_dc_falls_outside_signal_and_noise``, and the planted
        tones and known-noise SNDR of ``tests/test_spectrum.py``.
    * - **DR4.** Weights spread at the 0.2% limit leave about -115 dBFS of shaped DAC error in

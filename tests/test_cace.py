@@ -348,10 +348,16 @@ def test_a_signoff_run_without_its_cells_fails(tmp_path):
         result(out, signoff)
 
 
-def test_a_parameter_cace_could_not_run_fails(tmp_path):
+@pytest.mark.parametrize("part, old, new, match", [
+    ("summary.md", "Pass ✅", "Error ❗", "Error"),
+    ("summary.md", "Pass ✅", "Maybe", "unknown status"),
+    ("summary.md", "| ngspice ", "", "cells under a header"),
+    ("parameters/inl/simulation_summary.csv", "2.246e-05", "n/a", "not a number"),
+])
+def test_an_unreadable_or_failed_run_stops_the_reading(tmp_path, part, old, new, match):
     out, signoff = copy_case(tmp_path)
-    replace_in(run_of(out) / "summary.md", "Pass ✅", "Error ❗")
-    with pytest.raises(cace.CaceError, match="Error"):
+    replace_in(run_of(out) / part, old, new)
+    with pytest.raises(cace.CaceError, match=match):
         result(out, signoff)
 
 
@@ -361,27 +367,6 @@ def test_a_stretch_row_cace_failed_is_still_read(tmp_path):
     line = next(l for l in summary.read_text().splitlines() if l.startswith("| spur (stretch)"))
     replace_in(summary, line, line.replace("Pass ✅", "Fail ❌"))
     assert all(c.agrees for c in result(out, signoff).comparisons)
-
-
-def test_an_unknown_status_fails(tmp_path):
-    out, signoff = copy_case(tmp_path)
-    replace_in(run_of(out) / "summary.md", "Pass ✅", "Maybe")
-    with pytest.raises(cace.CaceError, match="unknown status"):
-        result(out, signoff)
-
-
-def test_a_garbled_summary_line_fails(tmp_path):
-    out, signoff = copy_case(tmp_path)
-    replace_in(run_of(out) / "summary.md", "| ngspice ", "")
-    with pytest.raises(cace.CaceError, match="cells under a header"):
-        result(out, signoff)
-
-
-def test_a_figure_that_is_not_a_number_fails(tmp_path):
-    out, signoff = copy_case(tmp_path)
-    replace_in(run_of(out) / "parameters" / "inl" / "simulation_summary.csv", "2.246e-05", "n/a")
-    with pytest.raises(cace.CaceError, match="not a number"):
-        result(out, signoff)
 
 
 def test_a_run_without_its_conditions_fails(tmp_path):
