@@ -83,14 +83,14 @@ The other parts of ``make test``:
      - 0.3, measured from a clean clone on 2 cores (15.8 s at commit 5f7b77a, 20.4 s at
        debe39a)
    * - pytest
-     - 1.8 (446 tests and one listed miss in 105.3 s, timed 2-core ``.ci/run`` of commit
-       e1816e6; 266 tests took 46.2 s at commit b4e4367). The additions are Magic builds of
+     - 1.6 (496 tests and one listed miss in 96.9 s, timed 2-core ``.ci/run`` of commit
+       5036860; 446 tests took 105.3 s at e1816e6; 266 tests took 46.2 s at commit b4e4367). The additions are Magic builds of
        patched generators, the datasheet's ngspice runs and the loop at eight levels.
    * - signoff's spec check (weights, loop, cm, settle, power and inl at three corners, and
        inl's 30 samples)
-     - 16.3, measured in the timed 2-core ``.ci/run`` of commit e1816e6 (978 s; the whole
-       ``.ci/run`` 1142 s). The decks are unchanged since commit b4e4367, where the same
-       check took 811 s; the difference was not traced.
+     - 15.6, measured in the timed 2-core ``.ci/run`` of commit 5036860 (937 s; 978 s at
+       commit e1816e6, whose whole ``.ci/run`` took 1142 s). The decks are unchanged since
+       commit b4e4367, where the same check took 811 s; the difference was not traced.
    * - drc, lvs, pex and lef of the cells
      - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
        ``.ci/run`` of commit debe39a
@@ -101,8 +101,9 @@ The other parts of ``make test``:
        Python datasheet
      - 15.1, measured (``make datasheet`` under ``taskset -c 0,1``, 2026-12-23, commit
        a7800ac with the review's fixes in the working tree: 906 s, of which CACE 886 s;
-       874 s for the first version of the change). The 30 INL samples take about two
-       thirds of it. ``make`` alone does not run CACE.
+       874 s for the first version of the change), and 14 min 56 s for CACE inside the
+       timed 2-core ``.ci/run`` of commit 5036860 (1994 s in all). The 30 INL samples take
+       about two thirds of it. ``make`` alone does not run CACE.
    * - the five faults of the specification
      - four measured: 41 s together on 8 cores (``signoff run signoff/scdac9.toml --only
        faults``, 2026-12-22) and 9 s inside the timed 2-core ``.ci/run``; the switch-width

@@ -316,6 +316,7 @@ Each figure names the run that made it.
 | CACE's datasheet beside the sign-off run (`make datasheet`) | every row CACE runs agrees with the sign-off run: current, INL, INL of all 30 mismatch samples, settling error at 10 ns and area to four digits; spread 0.01334/0.01173/0.01559 % against 0.01377/0.01197/0.01597 %; SNDR 80.0/79.3/80.1 dB against 79.4/78.6/79.4 dB; CACE 14 min 46 s on two cores | report *The datasheet*, CACE run `RUN_2026-12-23_06-19-15` under `taskset -c 0,1`, commit a7800ac with the review's fixes in the working tree |
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 | `.ci/run` on 2 cores, with the layout check's labels line, the variant route and the loop that follows the description | 1142 s wall, rc 0; 446 tests passed and 1 listed miss in 105.3 s; spec check 978 s (every row passes); faults check 15 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit e1816e6 |
+| `.ci/run` on 2 cores, with CACE's datasheet and its comparison | 1994 s wall, rc 0; 496 tests passed and 1 listed miss in 96.9 s; spec check 937 s (every row passes); faults check 15 s; CACE 14 min 56 s, `rimtile cace-compare` 53 of 53 agree; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit 5036860 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
