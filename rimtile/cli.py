@@ -6,7 +6,7 @@
   weights DESIGN.py [--netlist F] [--header F] [--workdir D]   the weights bench (under signoff)
   check-layout GDS --design DESIGN.py                          the array's layout invariants
   check-tones                                                  the DWA tone cases of the reference paper
-  loop [DESIGN.py] [--peak | --study | --budget]               the behavioural modulator (bench under signoff)
+  loop [DESIGN.py] [--peak | --study | --budget | --extra-element]  the behavioural modulator (bench under signoff)
   inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
   veriloga DESIGN.py --netlist F [--out DIR]                   Verilog-A model with the extracted weights, and its OSDI
   datasheet DESIGN.py [--out D] [--limits F] [--config F] [--cace D]  the datasheet (last sign-off and CACE runs)
@@ -47,6 +47,9 @@ def main(argv=None) -> int:
     lp.add_argument("--peak", action="store_true", help="peak SNDR of the kept structure beside the paper's 121 dB")
     lp.add_argument("--study", action="store_true", help="the table of candidate loop structures")
     lp.add_argument("--budget", action="store_true", help="SNDR at 0.2%% and 0.05%% spread, and throughput")
+    lp.add_argument("--extra-element", action="store_true",
+                    help="eight against nine elements under the kit's MIM mismatch and the paper's section V case")
+    lp.add_argument("--out", default=None, help="with --extra-element, the spectra's folder (default build/NAME/extra)")
     lp.add_argument("--netlist", help="default $SIGNOFF_NETLIST")
     lp.add_argument("--header", help="default $SIGNOFF_HEADER, else the kit's typical corner")
     lp.add_argument("--workdir", help="default $SIGNOFF_DIR")
@@ -137,6 +140,9 @@ def main(argv=None) -> int:
     if args.cmd == "inl":
         from .inl import main as inl_main
         return inl_main(d, args.charges)
+    if args.cmd == "loop" and args.extra_element:
+        from .dsm.extra import main as extra_main
+        return extra_main(d, args.netlist or f"build/extracted/{d.name}.spice", args.out or f"build/{d.name}/extra")
     if args.cmd == "loop":
         from .dsm.bench import bench
         return bench(d, args.netlist, args.header, args.workdir)
