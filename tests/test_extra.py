@@ -64,18 +64,20 @@ def record(tone_bin: int | None, tone_amplitude: float) -> np.ndarray:
 def test_inbd_of_a_planted_tone():
     """A tone of amplitude A reads 20 log10(A / 4) dBFS; none reads -inf."""
     a = 4 * 10 ** (-120 / 20)
-    assert extra.inband_distortion(record(200, a), NINE_OF_EIGHT)[0] == pytest.approx(-120, abs=0.3)
-    assert extra.inband_distortion(record(None, 0), NINE_OF_EIGHT)[0] == -math.inf
+    inbd, peak = extra.inband_distortion(record(200, a), NINE_OF_EIGHT)
+    assert inbd[0] == pytest.approx(-120, abs=0.3) and peak[0] > 40
+    inbd, peak = extra.inband_distortion(record(None, 0), NINE_OF_EIGHT)
+    assert inbd[0] == -math.inf and 5 < peak[0] < extra.TONE_DB
 
 
 def test_inbd_beside_the_signal_leaves_the_signal_out():
     a = 4 * 10 ** (-130 / 20)
-    assert extra.inband_distortion(record(40, a), NINE_OF_EIGHT)[0] == pytest.approx(-130, abs=0.5)
+    assert extra.inband_distortion(record(40, a), NINE_OF_EIGHT)[0][0] == pytest.approx(-130, abs=0.5)
 
 
 def test_inbd_out_of_band_is_not_counted():
     a = 4 * 10 ** (-100 / 20)
-    assert extra.inband_distortion(record(2000, a), NINE_OF_EIGHT)[0] == -math.inf
+    assert extra.inband_distortion(record(2000, a), NINE_OF_EIGHT)[0][0] == -math.inf
 
 
 @pytest.mark.parametrize("sndr, worst", [([70.0, 60.0, 65.0], 1), ([60.0, 70.0, 65.0], 0)])

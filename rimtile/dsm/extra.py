@@ -78,29 +78,34 @@ def paper_sets(spread: float, m: int = 9, seeds=SEEDS) -> tuple[np.ndarray, np.n
     return sides[0], sides[1]
 
 
-def inband_distortion(v: np.ndarray, modulator: loop.Modulator) -> np.ndarray:
-    """INBD per trial, the reference paper's "total power of in-band tones above the noise level"
-    (section IV.A), in dBFS: each in-band peak outside the signal bins at least TONE_DB above the
-    running median of the bins around it, its main lobe's power above that median summed. A
-    trial without such a tone reads -inf."""
+def inband_distortion(v: np.ndarray, modulator: loop.Modulator) -> tuple[np.ndarray, np.ndarray]:
+    """(INBD in dBFS, highest peak above its noise level in dB) per trial. INBD is the reference
+    paper's "total power of in-band tones above the noise level" (section IV.A): each in-band
+    local peak outside the signal bins at least TONE_DB above the running median of the bins
+    around it, its main lobe's power above that median summed. A trial without such a tone
+    reads -inf."""
     v = np.atleast_2d(v)
     band = modulator.band
     power = np.abs(np.fft.rfft(v * spectrum.window(spectrum.N), axis=-1)[:, :band.stop + LOBE + 1]) ** 2
     bins = np.array([k for k in band if k not in spectrum.SIGNAL_BINS])
     half = FLOOR_BINS // 2
     total = np.zeros(len(v))
+    highest = np.zeros(len(v))
     full = (modulator.full_scale / 2) ** 2 * spectrum.N * np.sum(spectrum.window(spectrum.N) ** 2)
     for t in range(len(v)):
         p = power[t]
         floor = np.array([np.median(p[bins[max(0, i - half):i + half + 1]]) for i in range(len(bins))])
         for i, k in enumerate(bins):
-            if p[k] < floor[i] * 10 ** (TONE_DB / 10) or p[k] < p[k - 1] or p[k] < p[k + 1]:
+            if p[k] < p[k - 1] or p[k] < p[k + 1]:
+                continue
+            highest[t] = max(highest[t], p[k] / floor[i])
+            if p[k] < floor[i] * 10 ** (TONE_DB / 10):
                 continue
             lobe = [j for j in range(k - LOBE, k + LOBE + 1)
                     if j >= spectrum.FIRST_BIN and j not in spectrum.SIGNAL_BINS]
             total[t] += np.sum(np.maximum(p[lobe] - floor[i], 0))
     with np.errstate(divide="ignore"):
-        return 10 * np.log10(total / full)
+        return 10 * np.log10(total / full), 10 * np.log10(highest)
 
 
 @dataclass
@@ -110,6 +115,7 @@ class Case:
     spur_dbfs: np.ndarray
     inbd_dbfs: np.ndarray
     v: np.ndarray
+    peak_db: np.ndarray | None = None
 
     @property
     def worst(self) -> int:
@@ -122,7 +128,8 @@ def run_case(label: str, units: int, p: np.ndarray, n: np.ndarray) -> Case:
     if run.runaway.any():
         raise ExtraError(f"{label}: the loop ran away in {int(run.runaway.sum())} trials")
     m = modulator.measure(run.v)
-    return Case(label, m.sndr_db, m.spur_dbfs, inband_distortion(run.v, modulator), run.v)
+    inbd, peak = inband_distortion(run.v, modulator)
+    return Case(label, m.sndr_db, m.spur_dbfs, inbd, run.v, peak)
 
 
 def mean_power_db(dbfs: np.ndarray) -> float:
@@ -134,8 +141,10 @@ def mean_power_db(dbfs: np.ndarray) -> float:
 def row(case: Case) -> str:
     inbd = mean_power_db(case.inbd_dbfs)
     tones = int(np.sum(np.isfinite(case.inbd_dbfs)))
+    shown = "none" if math.isinf(inbd) else f"{inbd:.1f}"
+    peak = "" if case.peak_db is None else f" {np.median(case.peak_db):.1f} / {np.max(case.peak_db):.1f} |"
     return (f"| {case.label} | {np.mean(case.sndr_db):.1f} | {np.min(case.sndr_db):.1f} | {np.max(case.spur_dbfs):.1f} | "
-            f"{inbd:.1f} | {tones} of {len(case.sndr_db)} |")
+            f"{shown} | {tones} of {len(case.sndr_db)} |{peak}")
 
 
 def gains(eight: Case, nine: Case) -> str:
@@ -153,7 +162,8 @@ def gains(eight: Case, nine: Case) -> str:
 
 def table(groups: list[tuple[str, Case, Case]]) -> str:
     lines = ["| case | SNDR mean (dB) | SNDR worst (dB) | worst spur (dBFS) | INBD, mean power (dBFS) | "
-             "samples with a tone |", "|---|---|---|---|---|---|"]
+             "samples with a tone | highest peak above its noise level, median / largest (dB) |",
+             "|---|---|---|---|---|---|---|"]
     lines += [row(case) for _, eight, nine in groups for case in (eight, nine)]
     lines += [""] + [f"{label}: {gains(eight, nine)}" for label, eight, nine in groups]
     return "\n".join(lines)

@@ -317,7 +317,7 @@ Each figure names the run that made it.
 | variants c100 and c400, pitch left out (`tests/cases/designs/`) | pitch 6.2 and 9.5 um; `make` 19.4 and 19.3 s; check-layout, drc, lvs, pex and lef pass; spread 0.0266 and 0.0084% at worst, SNDR 79.0 and 79.4 dB at least, area 4975.7 and 9207.3 um2; SIGNOFF FAIL on settling_error, inl, inl_mismatch and current, which have no bench for a variant yet | report *Two designs of one's own*, commit 59f6846 |
 | every bench at the four crossings (`make crossings`) | every row holds; worst INL 0.0037% (ss_fast_passives), largest current 11.13 uA (ff_hot_low) | report *Corner crossings of scdac9* |
 | CACE's datasheet beside the sign-off run (`make datasheet`) | every row CACE runs agrees with the sign-off run: current, INL, INL of all 30 mismatch samples, settling error at 10 ns and area to four digits; spread 0.01334/0.01173/0.01559 % against 0.01377/0.01197/0.01597 %; SNDR 80.0/79.3/80.1 dB against 79.4/78.6/79.4 dB; CACE 14 min 46 s on two cores | report *The datasheet*, CACE run `RUN_2026-12-23_06-19-15` under `taskset -c 0,1`, commit a7800ac with the review's fixes in the working tree |
-| what the extra element buys at the kit's MIM mismatch (0.047% an element), -45 dBFS, 30 seeds | mean SNDR 79.1 dB with nine elements against 74.8 dB with eight (+4.3 dB), worst sample 78.0 against 69.5 dB (+8.5 dB); no in-band tone 15 dB above the noise with nine elements, 24 of 30 samples with one with eight; cost about a ninth of the area (690 um2) and 0.1 uA; the paper's 0 to 2% case gains 11.8 dB (the paper: up to 12 dB) | report *What the extra element buys under the kit's mismatch*, `python -m rimtile loop designs/scdac9.py --extra-element`, commit ba13af8 with the study in the working tree |
+| what the extra element buys at the kit's MIM mismatch (0.047% an element), -45 dBFS, 30 seeds | mean SNDR 79.1 dB with nine elements against 74.8 dB with eight (+4.3 dB), worst sample 78.0 against 69.5 dB (+8.5 dB); no in-band tone 15 dB above the noise with nine elements (highest peaks 10.2 dB at the median, what noise gives), 24 of 30 samples with one with eight; cost about a ninth of the area (690 um2) and 0.1 uA; the paper's 0 to 2% case gains 11.8 dB (the paper: up to 12 dB) | report *What the extra element buys under the kit's mismatch*, `python -m rimtile loop designs/scdac9.py --extra-element`, working tree on commit 9f1baeb |
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 | `.ci/run` on 2 cores, with the layout check's labels line, the variant route and the loop that follows the description | 1142 s wall, rc 0; 446 tests passed and 1 listed miss in 105.3 s; spec check 978 s (every row passes); faults check 15 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit e1816e6 |
 | `.ci/run` on 2 cores, with CACE's datasheet and its comparison | 1994 s wall, rc 0; 496 tests passed and 1 listed miss in 96.9 s; spec check 937 s (every row passes); faults check 15 s; CACE 14 min 56 s, `rimtile cace-compare` 53 of 53 agree; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit 5036860 |

@@ -31,37 +31,42 @@ same sets.
 
 ## Results
 
-`python -m rimtile loop designs/scdac9.py --extra-element` on 2026-12-23 (49 s on one core),
-working tree on commit ba13af8. Input at -45 dBFS and fs/2048, 2^16 samples, OSR 64. INBD
+`python -m rimtile loop designs/scdac9.py --extra-element` on 2026-12-23 (48 s on one core),
+working tree on commit 9f1baeb. Input at -45 dBFS and fs/2048, 2^16 samples, OSR 64. INBD
 is the reference paper's in-band distortion, "the total power of in-band tones above the
 noise level" (section IV.A). We take a tone to be a local peak at least 15 dB above the
 running median of the 31 in-band bins around it, and sum its main lobe's power above that
 median. The table gives the mean of that power over the samples, a sample without a tone
-adding nothing, and counts the samples that have a tone.
+adding nothing, and counts the samples that have a tone. Its last column gives, for each
+sample, how far its highest in-band peak stands above the noise level around it, as the
+median and the largest over the samples. Plain noise reaches about 10 dB there, because
+the largest of some 500 noise bins lies about that far above their median.
 
-| case | SNDR mean (dB) | SNDR worst (dB) | worst spur (dBFS) | INBD, mean power (dBFS) | samples with a tone |
-|---|---|---|---|---|---|
-| M = 8, kit sigma | 74.8 | 69.5 | -123.5 | -122.8 | 24 of 30 |
-| M = 9, kit sigma | 79.1 | 78.0 | -135.5 | none | 0 of 30 |
-| M = 8, twice the kit sigma | 70.4 | 63.5 | -117.1 | -115.0 | 28 of 30 |
-| M = 9, twice the kit sigma | 78.1 | 77.1 | -135.4 | none | 0 of 30 |
+| case | SNDR mean (dB) | SNDR worst (dB) | worst spur (dBFS) | INBD, mean power (dBFS) | samples with a tone | highest peak above its noise level, median / largest (dB) |
+|---|---|---|---|---|---|---|
+| M = 8, kit sigma | 74.8 | 69.5 | -123.5 | -122.8 | 24 of 30 | 17.1 / 24.7 |
+| M = 9, kit sigma | 79.1 | 78.0 | -135.5 | none | 0 of 30 | 10.2 / 12.1 |
+| M = 8, twice the kit sigma | 70.4 | 63.5 | -117.1 | -115.0 | 28 of 30 | 21.3 / 30.9 |
+| M = 9, twice the kit sigma | 78.1 | 77.1 | -135.4 | none | 0 of 30 | 10.3 / 14.5 |
 
 The reference paper's section V case draws each element's error between 0 and 0.5%, and
 between 0 and 2% (1000 trials there, 30 seeds here, P and N drawn apart). The paper reports
 average SNDR and INBD improvements "up to 12 and 20 dB" over inputs from -55 to -30 dB.
 
-| case | SNDR mean (dB) | SNDR worst (dB) | worst spur (dBFS) | INBD, mean power (dBFS) | samples with a tone |
-|---|---|---|---|---|---|
-| M = 8, errors 0 to 0.5% | 67.8 | 58.3 | -112.2 | -111.8 | 29 of 30 |
-| M = 9, errors 0 to 0.5% | 76.8 | 74.9 | -134.2 | none | 0 of 30 |
-| M = 8, errors 0 to 2% | 56.1 | 46.3 | -99.3 | -99.5 | 28 of 30 |
-| M = 9, errors 0 to 2% | 67.9 | 66.3 | -122.1 | none | 0 of 30 |
+| case | SNDR mean (dB) | SNDR worst (dB) | worst spur (dBFS) | INBD, mean power (dBFS) | samples with a tone | highest peak above its noise level, median / largest (dB) |
+|---|---|---|---|---|---|---|
+| M = 8, errors 0 to 0.5% | 67.8 | 58.3 | -112.2 | -111.8 | 29 of 30 | 23.8 / 35.8 |
+| M = 9, errors 0 to 0.5% | 76.8 | 74.9 | -134.2 | none | 0 of 30 | 10.5 / 13.4 |
+| M = 8, errors 0 to 2% | 56.1 | 46.3 | -99.3 | -99.5 | 28 of 30 | 28.2 / 40.1 |
+| M = 9, errors 0 to 2% | 67.9 | 66.3 | -122.1 | none | 0 of 30 | 10.1 / 12.4 |
 
 The mean SNDR gains are 9.0 dB at 0.5% and 11.8 dB at 2%, against the paper's "up to
-12 dB". With nine elements no sample keeps a tone 15 dB above its noise level, so the INBD
-gain is not a finite number under our detector. The paper's 20 dB is a mean of finite
-gains, so its detector must have found tones with the extra element too. Its threshold
-for "above the noise level" is not given, and we did not try to match it.
+12 dB". With nine elements no sample keeps a tone 15 dB above its noise level, and the highest
+peaks (10 to 10.5 dB at the median, 14.5 dB at most) are what plain noise gives, so the INBD
+gain is not a finite number under our detector. With eight elements the median sample has
+a peak 17 to 28 dB above its noise. The paper's 20 dB is an average of
+finite improvements, so its INBD with the extra element was finite. The paper does not
+give its threshold for "above the noise level", and we did not try to match it.
 
 The command also writes the spectra of the worst sample of each DAC at the kit's sigma
 (`build/scdac9/extra/worst_m8.png` and `worst_m9.png`), which are not committed. With
