@@ -6,7 +6,6 @@ import csv
 import os
 import re
 import shutil
-import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -200,10 +199,11 @@ def corner_header(corner: dict, pdk_root: str | None) -> str:
     and the seed, which the template sets."""
     res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
     try:
-        header = weights_mod.kit_header(corner["process"], res, corner["temp"], pdk_root, cap=cap)
+        header = weights_mod.kit_header(corner["process"], res, corner["temp"], pdk_root, cap=cap,
+                                        mismatch_switch=False)
     except weights_mod.WeightsError as e:
         raise CaceError(f"corner {corner['name']}: {e}") from None
-    lines = [l for l in header.splitlines() if not l.startswith(".param MC_MM_SWITCH")]
+    lines = header.splitlines()
     lines.append(f".param vdd={corner['vdd']}")
     lines += [f".param {k}={v}" for k, v in corner.get("params", {}).items()]
     lines += [".csparam cace_vdd={vdd}", f".csparam cace_temp={corner['temp']}"]
@@ -262,14 +262,9 @@ def _spec(row: Row) -> dict:
             **_limit(row)}
 
 
-def commit(root: Path) -> str:
-    run = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return run.stdout.strip() or "unknown"
-
-
 def datasheet(d: Description, params: list[Parameter], limits: dict, schematic: str, netlist: str,
               root: Path | None = None) -> dict:
-    from .datasheet import PIN_MEANING
+    from .datasheet import PIN_MEANING, commit
     corners = [c["name"] for c in limits["corner"]]
     typical = next((c["name"] for c in limits["corner"] if c.get("process") == "tt"), corners[0])
     pins = {}

@@ -237,9 +237,11 @@ def spread_pct(w: list[float]) -> float:
     return 100 * max(abs(x / mean - 1) for x in w)
 
 
-def kit_header(process: str, rescap: str, temp: float, pdk_root: str | None = None, cap: str | None = None) -> str:
+def kit_header(process: str, rescap: str, temp: float, pdk_root: str | None = None, cap: str | None = None,
+               mismatch_switch: bool = True) -> str:
     """A model header for sky130A like the sign-off's: process tt/ss/ff/sf/fs, resistors
-    'nom', 'low' or 'high', capacitors the same unless cap is given, no mismatch."""
+    'nom', 'low' or 'high', capacitors the same unless cap is given, no mismatch. Without
+    mismatch_switch the header leaves MC_MM_SWITCH to the deck that includes it."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     if not root.is_dir():
         raise WeightsError(f"no sky130A kit at {root}")
@@ -248,8 +250,9 @@ def kit_header(process: str, rescap: str, temp: float, pdk_root: str | None = No
         raise WeightsError(f"unknown corner {process}/{rescap}/{cap}")
     cont = root / "continuous"
     rc = "res_typical__cap_typical" if rescap == cap == "nom" else f"res_{rescap}__cap_{cap}"
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines = [".param MC_MM_SWITCH=0"] if mismatch_switch else []
+    lines += [".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+              ".param mismatch_factor=1"]
     incs = [cont / f"parameters_fet_{process}.spice", cont / f"parameters_res_{rescap}.spice",
             cont / f"parameters_cap_{cap}.spice"]
     incs += [cont / f"models_{m}.spice" for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]

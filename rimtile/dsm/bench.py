@@ -126,16 +126,12 @@ def budget() -> int:
     return 0
 
 
-def spectrum_png(d, w: list[float], png: Path) -> tuple[Path, float]:
-    """The loop's output spectrum at -45 dBFS with one weight vector for both slices, as a picture."""
+def plot_spectrum(v: np.ndarray, modulator: loop.Modulator, title: str, png: Path) -> Path:
+    """One output record's spectrum up to fs/2 with the band edge, as a picture."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    modulator = loop.Modulator.of(d)
-    run = loop.simulate(kept(), AT, weights=np.array(w) / np.mean(w), modulator=modulator)
-    v = run.v[0]
-    m = modulator.measure(v)
     level = modulator.bins_dbfs(v)
     f = np.arange(len(level)) * loop.FS / len(v)
     fig, ax = plt.subplots(figsize=(8, 4.5))
@@ -144,10 +140,20 @@ def spectrum_png(d, w: list[float], png: Path) -> tuple[Path, float]:
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("dBFS (one bin)")
     ax.set_ylim(-200, 10)
-    ax.set_title(f"loop output at -45 dBFS, fs/2048, {modulator.levels} levels, OSR {modulator.osr}, "
-                 f"extracted weights: SNDR {m.sndr_db:.1f} dB")
+    ax.set_title(title)
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
     fig.savefig(png, dpi=110)
     plt.close(fig)
+    return png
+
+
+def spectrum_png(d, w: list[float], png: Path) -> tuple[Path, float]:
+    """The loop's output spectrum at -45 dBFS with one weight vector for both slices, as a picture."""
+    modulator = loop.Modulator.of(d)
+    run = loop.simulate(kept(), AT, weights=np.array(w) / np.mean(w), modulator=modulator)
+    v = run.v[0]
+    m = modulator.measure(v)
+    plot_spectrum(v, modulator, f"loop output at -45 dBFS, fs/2048, {modulator.levels} levels, OSR {modulator.osr}, "
+                                f"extracted weights: SNDR {m.sndr_db:.1f} dB", png)
     return png, float(m.sndr_db)

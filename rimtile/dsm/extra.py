@@ -14,7 +14,7 @@ import numpy as np
 
 from .. import tech, weights as weights_mod
 from . import loop, spectrum
-from .bench import AT, kept
+from .bench import AT, kept, plot_spectrum
 
 SEEDS = range(1, 31)
 PAPER_SPREADS = (0.005, 0.02)
@@ -86,12 +86,12 @@ def inband_distortion(v: np.ndarray, modulator: loop.Modulator) -> tuple[np.ndar
     reads -inf."""
     v = np.atleast_2d(v)
     band = modulator.band
-    power = np.abs(np.fft.rfft(v * spectrum.window(spectrum.N), axis=-1)[:, :band.stop + LOBE + 1]) ** 2
+    power = np.abs(np.fft.rfft(v * spectrum._WINDOW, axis=-1)[:, :band.stop + LOBE + 1]) ** 2
     bins = np.array([k for k in band if k not in spectrum.SIGNAL_BINS])
     half = FLOOR_BINS // 2
     total = np.zeros(len(v))
     highest = np.zeros(len(v))
-    full = (modulator.full_scale / 2) ** 2 * spectrum.N * np.sum(spectrum.window(spectrum.N) ** 2)
+    full = spectrum._full_signal(modulator.full_scale)
     for t in range(len(v)):
         p = power[t]
         floor = np.array([np.median(p[bins[max(0, i - half):i + half + 1]]) for i in range(len(bins))])
@@ -170,22 +170,8 @@ def table(groups: list[tuple[str, Case, Case]]) -> str:
 
 
 def spectrum_png(case: Case, modulator: loop.Modulator, png: Path) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    v = case.v[case.worst]
-    level = modulator.bins_dbfs(v)
-    f = np.arange(len(level)) * loop.FS / len(v)
-    fig, ax = plt.subplots(figsize=(8, 4.5))
-    ax.semilogx(f[1:], np.maximum(level[1:], -300), lw=0.6)
-    ax.axvline(loop.FS / (2 * modulator.osr), ls="--", lw=0.8, color="k")
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("dBFS")
-    ax.set_title(f"{case.label}, worst sample (seed {SEEDS[case.worst]}): SNDR {case.sndr_db[case.worst]:.1f} dB")
-    ax.set_ylim(-200, 10)
-    fig.tight_layout()
-    fig.savefig(png, dpi=110)
-    plt.close(fig)
+    plot_spectrum(case.v[case.worst], modulator, f"{case.label}, worst sample (seed {SEEDS[case.worst]}): "
+                                                 f"SNDR {case.sndr_db[case.worst]:.1f} dB", png)
 
 
 def main(d, netlist: str | None, out: str) -> int:
