@@ -11,6 +11,7 @@ from rimtile.description import load_design
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "cace"
+CASES = ROOT / "tests" / "cases" / "cace"
 SCDAC9 = load_design(ROOT / "designs" / "scdac9.py")
 LIMITS = ROOT / "signoff" / "scdac9.limits.toml"
 CONFIG = ROOT / "signoff" / "scdac9.toml"
@@ -212,11 +213,19 @@ def test_zero_agrees_only_with_zero():
 
 
 def copy_case(tmp_path) -> tuple[Path, Path]:
+    """The recorded run and sign-off table, with a short stand-in for the slice's netlist on both sides."""
     out = tmp_path / "cace"
     shutil.copytree(FIXTURES / "cace", out)
     signoff = tmp_path / "signoff"
     shutil.copytree(FIXTURES / "signoff", signoff)
+    put_slice(out, signoff)
     return out, signoff
+
+
+def put_slice(out: Path, signoff: Path):
+    for path in (out / "netlist" / "pex" / "scdac9.spice", signoff / "spec" / "settle" / "tt" / "cells.spice"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / "slice.spice", path)
 
 
 def result(out, signoff):

@@ -282,6 +282,8 @@ def cace_tree(tmp_path) -> Path:
     shutil.copytree(fixtures / "cace", root / "build" / "scdac9" / "cace")
     shutil.copytree(fixtures / "signoff", root / "build" / "signoff" / "scdac9")
     (root / "benches").symlink_to(ROOT / "benches")
+    from test_cace import put_slice
+    put_slice(root / "build" / "scdac9" / "cace", root / "build" / "signoff" / "scdac9")
     return root
 
 
