@@ -16,7 +16,7 @@ sys.path.insert(0, str(REPO))
 
 from rimtile import tech  # noqa: E402
 from rimtile.description import load_design  # noqa: E402
-from rimtile.magic.array import ArrayGeometry  # noqa: E402
+from rimtile.primitives.cap_array import ArrayGeometry  # noqa: E402
 from rimtile.magic.tcl import MagicError, Rect, box, run  # noqa: E402
 from rimtile.weights import WeightsError, parse  # noqa: E402
 
@@ -72,7 +72,7 @@ def via2_pads(g: ArrayGeometry, spare_only: bool = False) -> list[tuple[int, int
     """The core's via2 pads; spare_only keeps the one of each unit that no route leaves by."""
     pads = []
     for r, c, _, x, y in core_windows(g):
-        # columns left of the centre leave by the left pad (rimtile.magic.router)
+        # columns left of the centre leave by the left pad (rimtile.primitives.router)
         spare = "right" if c < g.n // 2 else "left"
         for side, pad in (("left", g.via2_left), ("right", g.via2_right)):
             if not spare_only or side == spare:
@@ -391,7 +391,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     d = load_design(args.design)
-    g = ArrayGeometry(d)
+    g = ArrayGeometry(d.array_params())
     build = args.build.resolve()
     if not (build / f"{d.name}_array.mag").is_file():
         print(f"error: no {d.name}_array.mag in {build}", file=sys.stderr)

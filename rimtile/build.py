@@ -6,7 +6,8 @@ from pathlib import Path
 
 from . import circuit, xschem
 from .description import Description, load_design  # noqa: F401 (re-exported)
-from .magic import array, slice as slice_layout, switch, tcl
+from .blocks import scdac
+from .magic import tcl
 from .views import lef
 
 VIEWS = ("schematic", "layout", "lef")
@@ -22,11 +23,11 @@ def schematics(d: Description, out: Path) -> list[Path]:
 
 
 def layouts(d: Description, out: Path) -> list[Path]:
-    unit = array.unit_cell(d)
-    array_cell = array.array_cell(d, unit)
-    switch_cell = switch.switch_cell(d)
+    unit = scdac.unit_cell(d)
+    array_cell = scdac.array_cell(d, unit)
+    switch_cell = scdac.switch_cell(d)
     made = [tcl.build(c, out) for c in (unit, array_cell, switch_cell)]
-    made.append(tcl.build(slice_layout.slice_cell(d, array_cell, switch_cell), out))
+    made.append(tcl.build(scdac.slice_cell(d, array_cell, switch_cell), out))
     return made
 
 

@@ -48,11 +48,17 @@ class CheckError(Exception):
 @dataclass
 class Line:
     invariant: str
-    ok: bool
+    ok: bool | None           # None: the invariant does not bind this layout
     text: str
 
     def __str__(self) -> str:
-        return f"{self.invariant}: {'PASS' if self.ok else 'FAIL'} {self.text}"
+        return f"{self.invariant}: {'N/A' if self.ok is None else 'PASS' if self.ok else 'FAIL'} {self.text}"
+
+
+# Why the DAC's matching invariants do not bind a layout of single capacitors made of units
+UNMATCHED = ("its capacitors are single capacitors made of units, whose ratio enters no row, so they carry "
+             "no dummies, centroid or matched routes (Rimtile architecture, section 7.3)")
+MATCHING = ("dummy ring", "common centroid", "matched routes")
 
 
 def um(v: float) -> str:
@@ -644,7 +650,7 @@ def check_labels(t: Traced) -> Line:
                                 "no two on one net")
 
 
-def check(path: Path, contact_pitch_nm=None) -> list[Line]:
+def check(path: Path, contact_pitch_nm=None, matched: bool = True) -> list[Line]:
     try:
         t = Traced(Path(path))
     except CheckError as e:
@@ -660,13 +666,16 @@ def check(path: Path, contact_pitch_nm=None) -> list[Line]:
         "guard ring": lambda: check_guard_ring(t, contact_pitch_nm),
         "matched routes": lambda: check_routes(t, grid),
     }
+    if not matched:
+        for name in MATCHING:
+            checks[name] = lambda name=name: Line(name, None, UNMATCHED)
     return [units] + [shorted(t, name) or run() for name, run in checks.items()] + [labels]
 
 
-def main(path: str, contact_pitch_nm=None) -> int:
-    lines = check(Path(path), contact_pitch_nm)
+def main(path: str, contact_pitch_nm=None, matched: bool = True) -> int:
+    lines = check(Path(path), contact_pitch_nm, matched)
     for line in lines:
         print(line)
-    failed = [line.invariant for line in lines if not line.ok]
+    failed = [line.invariant for line in lines if line.ok is False]
     print(f"check-layout {path}: " + (f"FAIL ({', '.join(failed)})" if failed else "PASS"))
     return 1 if failed else 0

@@ -1,6 +1,8 @@
 """python -m rimtile COMMAND ...
 
   name DESIGN.py                                               the design's name (its cells' and build folder's)
+  kind DESIGN.py                                               dac (a DAC slice) or converter
+  picture GDS --out PNG                                        a picture of a layout
   build DESIGN.py [--out DIR] [--views schematic,layout,lef]   write the design's views
   variant-config DESIGN.py [--out DIR]                         a sign-off configuration for a design without one
   weights DESIGN.py [--netlist F] [--header F] [--workdir D]   the weights bench (under signoff)
@@ -26,6 +28,10 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="rimtile")
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("name", help="print the design's name").add_argument("design")
+    sub.add_parser("kind", help="print dac or converter").add_argument("design")
+    pic = sub.add_parser("picture", help="a PNG of a layout's GDS")
+    pic.add_argument("gds")
+    pic.add_argument("--out", required=True)
     vc = sub.add_parser("variant-config", help="a sign-off configuration for a design the project has none for")
     vc.add_argument("design")
     vc.add_argument("--out", default=None, help="folder (default build/NAME)")
@@ -86,6 +92,9 @@ def main(argv=None) -> int:
     if args.cmd == "check-tones":
         from .tones import main as tones_main
         return tones_main()
+    if args.cmd == "picture":
+        from .views.picture import main as picture_main
+        return picture_main(args.gds, args.out)
     from .description import load_design
     design = getattr(args, "design", None)
     try:
@@ -93,13 +102,21 @@ def main(argv=None) -> int:
     except (DescriptionError, FileNotFoundError, TypeError) as e:
         print(f"rimtile: {design}: {e}", file=sys.stderr)
         return 2
+    from .blocks.sc2to1 import Converter
+    converter = isinstance(d, Converter)
     if args.cmd == "check-layout":
         from .check_layout import main as check_main
         pitch = round(d.guard_ring.contact_pitch * 1000) if d else None
-        return check_main(args.gds, pitch)
+        return check_main(args.gds, pitch, matched=not converter)
     if args.cmd == "name":
         print(d.name)
         return 0
+    if args.cmd == "kind":
+        print("converter" if converter else "dac")
+        return 0
+    if converter and args.cmd != "build":
+        print(f"rimtile: {args.cmd} takes a DAC slice, and {d.name} is a converter", file=sys.stderr)
+        return 2
     if args.cmd == "variant-config":
         from .variant import write_config
         try:

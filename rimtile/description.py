@@ -18,34 +18,17 @@ from pathlib import Path
 from typing import Any, Mapping
 
 from . import tech
+from .primitives.cap_array import ArrayGeometry, CapArray
+from .primitives.params import DescriptionError, Driver, GuardRing, Mos, TransmissionGate, number, on_grid
+from .primitives.router import RouteError, Router, Row, RowError
+from .primitives.switch_row import SwitchGeometry
+from .primitives.unit_cap import UnitCap, nominal_ff, side_for
+
+__all__ = ["Description", "DescriptionError", "Driver", "GuardRing", "Mos", "Switch", "TransmissionGate",
+           "as_dict", "check_elements", "drawable_units", "load_design"]
 
 
 PITCH_SEARCH_STEPS = 1000      # 10 nm steps above the plate's own pitch, 10 um in all
-
-
-class DescriptionError(ValueError):
-    """A description that cannot be drawn; the message starts with the field's name."""
-
-    def __init__(self, field_name: str, reason: str):
-        super().__init__(f"{field_name}: {reason}")
-        self.field = field_name
-
-
-def _number(name: str, value: Any, *, integer: bool = False) -> float:
-    # bool is an int in Python; a flag is never a size.
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DescriptionError(name, f"must be a number, got {value!r}")
-    if integer and not isinstance(value, int):
-        raise DescriptionError(name, f"must be a whole number, got {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise DescriptionError(name, f"must be positive, got {value!r}")
-    return value
-
-
-def _on_grid(name: str, value_um: float, grid_nm: int = tech.GRID) -> None:
-    nm = value_um * 1000.0
-    if abs(nm - round(nm / grid_nm) * grid_nm) > 1e-6:
-        raise DescriptionError(name, f"{value_um} um is off the kit's {grid_nm} nm grid")
 
 
 def check_elements(levels: int, units: int, osr: int) -> str:
@@ -56,9 +39,9 @@ def check_elements(levels: int, units: int, osr: int) -> str:
     so OSR > (N + k)/2, and to fs/(2(N + k)) for even levels, so OSR > N + k. Returns what
     kind of DWA the counts give; raises DescriptionError on counts the DAC cannot use.
     """
-    _number("levels", levels, integer=True)
-    _number("units", units, integer=True)
-    _number("osr", osr, integer=True)
+    number("levels", levels, integer=True)
+    number("units", units, integer=True)
+    number("osr", osr, integer=True)
     n = levels - 1
     if units < n:
         raise DescriptionError("units", f"{units} units cannot make {levels} levels: the largest code, {n}, "
@@ -84,43 +67,6 @@ def drawable_units(levels: int, count: int = 3) -> list[int]:
 
 
 @dataclass(frozen=True)
-class Mos:
-    """One transistor: total width w over `fingers` equal fingers, length l (um)."""
-
-    w: float
-    l: float
-    fingers: int = 1
-
-    def check(self, name: str, min_w: float, min_l: float) -> None:
-        _number(f"{name}.w", self.w)
-        _number(f"{name}.l", self.l)
-        _number(f"{name}.fingers", self.fingers, integer=True)
-        if self.w / self.fingers < min_w - 1e-9:
-            raise DescriptionError(
-                f"{name}.w", f"{self.w / self.fingers:g} um per finger is under the kit's minimum {min_w} um")
-        if self.l < min_l - 1e-9:
-            raise DescriptionError(f"{name}.l", f"{self.l} um is under the kit's minimum {min_l} um")
-        _on_grid(f"{name}.w", self.w / self.fingers)
-        _on_grid(f"{name}.l", self.l)
-
-    @property
-    def finger_w(self) -> float:
-        return self.w / self.fingers
-
-
-@dataclass(frozen=True)
-class TransmissionGate:
-    """nfet_01v8 and pfet_01v8 in parallel between a plate net and a reference."""
-
-    n: Mos
-    p: Mos
-
-    def check(self, name: str) -> None:
-        self.n.check(f"{name}.n", tech.NFET_MIN_W, tech.NFET_MIN_L)
-        self.p.check(f"{name}.p", tech.PFET_MIN_W, tech.PFET_MIN_L)
-
-
-@dataclass(frozen=True)
 class Switch:
     """The reference switch pair of one element: TGP to VREFP and TGN to VREFN."""
 
@@ -130,45 +76,6 @@ class Switch:
     def check(self, name: str) -> None:
         self.tgp.check(f"{name}.tgp")
         self.tgn.check(f"{name}.tgn")
-
-
-@dataclass(frozen=True)
-class Driver:
-    """Break-before-make driver: ENP = PH2 & D, ENN = PH1 | !D (NAND2 gates and inverters)."""
-
-    inv_n: Mos
-    inv_p: Mos
-    nand_n: Mos
-    nand_p: Mos
-
-    def check(self, name: str) -> None:
-        for part in ("inv", "nand"):
-            for kind, min_w, min_l in (("n", tech.NFET_MIN_W, tech.NFET_MIN_L), ("p", tech.PFET_MIN_W, tech.PFET_MIN_L)):
-                mos = getattr(self, f"{part}_{kind}")
-                mos.check(f"{name}.{part}_{kind}", min_w, min_l)
-                if mos.fingers != 1:
-                    raise DescriptionError(f"{name}.{part}_{kind}.fingers", f"the driver is drawn with one finger "
-                                                                            f"per device, got {mos.fingers}")
-
-
-@dataclass(frozen=True)
-class GuardRing:
-    """Closed p+ tap ring (tap, psdm, licon, li, met1) on VSS around the whole array."""
-
-    width: float
-    contact_pitch: float
-
-    def check(self, name: str) -> None:
-        _number(f"{name}.width", self.width)
-        _number(f"{name}.contact_pitch", self.contact_pitch)
-        _on_grid(f"{name}.width", self.width)
-        _on_grid(f"{name}.contact_pitch", self.contact_pitch)
-        if self.width < tech.TAP_RING_MIN_W / 1000 - 1e-9:
-            raise DescriptionError(f"{name}.width",
-                                   f"{self.width} um is under {tech.TAP_RING_MIN_W / 1000} um, the narrowest tap ring with a contact")
-        if self.contact_pitch < tech.TAP_CONTACT_PITCH_MIN / 1000 - 1e-9:
-            raise DescriptionError(f"{name}.contact_pitch", f"{self.contact_pitch} um is under the contact pitch "
-                                   f"{tech.TAP_CONTACT_PITCH_MIN / 1000} um (mcon 0.17 um plus mcon.2 spacing)")
 
 
 @dataclass(frozen=True)
@@ -191,17 +98,17 @@ class Description:
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name.isidentifier():
             raise DescriptionError("name", f"must be a cell name (letters, digits, _), got {self.name!r}")
-        _number("levels", self.levels, integer=True)
-        _number("units", self.units, integer=True)
-        _number("osr", self.osr, integer=True)
-        _number("unit_cap", self.unit_cap)
-        _number("split", self.split, integer=True)
+        number("levels", self.levels, integer=True)
+        number("units", self.units, integer=True)
+        number("osr", self.osr, integer=True)
+        number("unit_cap", self.unit_cap)
+        number("split", self.split, integer=True)
         if self.levels < 2:
             raise DescriptionError("levels", f"needs at least 2 levels, got {self.levels}")
         check_elements(self.levels, self.units, self.osr)
         if self.split != 4:
             raise DescriptionError("split", f"must be 4 (one sub-unit per quadrant), got {self.split}")
-        _number("dummy_rings", self.dummy_rings, integer=True)
+        number("dummy_rings", self.dummy_rings, integer=True)
         if self.cap_side_nm < tech.UNIT_SIDE_MIN:
             # the least unit_cap whose side rounds to UNIT_SIDE_MIN
             side = (tech.UNIT_SIDE_MIN - 5) / 1000 + tech.MIM_DW_UM
@@ -220,8 +127,8 @@ class Description:
         if self.pitch is None:
             object.__setattr__(self, "pitch", self.least_pitch())
             return
-        _number("pitch", self.pitch)
-        _on_grid("pitch", self.pitch, 2 * tech.GRID)
+        number("pitch", self.pitch)
+        on_grid("pitch", self.pitch, 2 * tech.GRID)
         problem = self._pitch_problem(tech.nm(self.pitch))
         if problem:
             least = self.least_pitch()
@@ -242,9 +149,8 @@ class Description:
         if channel < slots:
             return (f"leaves a {channel / 1000:.3f} um channel between the via2 pads, and the {self.core_side} "
                     f"BOT wires of a core column need {slots / 1000:.3f} um")
-        from .magic.router import RouteError, Router, RowError
         try:
-            Router(self._unchecked(pitch=pitch_nm / 1000))
+            self._unchecked(pitch=pitch_nm / 1000).router()
         except RowError as e:
             return f"puts the channels where the switch row's drops cannot clear them ({e})"
         except RouteError as e:
@@ -304,8 +210,7 @@ class Description:
     def cap_side_nm(self) -> int:
         """Side of a square sub-unit (nm, on a 10 nm grid so it centres on the 5 nm grid):
         the kit's model gives C = ca * (w + dw) * (l + dw) at its nominal parameters."""
-        side_um = math.sqrt(self.sub_cap / tech.MIM_CA_FF_UM2) - tech.MIM_DW_UM
-        return int(round(side_um * 100)) * 10 if side_um > 0 else 0
+        return side_for(self.sub_cap)
 
     @property
     def core_side(self) -> int:
@@ -328,8 +233,7 @@ class Description:
 
     def nominal_sub_cap_ff(self) -> float:
         """The kit's nominal model capacitance of the drawn sub-unit."""
-        s = self.cap_side_nm / 1000 + tech.MIM_DW_UM
-        return tech.MIM_CA_FF_UM2 * s * s
+        return nominal_ff(self.cap_side_nm)
 
     def top_reset_level(self, vrefp: float, vrefn: float, vcm: float) -> float:
         """TOP's level while PH1 resets the array (the integrator's top-plate switch).
@@ -346,6 +250,22 @@ class Description:
         second review of the plan, case 1).
         """
         return vcm - (self.levels - 1) / (2 * self.units) * (vrefp - vrefn)
+
+    # ---- the primitives' parameters --------------------------------------------------
+    def unit_params(self) -> UnitCap:
+        return UnitCap(side=self.cap_side_nm, pitch=tech.nm(self.pitch), shield=True, plate="pads")
+
+    def array_params(self) -> CapArray:
+        n = self.core_side
+        core = tuple(tuple(self.element_at(r, c) for c in range(n)) for r in range(n))
+        return CapArray(self.unit_params(), core, self.dummy_rings, tech.nm(self.guard_ring.width), bar="above")
+
+    def switch_geometry(self) -> SwitchGeometry:
+        return SwitchGeometry(self.switch.tgp, self.switch.tgn, self.driver, tech.nm(self.pitch))
+
+    def router(self) -> Router:
+        sg = self.switch_geometry()
+        return Router(ArrayGeometry(self.array_params()), Row(sg.width, sg.bot_col.c, sg.height))
 
     # ---- plain data ------------------------------------------------------------------
     @classmethod
@@ -396,8 +316,9 @@ def as_dict(desc) -> dict:
     return dataclasses.asdict(desc)
 
 
-def load_design(path: str | Path) -> "Description":
-    """The DESIGN object of a design file such as designs/scdac9.py."""
+def load_design(path: str | Path):
+    """The DESIGN object of a design file: a Description (designs/scdac9.py) or a Converter
+    (designs/sc2to1.py)."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no design file {path}")
@@ -410,7 +331,8 @@ def load_design(path: str | Path) -> "Description":
     except Exception as e:  # a garbled design file: say where, without a traceback
         line = getattr(e, "lineno", None)
         raise TypeError(f"{path} does not run{f' (line {line})' if line else ''}: {type(e).__name__}: {e}") from None
+    from .blocks.sc2to1 import Converter
     design = getattr(module, "DESIGN", None)
-    if not isinstance(design, Description):
-        raise TypeError(f"{path} defines no DESIGN Description")
+    if not isinstance(design, (Description, Converter)):
+        raise TypeError(f"{path} defines no DESIGN Description or Converter")
     return design

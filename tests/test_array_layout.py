@@ -5,13 +5,15 @@ import pytest
 
 from rimtile import circuit
 from rimtile import tech
-from rimtile.magic import array, tcl
+from rimtile.blocks import scdac
+from rimtile.magic import tcl
+from rimtile.primitives.cap_array import ArrayGeometry
 from conftest import needs, replace
 
 
 def test_every_grid_position_is_the_unit_cell(design):
-    unit = array.unit_cell(design)
-    cell = array.array_cell(design, unit)
+    unit = scdac.unit_cell(design)
+    cell = scdac.array_cell(design, unit)
     g = design.grid_side
     assert len(cell.uses) == g * g
     assert {u.cell for u in cell.uses} == {unit.name}
@@ -19,8 +21,8 @@ def test_every_grid_position_is_the_unit_cell(design):
 
 
 def test_top_route_only_on_active_units_ties_only_on_dummies(design):
-    geo = array.ArrayGeometry(design)
-    cell = array.array_cell(design, array.unit_cell(design))
+    geo = ArrayGeometry(design.array_params())
+    cell = scdac.array_cell(design, scdac.unit_cell(design))
     via4 = cell.shapes("via4")
     via3 = cell.shapes("via3")
     n_core = design.core_side ** 2
@@ -32,14 +34,14 @@ def test_top_route_only_on_active_units_ties_only_on_dummies(design):
 
 
 def test_ports_labelled_in_order(design):
-    cell = array.array_cell(design, array.unit_cell(design))
+    cell = scdac.array_cell(design, scdac.unit_cell(design))
     ports = sorted((p, text) for text, _, _, p in cell.labels if p is not None)
     assert [t for _, t in ports] == [n for n, _ in circuit.array_ports(design)]
 
 
 def test_bot_ports_leave_below_the_guard_ring(design):
-    geo = array.ArrayGeometry(design)
-    cell = array.array_cell(design, array.unit_cell(design))
+    geo = ArrayGeometry(design.array_params())
+    cell = scdac.array_cell(design, scdac.unit_cell(design))
     for text, layer, r, _ in cell.labels:
         if text.startswith("BOT"):
             assert layer == "m2" and r.y1 < geo.ring_out.y0
@@ -47,7 +49,7 @@ def test_bot_ports_leave_below_the_guard_ring(design):
 
 def test_dummy_ring_count_follows_the_description(design):
     two = replace(design, "dummy_rings", 2)
-    cell = array.array_cell(two, array.unit_cell(two))
+    cell = scdac.array_cell(two, scdac.unit_cell(two))
     assert len(cell.uses) == (design.core_side + 4) ** 2
 
 
@@ -63,9 +65,9 @@ def test_schematic_devices(design):
 @needs("magic")
 def test_magic_draws_the_array(design, tmp_path):
     import klayout.db as db
-    unit = array.unit_cell(design)
+    unit = scdac.unit_cell(design)
     tcl.build(unit, tmp_path)
-    tcl.build(array.array_cell(design, unit), tmp_path)
+    tcl.build(scdac.array_cell(design, unit), tmp_path)
     gds = tmp_path / f"{design.name}_array.gds"
     assert (tmp_path / f"{design.name}_array.mag").is_file() and gds.is_file()
     ly = db.Layout()
@@ -117,7 +119,7 @@ def test_magic_failure_fails_the_build(design, tmp_path, monkeypatch, capsys):
         cell = BrokenCell(f"{d.name}_unit")
         cell.paint("m1", tcl.Rect(0, 0, 1000, 1000))
         return cell
-    monkeypatch.setattr(array, "unit_cell", broken_unit)
+    monkeypatch.setattr(scdac, "unit_cell", broken_unit)
     root = Path(__file__).resolve().parent.parent
     rc = cli.main(["build", str(root / "designs" / "scdac9.py"), "--out", str(tmp_path), "--views", "layout"])
     assert rc == 1
@@ -145,8 +147,8 @@ def test_ring_contacts_reach_each_side_end_within_a_pitch(design, width, pitch, 
     # at an array pitch of 7.44 um)
     d = replace(replace(replace(design, "guard_ring.width", width), "guard_ring.contact_pitch", pitch),
                 "pitch", array_pitch)
-    geo = array.ArrayGeometry(d)
-    cell = array.array_cell(d, array.unit_cell(d))
+    geo = ArrayGeometry(d.array_params())
+    cell = scdac.array_cell(d, scdac.unit_cell(d))
     ri, ro, p = geo.ring_in, geo.ring_out, tech.nm(pitch)
     sides = {"bottom": (ro.x0, ro.x1, lambda r: r.y1 <= ri.y0, lambda r: (r.x0 + r.x1) // 2),
              "left": (ri.y0, ri.y1, lambda r: r.x1 <= ri.x0 and ri.y0 <= r.y0 and r.y1 <= ri.y1,

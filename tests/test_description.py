@@ -6,7 +6,7 @@ import pytest
 
 from rimtile import description
 from rimtile.description import Description, DescriptionError, as_dict, check_elements
-from rimtile.magic.router import Router
+
 from conftest import replace
 
 
@@ -119,7 +119,7 @@ def test_units_must_fill_an_even_square(design):
 def test_pitch_left_out_is_the_least_that_can_be_drawn(design, cap, least, reason):
     d = dataclasses.replace(design, unit_cap=cap, pitch=None)
     assert d.pitch == least
-    Router(d)
+    d.router()
     assert replace(d, "pitch", least).pitch == least
     msg = rejects(d, "pitch", round(least - 0.01, 2))
     assert reason in msg and f"the least pitch that can be drawn is {least:g} um" in msg

@@ -5,7 +5,9 @@ import shutil
 import pytest
 
 from rimtile import circuit
-from rimtile.magic import switch, tcl
+from rimtile.blocks import scdac
+from rimtile.magic import tcl
+from rimtile.primitives import switch_row as switch
 from rimtile.views import lef
 from conftest import needs
 
@@ -13,7 +15,7 @@ from conftest import needs
 @pytest.fixture(scope="module")
 def switch_lef(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lef")
-    cell = switch.switch_cell(design)
+    cell = scdac.switch_cell(design)
     tcl.build(cell, folder, gds=False)
     return lef.write_lef(cell.name, folder, ports=circuit.switch_circuit(design).ports), cell
 

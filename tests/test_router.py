@@ -4,7 +4,10 @@ import dataclasses
 import pytest
 
 from rimtile import tech
-from rimtile.magic import array, router, slice as slice_layout, switch, tcl
+from rimtile.blocks import scdac
+from rimtile.magic import tcl
+from rimtile.primitives import router, switch_row as switch
+from rimtile.primitives.cap_array import ArrayGeometry
 from conftest import needs, replace
 
 
@@ -30,7 +33,7 @@ def _route_rects(route, layer):
 
 def _drawn_lengths(d):
     """Per element and layer: merged area over drawn width, as a GDS check would measure it."""
-    r = router.Router(d)
+    r = d.router()
     widths = {"m1": router.W1, "m2": router.W2}
     return r, [{layer: _region(_route_rects(route, layer)).area() / widths[layer] for layer in widths}
                for route in r.routes]
@@ -55,7 +58,7 @@ def test_every_element_has_the_same_drawn_length_and_vias(design, variant):
 
 
 def test_meanders_make_up_what_the_tracks_differ(design):
-    r = router.Router(design)
+    r = design.router()
     spans = []
     for route in r.routes:
         track = [w for w in route.array_wires if w.layer == "m1"]
@@ -68,9 +71,9 @@ def test_meanders_make_up_what_the_tracks_differ(design):
 
 def _top_metal(d):
     """TOP metal of the array, as drawn: top plates, via4 and met5."""
-    g = array.ArrayGeometry(d)
-    unit = array.unit_cell(d)
-    cell = array.array_cell(d, unit)
+    g = ArrayGeometry(d.array_params())
+    unit = scdac.unit_cell(d)
+    cell = scdac.array_cell(d, unit)
     rects = list(cell.shapes("m5")) + list(cell.shapes("via4"))
     for gr in range(g.g):
         for gc in range(g.g):
@@ -84,7 +87,7 @@ def _top_metal(d):
 def test_no_bot_metal_under_top_metal(design, variant):
     d = design if variant == "default" else other_placement(design)
     top, _ = _top_metal(d)
-    r = router.Router(d)
+    r = d.router()
     for route in r.routes:
         for layer in ("m1", "m2"):
             assert (_region(_route_rects(route, layer)) & top).area() == 0
@@ -92,7 +95,7 @@ def test_no_bot_metal_under_top_metal(design, variant):
 
 def test_unit_wires_stay_in_the_channels(design):
     """Inside the grid a BOT wire lies only in a channel or under its own plate's margin."""
-    r = router.Router(design)
+    r = design.router()
     g = r.ag
     plates = _region([g.plate.moved(*g.window(gr, gc)) for gr in range(g.g) for gc in range(g.g)])
     grid = _region([tcl.Rect(0, 0, g.side, g.side)])
@@ -104,8 +107,8 @@ def test_unit_wires_stay_in_the_channels(design):
 
 
 def test_drops_clear_of_the_channels_and_on_the_switch_pitch(design):
-    r = router.Router(design)
-    sg = switch.SwitchGeometry(design)
+    r = design.router()
+    sg = design.switch_geometry()
     assert [b - a for a, b in zip(r.row_x, r.row_x[1:])] == [sg.width] * (design.units - 1)
     for x in r.bot_x:
         assert min(abs(x - c) for c in r.channels) >= router.DROP_CLEARANCE
@@ -115,7 +118,7 @@ def test_drops_clear_of_the_channels_and_on_the_switch_pitch(design):
 def test_more_rows_than_a_channel_holds_are_refused(design, monkeypatch):
     monkeypatch.setattr(router, "SLOT", 400)
     with pytest.raises(router.RouteError, match="slots"):
-        router.Router(design)
+        design.router()
 
 
 def test_meander_points():
@@ -138,8 +141,8 @@ def test_diagonal_segment_is_refused():
 
 
 def test_slice_ports_in_pin_order(design):
-    a = array.array_cell(design, array.unit_cell(design))
-    cell = slice_layout.slice_cell(design, a, switch.switch_cell(design))
+    a = scdac.array_cell(design, scdac.unit_cell(design))
+    cell = scdac.slice_cell(design, a, scdac.switch_cell(design))
     ports = [text for _, text in sorted((p, text) for text, _, _, p in cell.labels if p is not None)]
     assert ports == ["TOP", "VREFP", "VREFN"] + [f"D{e}" for e in range(9)] + ["PH1", "PH2", "VDD", "VSS"]
     internal = sorted(text for text, _, _, p in cell.labels if p is None)
@@ -149,15 +152,15 @@ def test_slice_ports_in_pin_order(design):
 @needs("magic")
 def test_magic_places_subcells_by_their_origin(design, tmp_path):
     import klayout.db as db
-    unit = array.unit_cell(design)
-    a = array.array_cell(design, unit)
-    s = switch.switch_cell(design)
-    for c in (unit, a, s, slice_layout.slice_cell(design, a, s)):
+    unit = scdac.unit_cell(design)
+    a = scdac.array_cell(design, unit)
+    s = scdac.switch_cell(design)
+    for c in (unit, a, s, scdac.slice_cell(design, a, s)):
         tcl.build(c, tmp_path)
     ly = db.Layout()
     ly.read(str(tmp_path / f"{design.name}.gds"))
     top = ly.cell(design.name)
-    r = router.Router(design)
+    r = design.router()
     where = {(inst.cell.name, inst.trans.disp.x, inst.trans.disp.y) for inst in top.each_inst()}
     scale = round(1 / (ly.dbu * 1000))
     assert (f"{design.name}_array", 0, 0) in where
@@ -166,8 +169,8 @@ def test_magic_places_subcells_by_their_origin(design, tmp_path):
 
 
 def test_references_and_clocks_reach_both_side_edges(design):
-    a = array.array_cell(design, array.unit_cell(design))
-    cell = slice_layout.slice_cell(design, a, switch.switch_cell(design))
+    a = scdac.array_cell(design, scdac.unit_cell(design))
+    cell = scdac.slice_cell(design, a, scdac.switch_cell(design))
     box = cell.bbox()
     full = [r for r in cell.shapes("m2") if (r.x0, r.x1) == (box.x0, box.x1)]
     labels = {text: r for text, layer, r, _ in cell.labels if layer == "m2"}
@@ -186,17 +189,17 @@ def _design(design, units, cap=200.0):
 def test_drops_clear_a_wide_fan_out(design, monkeypatch, units, cap):
     # a drop 1.6 um from a channel with 8 or 10 rows landed on another element's fan-out wire
     d = _design(design, units, cap)
-    r = router.Router(d)
+    r = d.router()
     assert min(abs(x - c) for x in r.bot_x for c in r.channels) >= router.drop_clearance(d.core_side) > 1600
     monkeypatch.setattr(router, "drop_clearance", lambda rows: 1600)
     with pytest.raises(router.ClashError, match="come within 140 nm on m2"):
-        router.Router(d)
+        d.router()
 
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
 @pytest.mark.parametrize("gap, clash", [(140, False), (135, True), (-50, True)])
 def test_clearance_between_elements(design, first, second, gap, clash):
-    r = router.Router(design)
+    r = design.router()
     a = r.routes[first].array_wires[-1].rects()[0]          # the drop, clear of via landings inside
     x = a.x1 + gap + router.W2 // 2
     r.routes[second].top_wires.append(router.Wire("m2", router.W2, [(x, a.y0 + 500), (x, a.y1 - 1000)]))
@@ -208,7 +211,7 @@ def test_clearance_between_elements(design, first, second, gap, clash):
 
 
 def test_same_element_may_touch_itself(design):
-    r = router.Router(design)
+    r = design.router()
     a = r.routes[3].array_wires[-1].rects()[0]
     x = a.x0 - router.W2 // 2 + 20                       # overlaps its own drop by 20 nm
     r.routes[3].top_wires.append(router.Wire("m2", router.W2, [(x, a.y0 + 500), (x, a.y1 - 1000)]))

@@ -6,7 +6,9 @@ import pytest
 
 from rimtile import circuit, tech
 from rimtile.description import DescriptionError, Mos
-from rimtile.magic import switch, tcl
+from rimtile.blocks import scdac
+from rimtile.magic import tcl
+from rimtile.primitives import switch_row as switch
 from conftest import needs, replace
 
 
@@ -18,28 +20,28 @@ def wide(design):
 
 
 def test_ports_labelled_in_the_circuits_order(design):
-    cell = switch.switch_cell(design)
+    cell = scdac.switch_cell(design)
     ports = sorted((p, text) for text, _, _, p in cell.labels if p is not None)
     assert [t for _, t in ports] == [n for n, _ in circuit.switch_circuit(design).ports]
 
 
 def test_default_switch_fits_the_array_pitch(design):
-    g = switch.SwitchGeometry(design)
+    g = design.switch_geometry()
     assert g.width == round(design.pitch * 1000)
-    assert switch.switch_cell(design).bbox().x1 == g.width
+    assert scdac.switch_cell(design).bbox().x1 == g.width
 
 
 def test_wider_switch_grows_the_cell_on_the_grid(design):
-    g = switch.SwitchGeometry(wide(design))
+    g = wide(design).switch_geometry()
     assert g.width > round(design.pitch * 1000)
     assert g.width % tech.GRID == 0
-    cell = switch.switch_cell(wide(design))
+    cell = scdac.switch_cell(wide(design))
     b = cell.bbox()
     assert (b.x0, b.x1) == (0, g.width)
 
 
 def test_switch_halves_are_mirror_images_about_bot(design):
-    g = switch.SwitchGeometry(design)
+    g = design.switch_geometry()
     bot = g.bot_col
     left = [g.col(f"T.g{k}") for k in range(g.tgp_nf)]
     right = [g.col(f"T.g{g.tgp_nf + k}") for k in range(g.tgn_nf)]
@@ -48,14 +50,14 @@ def test_switch_halves_are_mirror_images_about_bot(design):
 
 
 def test_switch_columns_alternate_from_bot(design):
-    g = switch.SwitchGeometry(wide(design))
+    g = wide(design).switch_geometry()
     nets = [g.tg_net(k) for k in range(g.tgp_nf + g.tgn_nf + 1)]
     assert nets == ["BOT", "VREFP", "BOT", "VREFN", "BOT", "VREFN"]
 
 
 def test_bot_leaves_at_the_top_edge_and_d_at_the_bottom(design):
-    cell = switch.switch_cell(design)
-    g = switch.SwitchGeometry(design)
+    cell = scdac.switch_cell(design)
+    g = design.switch_geometry()
     rects = {text: (layer, r) for text, layer, r, _ in cell.labels}
     assert rects["BOT"][0] == "m2" and rects["BOT"][1].y1 == g.height
     assert rects["D"][0] == "m2" and rects["D"][1].y0 == 0
@@ -82,7 +84,7 @@ def _gates(gds, name):
 @pytest.mark.parametrize("variant", ["default", "wide"])
 def test_magic_draws_one_gate_per_finger(design, tmp_path, variant):
     d = design if variant == "default" else wide(design)
-    tcl.build(switch.switch_cell(d), tmp_path)
+    tcl.build(scdac.switch_cell(d), tmp_path)
     gds = tmp_path / f"{d.name}_switch.gds"
     assert gds.is_file()
     c = circuit.switch_circuit(d)

@@ -24,8 +24,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from .. import tech
-from ..description import Description
-from .tcl import Cell, Rect
+from ..magic.tcl import Cell, Rect
+from .cap_array import ArrayGeometry
 
 # Wires (nm)
 W2 = tech.ROUTE_WIRE     # met2 wire: channel slots, stubs, drops, met2 meander
@@ -143,16 +143,27 @@ def drop_clearance(rows: int) -> int:
     return max(DROP_CLEARANCE, -(-fan_half // tech.GRID) * tech.GRID)
 
 
-class Router:
-    """BOT routes of every element, from the description and the array's and switch row's
-    placement."""
+@dataclass(frozen=True)
+class Row:
+    """The switch cell that each element's route ends on: its width (the row's pitch), the x
+    of its BOT column's centre and its height (nm)."""
+    width: int
+    bot_x: int
+    height: int
 
-    def __init__(self, d: Description):
-        from .array import ArrayGeometry
-        from .switch import SwitchGeometry
-        self.d = d
-        self.ag = ag = ArrayGeometry(d)
-        self.sg = sg = SwitchGeometry(d)
+
+class Router:
+    """BOT routes of every element of a square array with pads, into a row of switch cells
+    under it, one cell per element in element order."""
+
+    def __init__(self, ag: ArrayGeometry, row: Row):
+        if ag.array.unit.plate != "pads" or ag.rows != ag.cols:
+            raise RouteError("the router takes a square core of units with via2 pads")
+        self.ag = ag
+        self.row = sg = row
+        self.units = len(ag.array.elements)
+        if ag.array.elements != list(range(self.units)):
+            raise RouteError(f"elements must be numbered 0..{self.units - 1}, got {ag.array.elements}")
         n = ag.n
         self.rows = self.cols = n
 
@@ -168,20 +179,21 @@ class Router:
         self.drop_clearance = drop_clearance(self.rows)
         self.channels = sorted({self._channel_x(c) for c in range(self.cols)})
         self.row_x = self._row_origin()
-        self.bot_x = [x + sg.bot_col.c for x in self.row_x]
+        self.bot_x = [x + sg.bot_x for x in self.row_x]
 
         # levels below the grid
         self.jog_y0 = ag.ring_out.y0 - RING_TO_FAN
         fan_ranks = (self.rows + 1) // 2
         self.track_y0 = self.jog_y0 - (fan_ranks - 1) * JOG_PITCH - FAN_TO_TRACK
-        self.routes = [Route(e) for e in range(d.units)]
-        ends = [self._in_array(e) for e in range(d.units)]
+        units = self.units
+        self.routes = [Route(e) for e in range(units)]
+        ends = [self._in_array(e) for e in range(units)]
         # the element with the most met2 before its track gets the highest track
-        order = sorted(range(d.units), key=lambda e: (-self.routes[e].length("m2"), e))
+        order = sorted(range(units), key=lambda e: (-self.routes[e].length("m2"), e))
         self.track_of = {e: i for i, e in enumerate(order)}
-        for e in range(d.units):
+        for e in range(units):
             self._track_and_drop(e, ends[e])
-        self.y_cut = self.track_y0 - (d.units - 1) * TRACK_PITCH - TRACK_TO_EDGE
+        self.y_cut = self.track_y0 - (units - 1) * TRACK_PITCH - TRACK_TO_EDGE
         for e, r in enumerate(self.routes):
             x = self.bot_x[e]
             r.array_wires.append(Wire("m2", W2, [(x, self._track_y(e)), (x, self.y_cut)]))
@@ -201,9 +213,9 @@ class Router:
 
     def _row_origin(self) -> list[int]:
         """Switch cell origins: the row centred under the array as nearly as the drops allow."""
-        ag, sg, units = self.ag, self.sg, self.d.units
+        ag, sg, units = self.ag, self.row, self.units
         centre = ag.centre_x - units * sg.width // 2
-        b = sg.bot_col.c
+        b = sg.bot_x
         for shift in range(0, sg.width, tech.GRID):
             for x0 in (centre - shift, centre + shift):
                 xs = [x0 + e * sg.width + b for e in range(units)]
@@ -222,7 +234,7 @@ class Router:
         ag, r = self.ag, self.routes[e]
         pad_y = (ag.via2_left.y0 + ag.via2_left.y1) // 2
         ends = []
-        for row, col in self.d.positions(e):
+        for row, col in ag.array.positions(e):
             wx, wy = ag.window(row + ag.dr, col + ag.dr)
             side = self._side(col)
             pad = ag.via2_left if side > 0 else ag.via2_right
@@ -250,7 +262,7 @@ class Router:
 
     def _meanders(self) -> None:
         """met2 then met1 meanders in the slice, each element's sized to the longest route."""
-        units = self.d.units
+        units = self.units
         m2_top = self.y_cut - EDGE_TO_M2
         before = {e: (self.routes[e].length("m2"), self.routes[e].length("m1")) for e in range(units)}
         need2 = max(v[0] for v in before.values())
@@ -265,7 +277,7 @@ class Router:
         m1_top = via_a - VIA_TO_M1
         via_b = m1_top - self.m1_levels * M1_PITCH - M1_TO_VIA
         self.switch_top = via_b - VIA_TO_SWITCH
-        self.row_y = self.switch_top - self.sg.height
+        self.row_y = self.switch_top - self.row.height
         for e, (l2, l1) in before.items():
             x, r = self.bot_x[e], self.routes[e]
             ex2 = _split((need2 - l2) // 2, self.m2_levels, *M2_EXCURSION)
@@ -292,9 +304,9 @@ class Router:
 
     def _check_clearance(self) -> None:
         """Refuse a route in which two elements' met1 or met2 come closer than the layer's spacing."""
-        shapes = [self.shapes(e) for e in range(self.d.units)]
+        shapes = [self.shapes(e) for e in range(self.units)]
         for layer, space in (("m1", tech.M1[1]), ("m2", tech.M2[1])):
-            rects = sorted(((r, e) for e in range(self.d.units) for r in shapes[e][layer]), key=lambda t: t[0].x0)
+            rects = sorted(((r, e) for e in range(self.units) for r in shapes[e][layer]), key=lambda t: t[0].x0)
             for i, (a, ea) in enumerate(rects):
                 for b, eb in rects[i + 1:]:
                     if b.x0 - a.x1 >= space:

@@ -1,21 +1,57 @@
-"""The slice's top cell: the array, a row of switch cells under it, the matched routes between
-them, VSS straps from the guard ring to the row's VSS rail, and the ports on metal."""
+"""The cells of a DAC slice (scdac9), composed of the primitives.
+
+The array cell is the unit array with its BOT routes, guard ring and a VSS mesh from the
+shield to the ring; the slice is the array, a row of switch cells under it, the matched
+routes between them, VSS straps from the guard ring to the row's VSS rail, and the ports.
+"""
 from __future__ import annotations
 
+from .. import tech
 from ..circuit import slice_ports
 from ..description import Description
-from . import switch
-from .router import Router
-from .tcl import Cell, Rect
+from ..magic.tcl import Cell, Rect
+from ..primitives import cap_array, guard_ring, switch_row as switch, unit_cap
+from ..primitives.cap_array import ArrayGeometry
 
 STRAP = 1000            # VSS strap width
 STRAP_GAP = 1000        # strap to the nearest other metal
 PORT_LEN = 1000         # length of a port's metal piece along its line
 
 
+def unit_cell(d: Description) -> Cell:
+    return unit_cap.unit_cell(f"{d.name}_unit", d.unit_params())
+
+
+def array_cell(d: Description, unit: Cell) -> Cell:
+    g = ArrayGeometry(d.array_params())
+    cell = Cell(f"{d.name}_array")
+    P, S = g.P, g.side
+    cap_array.draw_units(cell, g, unit)
+    cap_array.draw_top(cell, g, "TOP", port=1)
+    d.router().draw_array(cell)
+    guard_ring.draw(cell, g.ring_in, g.ring_w, tech.nm(d.guard_ring.contact_pitch))
+    # VSS mesh to guard ring: met4 over the gap on the left and right, via stacks to met1
+    ri, ro = g.ring_in, g.ring_out
+    for xa, xb in ((ro.x0, 0), (S, ro.x1)):
+        cell.paint("m4", Rect(xa, 0, xb, S))
+        xc = tech.mid(ro.x0, ri.x0) if xa < 0 else tech.mid(ri.x1, ro.x1)
+        for gr in range(g.g):
+            yc = gr * P + P // 2
+            for layer, size in (("via3", tech.VIA3), ("m3", 600), ("via2", tech.VIA2), ("via1", tech.VIA1)):
+                s2 = size // 2
+                cell.paint(layer, Rect(xc - s2, yc - s2, xc + s2, yc + s2))
+            cell.paint("m2", Rect(xc - 300, yc - 300, xc + 300, yc + 300))
+    cell.label("VSS", "m1", Rect(ro.x0, ro.y0, ro.x1, ro.y0 + g.ring_w), port=2 + d.units)
+    return cell
+
+
+def switch_cell(d: Description) -> Cell:
+    return switch.switch_cell(f"{d.name}_switch", d.switch.tgp, d.switch.tgn, d.driver, tech.nm(d.pitch))
+
+
 def slice_cell(d: Description, array_cell: Cell, switch_cell: Cell) -> Cell:
-    router = Router(d)
-    ag, sg = router.ag, router.sg
+    router = d.router()
+    ag, sg = router.ag, d.switch_geometry()
     cell = Cell(d.name)
     cell.use(array_cell, "array", 0, 0)
     y0 = router.row_y

@@ -1,7 +1,8 @@
-"""The reference-switch cell of one DAC element (scdac9_switch): one row tile under the array.
+"""The reference-switch cell of one DAC element: two transmission gates and their
+break-before-make driver in one row tile under the array.
 
-rimtile.circuit.switch_circuit is the circuit that LVS holds this drawing to: two transmission
-gates, TGP (BOT to VREFP) and TGN (BOT to VREFN), and their break-before-make driver.
+rimtile.circuit.switch_circuit is the circuit that LVS holds this drawing to: TGP (BOT to
+VREFP), TGN (BOT to VREFN) and the driver.
 
 The cell is one CMOS row: the nMOS band above the VSS rail at the bottom edge, the pMOS band
 below the VDD rail at the top edge, one n-well over the whole pMOS band and its n-tap strip.
@@ -26,8 +27,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import tech
-from ..description import Description, Mos
-from .tcl import Cell, Rect
+from ..magic.tcl import Cell, Rect
+from .params import Driver, Mos, TransmissionGate
 
 # Rule values (nm); the names are the kit's rules.
 CT = tech.LICON             # licon square (licon.1)
@@ -170,24 +171,23 @@ def _one_finger(name: str, m: Mos) -> None:
 
 
 class SwitchGeometry:
-    """Coordinates of the switch cell, derived from the description only."""
+    """Coordinates of the switch cell from its gates, its driver and the row's pitch (nm)."""
 
-    def __init__(self, d: Description):
-        s, drv = d.switch, d.driver
+    def __init__(self, tgp: TransmissionGate, tgn: TransmissionGate, drv: Driver, pitch: int):
         for name in ("inv_n", "inv_p", "nand_n", "nand_p"):
             _one_finger(f"driver.{name}", getattr(drv, name))
         l_nand = max(_nm(drv.nand_n.l), _nm(drv.nand_p.l))
         l_inv = max(_nm(drv.inv_n.l), _nm(drv.inv_p.l))
-        l_tgp = max(_nm(s.tgp.n.l), _nm(s.tgp.p.l))
-        l_tgn = max(_nm(s.tgn.n.l), _nm(s.tgn.p.l))
-        self.tgp_nf = max(s.tgp.n.fingers, s.tgp.p.fingers)   # columns left of the BOT column
-        self.tgn_nf = max(s.tgn.n.fingers, s.tgn.p.fingers)   # columns right of it
+        l_tgp = max(_nm(tgp.n.l), _nm(tgp.p.l))
+        l_tgn = max(_nm(tgn.n.l), _nm(tgn.p.l))
+        self.tgp_nf = max(tgp.n.fingers, tgp.p.fingers)   # columns left of the BOT column
+        self.tgn_nf = max(tgn.n.fingers, tgn.p.fingers)   # columns right of it
 
         # ---- x: one sequence of contact columns (c) and gates (g), left to right -------------
         def wid(*ms: Mos) -> tuple[int, ...]:
             return tuple(_nm(m.finger_w) for m in ms)
         w_nand, w_inv = wid(drv.nand_n, drv.nand_p), wid(drv.inv_n, drv.inv_p)
-        w_tgp, w_tgn = wid(s.tgp.n, s.tgp.p), wid(s.tgn.n, s.tgn.p)
+        w_tgp, w_tgn = wid(tgp.n, tgp.p), wid(tgn.n, tgn.p)
         seq: list[tuple[str, str, int, tuple[int, ...]]] = [
             ("c", "P.c0", 0, ()), ("g", "P.g0", l_nand, w_nand), ("c", "P.c1", 0, ()),
             ("g", "P.g1", l_nand, w_nand), ("c", "P.c2", 0, ()), ("g", "P.g2", l_inv, w_inv),
@@ -228,7 +228,6 @@ class SwitchGeometry:
                 x += l
             prev = kind
         content = x + DIFF_ENC + EDGE
-        pitch = _nm(d.pitch)
         # The array's pitch when the switch fits in it (the default design's drawing is 6.80 um
         # of the 7.5 um pitch, too little room for a second finger of each switch); otherwise
         # as wide as the drawing needs.
@@ -242,8 +241,8 @@ class SwitchGeometry:
         self.y_ph2 = self.y_d + TRACK
         self.y_ph1 = self.y_ph2 + TRACK                 # also the row of the ENN poly contact
         low = self.y_ph1 + CT // 2 + 190                # lowest diffusion edge (licon.14)
-        wn = max(_nm(m.finger_w) for m in (s.tgp.n, s.tgn.n, drv.inv_n, drv.nand_n))
-        wp = max(_nm(m.finger_w) for m in (s.tgp.p, s.tgn.p, drv.inv_p, drv.nand_p))
+        wn = max(_nm(m.finger_w) for m in (tgp.n, tgn.n, drv.inv_n, drv.nand_n))
+        wp = max(_nm(m.finger_w) for m in (tgp.p, tgn.p, drv.inv_p, drv.nand_p))
         self.n_top = low + wn
         self.p_bot = self.n_top + GAP
         self.p_top = self.p_bot + wp
@@ -338,10 +337,9 @@ def _tap_strip(cell: Cell, g: SwitchGeometry, tap: str, tapc: str, y0: int, y1: 
 
 # ---- the cell -----------------------------------------------------------------------------
 
-def switch_cell(d: Description) -> Cell:
-    g = SwitchGeometry(d)
-    cell = Cell(f"{d.name}_switch")
-    s, drv = d.switch, d.driver
+def switch_cell(name: str, tgp: TransmissionGate, tgn: TransmissionGate, drv: Driver, pitch: int) -> Cell:
+    g = SwitchGeometry(tgp, tgn, drv, pitch)
+    cell = Cell(name)
     c = g.col
     W, H = g.width, g.height
     n, p = g.n, g.p
@@ -365,7 +363,7 @@ def switch_cell(d: Description) -> Cell:
     }
     # the switches: in each band the fingers present in that band, from the shared BOT column out
     tg_fingers = {}
-    for band, mp, mn in ((n, s.tgp.n, s.tgn.n), (p, s.tgp.p, s.tgn.p)):
+    for band, mp, mn in ((n, tgp.n, tgn.n), (p, tgp.p, tgn.p)):
         k0, k1 = g.tgp_nf - mp.fingers, g.tgp_nf + mn.fingers
         nodes = [node(f"T.c{k}", g.tg_net(k)) for k in range(k0, k1 + 1)]
         fingers = [_finger(c(f"T.g{k}"), mp if k < g.tgp_nf else mn) for k in range(k0, k1)]
