@@ -21,6 +21,7 @@ $(error NAME=$(NAME) is not the name of $(DESIGN), which is $(DESIGN_NAME); leav
 endif
 endif
 NAME    := $(DESIGN_NAME)
+KIND    := $(lastword $(shell PYTHONPATH=. $(PYTHON) -m rimtile kind $(DESIGN) 2>/dev/null))
 # a project configuration runs its benches on its own design file, never on another one
 ifneq ($(wildcard signoff/$(NAME).toml),)
 ifneq ($(abspath $(DESIGN)),$(abspath designs/$(NAME).py))
@@ -39,11 +40,14 @@ CONFIG  := $(OUT)/$(NAME).toml
 endif
 LIMITS  := $(if $(wildcard signoff/$(NAME).limits.toml),signoff/$(NAME).limits.toml,$(OUT)/$(NAME).limits.toml)
 
-.PHONY: all views layout cace datasheet crossings check-layout check-tones test pytest signoff clean
+.PHONY: all views layout cace datasheet crossings check-layout check-tones test test-sc2to1 pytest signoff clean
 
-# every view and the datasheet without CACE's run, which takes minutes (make datasheet)
+# every view and the datasheet without CACE's run, which takes minutes (make datasheet); a
+# converter has no datasheet yet
 all: views
+ifeq ($(KIND),dac)
 	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG)
+endif
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -51,15 +55,18 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# schematics and symbols (xschem), layouts (Magic), LEF abstracts, the slice's extracted netlist,
-# the Verilog-A model with its weights and its OSDI
+# schematics and symbols (xschem), layouts (Magic), LEF abstracts, the extracted netlist, a
+# picture of the layout, and for a DAC slice the Verilog-A model with its weights and its OSDI
 views: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT)
 ifeq ($(CONFIG),$(OUT)/$(NAME).toml)
 	$(PY) -m rimtile variant-config $(DESIGN) --out $(OUT)
 endif
 	$(SIGNOFF) extract $(CONFIG) $(NAME)
+	$(PY) -m rimtile picture $(OUT)/$(NAME).gds --out $(OUT)/$(NAME).png
+ifeq ($(KIND),dac)
 	$(PY) -m rimtile veriloga $(DESIGN) --netlist build/extracted/$(NAME).spice --out $(OUT)
+endif
 
 # what a layout fault needs: schematics, layouts and abstracts, no extraction
 layout: $(VENV)/.done
@@ -112,6 +119,13 @@ test: views
 	$(run_cace)
 	$(PY) -m rimtile cace-compare $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --out $(OUT)/cace
 	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace $(OUT)/cace
+	$(MAKE) --no-print-directory test-sc2to1
+
+# the converter after the slice: its views, its layout check and its sign-off
+test-sc2to1: $(VENV)/.done
+	$(MAKE) --no-print-directory views DESIGN=designs/sc2to1.py
+	$(PY) -m rimtile check-layout build/sc2to1/sc2to1.gds --design designs/sc2to1.py
+	$(SIGNOFF) run signoff/sc2to1.toml
 
 clean:
 	rm -rf build

@@ -6,15 +6,17 @@ from pathlib import Path
 
 from . import circuit, xschem
 from .description import Description, load_design  # noqa: F401 (re-exported)
-from .blocks import scdac
+from .blocks import sc2to1, scdac
 from .magic import tcl
 from .views import lef
 
 VIEWS = ("schematic", "layout", "lef")
 
 
-def circuits(d: Description) -> list[circuit.Circuit]:
-    """The cells with a schematic, subcells before the slice."""
+def circuits(d: Description | sc2to1.Converter) -> list[circuit.Circuit]:
+    """The cells with a schematic, subcells before the top cell."""
+    if isinstance(d, sc2to1.Converter):
+        return sc2to1.circuits(d)
     return [circuit.array_circuit(d), circuit.switch_circuit(d), circuit.slice_circuit(d)]
 
 
@@ -22,7 +24,9 @@ def schematics(d: Description, out: Path) -> list[Path]:
     return [xschem.write(c, out) for c in circuits(d)]
 
 
-def layouts(d: Description, out: Path) -> list[Path]:
+def layouts(d: Description | sc2to1.Converter, out: Path) -> list[Path]:
+    if isinstance(d, sc2to1.Converter):
+        return [tcl.build(c, out) for c in sc2to1.cells(d)]
     unit = scdac.unit_cell(d)
     array_cell = scdac.array_cell(d, unit)
     switch_cell = scdac.switch_cell(d)

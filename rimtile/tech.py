@@ -58,7 +58,7 @@ TAP_RING_MIN_W = 410          # licon 0.17 plus tap enclosure 0.12 on both sides
 
 # Magic layer names
 LAYERS = {
-    "ndiff": "ndiff", "pdiff": "pdiff", "poly": "poly", "nwell": "nwell",
+    "ndiff": "ndiff", "pdiff": "pdiff", "poly": "poly", "nwell": "nwell", "dnwell": "dnwell", "pwell": "pwell",
     "ptap": "psd", "ntap": "nsd", "ptapc": "psc", "ntapc": "nsc",
     "ndc": "ndc", "pdc": "pdc", "pc": "pc",
     "li": "li", "mcon": "mcon", "m1": "m1", "via1": "via1", "m2": "m2", "via2": "via2",

@@ -12,13 +12,14 @@ from __future__ import annotations
 import dataclasses
 from dataclasses import dataclass, fields
 
-from .. import circuit as circuits, tech
-from ..circuit import Circuit, Device
+from .. import tech
+from ..circuit import Circuit, Device, _fmt
 from ..magic.tcl import Cell, Rect
 from ..primitives import cap_array, guard_ring, unit_cap
 from ..primitives.cap_array import ArrayGeometry, CapArray
 from ..primitives.params import DescriptionError, GuardRing, Mos, TransmissionGate, number, on_grid
 from ..primitives.unit_cap import UnitCap, side_for
+from . import sc2to1_switch
 
 PHASES = ("PH1", "PH2")
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("PH1", "in"), ("PH2", "in"), ("VMID", "inout")]
@@ -143,7 +144,7 @@ def as_dict(c: Converter) -> dict:
 def caps_circuit(c: Converter) -> Circuit:
     """Cfly's units between CT and CB, Cout's between VMID and VSS (top plates first)."""
     circuit = Circuit(f"{c.name}_caps", list(CAPS_PORTS))
-    side = circuits._fmt(side_for(c.unit_cap) / 1000)
+    side = _fmt(side_for(c.unit_cap) / 1000)
     params = (("W", side), ("L", side), ("MF", "1"))
     for k in range(c.cfly):
         circuit.devices.append(Device(f"CFLY{k}", "cap_mim_m3_1", (("c0", "CT"), ("c1", "CB")), params))
@@ -191,3 +192,115 @@ def caps_cell(c: Converter, unit: Cell) -> Cell:
             cell.paint(layer, Rect(xc - size // 2, yc - size // 2, xc + size // 2, yc + size // 2))
     cell.label("VSS", "m1", Rect(ring.x0, ring.y0, ring.x1, ring.y0 + g.ring_w), port=4)
     return cell
+
+
+# ---- the switch row and the converter ----------------------------------------------------
+
+SWITCH_DROP = 15000     # the switch row's origin below the caps cell's origin
+WIRE = 1000             # met3 and met4 wires from the capacitors to the switch row
+STRAP = 1000            # VSS straps from the guard ring down to the row's VSS rail
+STRAP_GAP = 1000        # strap to the switch row
+
+
+def switch_args(c: Converter) -> dict:
+    d = c.driver
+    return dict(s1=c.s1, s2=c.s2, s3=c.s3, s4=c.s4, inv_n=d.first_n, inv_p=d.first_p,
+                phases=dataclasses.asdict(c.phases), second_n=d.second_n, second_p=d.second_p)
+
+
+def switch_cell(c: Converter) -> Cell:
+    return sc2to1_switch.switch_cell(f"{c.name}_switch", **switch_args(c))
+
+
+def circuits(c: Converter) -> list[Circuit]:
+    """The caps, the switch row and the converter, subcells first."""
+    caps = caps_circuit(c)
+    switch = sc2to1_switch.switch_circuit(f"{c.name}_switch", **switch_args(c))
+    top = Circuit(c.name, list(PORTS))
+    top.devices.append(Device("CAPS", caps.name, tuple((p, p) for p, _ in caps.ports), cell=True))
+    top.devices.append(Device("SW", switch.name, tuple((p, p) for p, _ in switch.ports), cell=True))
+    return [caps, switch, top]
+
+
+def _port(cell: Cell, name: str) -> Rect:
+    found = [r for text, _, r, port in cell.labels if text == name and port is not None]
+    if len(found) != 1:
+        raise ValueError(f"{cell.name} has {len(found)} ports named {name}")
+    return found[0]
+
+
+def _stack(cell: Cell, x: int, y: int, top: str) -> None:
+    """via2 onto a switch pad's met2, a met3 landing, and with top "m4" a via3 above it."""
+    cell.paint("via2", Rect(x - tech.VIA2 // 2, y - tech.VIA2 // 2, x + tech.VIA2 // 2, y + tech.VIA2 // 2))
+    cell.paint("m3", Rect(x - STACK // 2, y - STACK // 2, x + STACK // 2, y + STACK // 2))
+    if top == "m4":
+        cell.paint("via3", Rect(x - tech.VIA3 // 2, y - tech.VIA3 // 2, x + tech.VIA3 // 2, y + tech.VIA3 // 2))
+
+
+def _wire(cell: Cell, layer: str, points: list[tuple[int, int]]) -> None:
+    h = WIRE // 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        cell.paint(layer, Rect(min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h))
+
+
+def top_cell(c: Converter, caps: Cell, switch: Cell) -> Cell:
+    """The caps cell with the switch row under it: CT and VMID down on met4 from their bars,
+    CB on met3 from Cfly's tab, the ring strapped on met1 to the row's VSS rail."""
+    g = ArrayGeometry(c.array_params())
+    cell = Cell(c.name)
+    cell.use(caps, "caps", 0, 0)
+    ct_pad, vmid_pad, cb_pad = (_port(switch, n) for n in ("CT", "VMID", "CB"))
+    _, ct_via, _ = g.top_bar(g.columns(CFLY))
+    _, vmid_via, _ = g.top_bar(g.columns(COUT))
+    ct_x = tech.mid(ct_via.x0, ct_via.x1)
+    x_s = (ct_x - tech.mid(ct_pad.x0, ct_pad.x1)) // (2 * tech.GRID) * 2 * tech.GRID
+    y_s = -SWITCH_DROP
+    cell.use(switch, "switch", x_s, y_s)
+    width = switch.bbox().x1
+    top = y_s + switch.bbox().y1
+
+    def pad(r: Rect) -> tuple[int, int]:
+        return x_s + tech.mid(r.x0, r.x1), y_s + tech.mid(r.y0, r.y1)
+
+    (xc, yc), (xv, yv), (xb, yb) = pad(ct_pad), pad(vmid_pad), pad(cb_pad)
+    via_y = tech.mid(ct_via.y0, ct_via.y1)
+    _stack(cell, xc, yc, "m4")
+    _wire(cell, "m4", [(ct_x, via_y), (ct_x, yc)] if ct_x == xc else [(ct_x, via_y), (ct_x, top + 2000), (xc, top + 2000), (xc, yc)])
+    _stack(cell, xv, yv, "m4")
+    vmid_x = tech.mid(vmid_via.x0, vmid_via.x1)
+    y_v = top + 3000
+    _wire(cell, "m4", [(vmid_x, via_y), (vmid_x, y_v), (xv, y_v), (xv, yv)])
+    _stack(cell, xb, yb, "m3")
+    fly = cap_array.plate(g, CFLY)
+    y_b = top + 1500
+    _wire(cell, "m3", [(fly.x0 + WIRE // 2 + 500, via_y - 2500), (fly.x0 + WIRE // 2 + 500, y_b), (xb, y_b), (xb, yb)])
+
+    # VSS: the guard ring's bottom side down both ends of the row to its VSS rail
+    ring = g.ring_out
+    rail = 480
+    for x0 in (x_s - STRAP_GAP - STRAP, x_s + width + STRAP_GAP):
+        cell.paint("m1", Rect(x0, y_s, x0 + STRAP, ring.y0 + g.ring_w))
+    cell.paint("m1", Rect(x_s - STRAP_GAP - STRAP, y_s, x_s + width + STRAP_GAP + STRAP, y_s + rail))
+
+    # ports on metal of this cell
+    pieces = {}
+    for name in ("VDD", "PH1", "PH2"):
+        r = _port(switch, name)
+        layer = [l for text, l, _, _ in switch.labels if text == name][0]
+        piece = Rect(x_s + r.x0, y_s + r.y0, x_s + min(r.x1, r.x0 + 1000), y_s + r.y1)
+        cell.paint(layer, piece)
+        pieces[name] = (layer, piece)
+    pieces["VSS"] = ("m1", Rect(x_s - STRAP_GAP - STRAP, y_s, x_s - STRAP_GAP, y_s + rail))
+    pieces["VMID"] = ("m4", Rect(vmid_x - WIRE // 2, y_v - WIRE // 2, vmid_x + WIRE // 2, y_v + WIRE // 2))
+    for k, (name, _) in enumerate(PORTS, start=1):
+        layer, r = pieces[name]
+        cell.label(name, layer, r, port=k)
+    return cell
+
+
+def cells(c: Converter) -> list[Cell]:
+    """Every cell to draw, subcells first."""
+    unit = unit_cell(c)
+    caps = caps_cell(c, unit)
+    switch = switch_cell(c)
+    return [unit, caps, switch, top_cell(c, caps, switch)]
