@@ -10,6 +10,61 @@ The unit of cost is the *slice-cycle*, one clock period (390.6 ns) of one slice 
 ``scdac9_array`` and nine ``scdac9_switch``, extracted) in one ngspice thread. A bench's
 cost is its slice-cycles times that rate plus about 2.5 s of set-up per run.
 
+Shares of the release
+---------------------
+
+The next release adds three blocks to ``make test`` (*Rimtile architecture*, section 7),
+and the 60 minutes on 2 cores must hold all four. scdac9's share is what it takes now;
+the others are estimates from their benches until each block's issue times its own run
+on 2 cores against its share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 14 28
+
+   * - Block
+     - What CI runs for it
+     - Share (2-core minutes)
+     - Basis
+   * - ``scdac9``
+     - views, pytest (all blocks' tests), check-layout, ``signoff run`` with the 30 INL
+       samples, CACE's datasheet and its comparison
+     - 33
+     - measured: 1994 s in the timed 2-core ``.ci/run`` of commit 5036860 (CACE 15 min,
+       spec check 15.6 min, pytest 1.6 min)
+   * - ``sc2to1``
+     - views, check-layout, drc, lvs, pex, lef and area now; then the ``dc``, ``load`` and
+       ``startup`` benches at five corners (15 transients) and two faults of one row each
+     - 6
+     - views, check-layout and ``signoff run`` measured at 17 s on one core (6.6 s for
+       ``make DESIGN=designs/sc2to1.py``, 10.4 s for the sign-off, 2026-12-23); the benches
+       estimated from a schematic-level probe of the converter, about 7 s a corner for a
+       steady-state run with its start set by ``.ic``, so about 3 CPU-minutes for the
+       extracted benches with a start-up of 100 periods, and as much again for the faults
+   * - ``dwa_logic``
+     - synthesis, placement and routing of about 400 cells in the flow, and the block
+       sign-off (function bench of 20,000 cycles, mutants, gate-level runs, timing at three
+       corners, drc and lvs)
+     - 12
+     - estimate: a few minutes of the flow on a design of this size and about as long
+       again for 50 mutant runs of the bench
+   * - ``scdac8``
+     - views, check-layout and ``signoff run`` as for scdac9, without a second CACE run
+     - 17
+     - estimate: scdac9's spec check (15.6 min, two thirds of it the 30 INL samples) on a
+       slice of eight elements, plus views and faults
+   * - all four
+     - everything above
+     - 68
+     - over the 60 minutes by about 8
+
+The estimates put the release about 8 minutes over the budget. The largest single item is
+that CACE repeats the sign-off run's 30 INL samples (about 10 of its 15 minutes), and
+scdac8 would run 30 more. The overrun is the release's to close before scdac8 lands: the
+later issues time each block on 2 cores against the share above, and where the total
+does not fit, the remedy is found in how the runs are shared, never in a limit or a
+sample count that the specification sets.
+
 Benches
 -------
 

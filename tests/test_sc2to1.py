@@ -38,7 +38,7 @@ def test_least_pitch_holds_the_plate_spacing(converter):
 
 
 @pytest.mark.parametrize("path, value, field", [
-    ("cfly", 12, "cfly"),                    # 12 units do not fill columns of 5
+    ("cfly", 2.5, "cfly"),
     ("cout", 0, "cout"),
     ("rows", 2.5, "rows"),
     ("unit_cap", -1.0, "unit_cap"),
@@ -75,7 +75,7 @@ def test_caps_circuit_units_and_plates(converter):
     c = sc2to1.caps_circuit(converter)
     assert [p for p, _ in c.ports] == ["CT", "CB", "VMID", "VSS"]
     nets = [tuple(n for _, n in d.pins) for d in c.devices]
-    assert nets.count(("CT", "CB")) == 10 and nets.count(("VMID", "VSS")) == 20
+    assert nets.count(("CB", "CT")) == 10 and nets.count(("VMID", "VSS")) == 20
 
 
 def test_caps_grid_columns_and_plates_apart(converter):
@@ -84,6 +84,21 @@ def test_caps_grid_columns_and_plates_apart(converter):
     fly = sc2to1.cap_array.plate(g, sc2to1.CFLY)
     out = sc2to1.cap_array.plate(g, sc2to1.COUT)
     assert out.x0 - fly.x1 == tech.BOT_PLATE_SPACE
+
+
+def test_a_partial_column_is_left_empty_at_its_top(converter):
+    # Cfly with 3 of its units (the fault of the converter's specification) stays drawable
+    three = replace(converter, "cfly", 3)
+    core = three.array_params().core
+    assert [row[0] for row in core] == [sc2to1.CFLY] * 3 + [sc2to1.cap_array.EMPTY] * 2
+    assert ArrayGeometry(three.array_params()).columns(sc2to1.CFLY) == [0]
+    assert sum(r.count(sc2to1.CFLY) for r in core) == 3 and three.columns == (1, 4)
+    caps = sc2to1.caps_circuit(three)
+    assert sum(1 for d in caps.devices if d.name.startswith("CFLY")) == 3
+
+
+def test_eleven_units_take_three_columns(converter):
+    assert replace(converter, "cfly", 11).columns == (3, 4)
 
 
 def test_element_that_is_not_whole_columns_is_refused(converter):
@@ -149,13 +164,16 @@ def test_top_circuit_joins_caps_and_switch_by_name(converter):
     assert set(dict(caps.ports)) & set(dict(switch.ports)) == {"CT", "CB", "VMID", "VSS"}
 
 
-def test_switch_row_sits_under_cflys_bar(converter):
+def test_switch_row_mirrored_with_cb_under_cflys_bar(converter):
     unit, caps, switch, top = sc2to1.cells(converter)
     g = ArrayGeometry(converter.array_params())
     _, via, _ = g.top_bar(g.columns(sc2to1.CFLY))
     use = [u for u in top.uses if u.name == "switch"][0]
-    ct = [r for text, _, r, port in switch.labels if text == "CT" and port][0]
-    assert abs(use.x + (ct.x0 + ct.x1) // 2 - (via.x0 + via.x1) // 2) <= 2 * tech.GRID
+    assert use.mirror_x
+    pads = {text: r for text, _, r, port in switch.labels if port and text in ("CB", "VMID", "CT")}
+    placed = {name: use.x - (r.x0 + r.x1) // 2 for name, r in pads.items()}
+    assert placed["CB"] < placed["VMID"] < placed["CT"]
+    assert abs(placed["CB"] - (via.x0 + via.x1) // 2) <= 2 * tech.GRID
     assert use.y + switch.bbox().y1 < g.ring_out.y0
 
 

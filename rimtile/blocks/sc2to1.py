@@ -1,11 +1,15 @@
 """The 2:1 switched-capacitor converter that makes the mid-rail VMID = VDD/2.
 
-In PH1 the flying capacitor Cfly (top CT, bottom CB) sits between VDD and VMID through S1
-and S2; in PH2 between VMID and VSS through S3 and S4. Cout holds VMID against VSS. Both
-capacitors are single capacitors made of MIM units on one grid inside one guard ring, Cfly's
-columns on the left and Cout's on the right, with no dummies: no ratio of theirs enters a
-row, so the DAC's matching rules (dummy ring, common centroid, matched routes) do not bind
-them. The switch row under the grid comes from rimtile.blocks.sc2to1_switch.
+In PH1 the flying capacitor Cfly (CT to CB) sits between VDD and VMID through S1 and S2; in
+PH2 between VMID and VSS through S3 and S4. Cout holds VMID against VSS. Both capacitors are
+single capacitors made of MIM units on one grid inside one guard ring, Cfly's columns on the
+left and Cout's on the right, with no dummies: no ratio of theirs enters a row, so the DAC's
+matching rules (dummy ring, common centroid, matched routes) do not bind them. A capacitor
+whose units do not fill its last column leaves the top of that column empty. The switch
+row under the grid comes from rimtile.blocks.sc2to1_switch.
+
+Cfly's met3 bottom plate is on CT and its top plate on CB; Cout's bottom plate is on VSS,
+so its plate capacitance to the substrate never swings.
 """
 from __future__ import annotations
 
@@ -16,7 +20,7 @@ from .. import tech
 from ..circuit import Circuit, Device, _fmt
 from ..magic.tcl import Cell, Rect
 from ..primitives import cap_array, guard_ring, unit_cap
-from ..primitives.cap_array import ArrayGeometry, CapArray
+from ..primitives.cap_array import EMPTY, ArrayGeometry, CapArray
 from ..primitives.params import DescriptionError, GuardRing, Mos, TransmissionGate, number, on_grid
 from ..primitives.unit_cap import UnitCap, side_for
 from . import sc2to1_switch
@@ -82,10 +86,6 @@ class Converter:
         number("unit_cap", self.unit_cap)
         for name in ("cfly", "cout", "rows"):
             number(name, getattr(self, name), integer=True)
-        for name in ("cfly", "cout"):
-            if getattr(self, name) % self.rows:
-                raise DescriptionError(name, f"{getattr(self, name)} units do not fill whole columns of "
-                                             f"{self.rows} rows")
         if side_for(self.unit_cap) < tech.UNIT_SIDE_MIN:
             raise DescriptionError("unit_cap", f"{self.unit_cap} fF is too small to draw with a via4 on its top plate")
         parts = {"s1": Mos, "s2": TransmissionGate, "s3": TransmissionGate, "s4": Mos, "driver": Inverters,
@@ -110,14 +110,18 @@ class Converter:
     # ---- derived -------------------------------------------------------------------
     @property
     def columns(self) -> tuple[int, int]:
-        return self.cfly // self.rows, self.cout // self.rows
+        return -(-self.cfly // self.rows), -(-self.cout // self.rows)
 
     def unit_params(self) -> UnitCap:
         return UnitCap(side_for(self.unit_cap), tech.nm(self.pitch), shield=False, plate="inset")
 
     def array_params(self) -> CapArray:
         fly, out = self.columns
-        core = tuple(tuple([CFLY] * fly + [COUT] * out) for _ in range(self.rows))
+
+        def column(element: int, count: int, k: int) -> list[int]:
+            return [element if k * self.rows + r < count else EMPTY for r in range(self.rows)]
+        cols = [column(CFLY, self.cfly, k) for k in range(fly)] + [column(COUT, self.cout, k) for k in range(out)]
+        core = tuple(tuple(col[r] for col in cols) for r in range(self.rows))
         return CapArray(self.unit_params(), core, 0, tech.nm(self.guard_ring.width), bar="below")
 
     @classmethod
@@ -142,12 +146,12 @@ def as_dict(c: Converter) -> dict:
 # ---- circuits ---------------------------------------------------------------------------
 
 def caps_circuit(c: Converter) -> Circuit:
-    """Cfly's units between CT and CB, Cout's between VMID and VSS (top plates first)."""
+    """Cfly's units between CB (top plate, first) and CT, Cout's between VMID and VSS."""
     circuit = Circuit(f"{c.name}_caps", list(CAPS_PORTS))
     side = _fmt(side_for(c.unit_cap) / 1000)
     params = (("W", side), ("L", side), ("MF", "1"))
     for k in range(c.cfly):
-        circuit.devices.append(Device(f"CFLY{k}", "cap_mim_m3_1", (("c0", "CT"), ("c1", "CB")), params))
+        circuit.devices.append(Device(f"CFLY{k}", "cap_mim_m3_1", (("c0", "CB"), ("c1", "CT")), params))
     for k in range(c.cout):
         circuit.devices.append(Device(f"COUT{k}", "cap_mim_m3_1", (("c0", "VMID"), ("c1", "VSS")), params))
     return circuit
@@ -164,11 +168,11 @@ def unit_cell(c: Converter) -> Cell:
 
 def caps_cell(c: Converter, unit: Cell) -> Cell:
     """Both capacitors on one grid in one guard ring. Cfly's bottom plate leaves as a met3 tab
-    under the grid (CB); Cout's bottom plate is tied to the ring (VSS) on the right."""
+    under the grid (CT); Cout's bottom plate is tied to the ring (VSS) on the right."""
     g = ArrayGeometry(c.array_params())
     cell = Cell(f"{c.name}_caps")
     cap_array.draw_units(cell, g, unit)
-    cap_array.draw_top(cell, g, "CT", port=1, element=CFLY)
+    cap_array.draw_top(cell, g, "CB", port=2, element=CFLY)
     fly = cap_array.plate(g, CFLY)
     out = cap_array.plate(g, COUT)
     cell.paint("m3", fly)
@@ -176,11 +180,11 @@ def caps_cell(c: Converter, unit: Cell) -> Cell:
     cell.paint("m3", Rect(out.x0, out.y0, ro.x1, out.y1))
     ring = guard_ring.draw(cell, g.ring_in, g.ring_w, tech.nm(c.guard_ring.contact_pitch))
 
-    # CB: a met3 tab from Cfly's plate down past the ring and the bars
-    ct_bar, _, ct_pad = g.top_bar(g.columns(CFLY))
-    tab = Rect(fly.x0, ct_bar.y0 - 2000, fly.x0 + 3000, fly.y0 + 1000)
+    # CT: a met3 tab from Cfly's plate down past the ring and the bars
+    bar, _, _ = g.top_bar(g.columns(CFLY))
+    tab = Rect(fly.x0, bar.y0 - 2000, fly.x0 + 3000, fly.y0 + 1000)
     cell.paint("m3", tab)
-    cell.label("CB", "m3", Rect(tab.x0, tab.y0, tab.x1, tab.y0 + 1000), port=2)
+    cell.label("CT", "m3", Rect(tab.x0, tab.y0, tab.x1, tab.y0 + 1000), port=1)
 
     cap_array.draw_top(cell, g, "VMID", port=3, element=COUT)
 
@@ -244,53 +248,60 @@ def _wire(cell: Cell, layer: str, points: list[tuple[int, int]]) -> None:
 
 
 def top_cell(c: Converter, caps: Cell, switch: Cell) -> Cell:
-    """The caps cell with the switch row under it: CT and VMID down on met4 from their bars,
-    CB on met3 from Cfly's tab, the ring strapped on met1 to the row's VSS rail."""
+    """The caps cell with the switch row under it, mirrored so that its pads read CB, VMID,
+    CT from the left: CB straight down on met4 from Cfly's bar, VMID on met4 from Cout's bar,
+    CT on met3 from Cfly's tab under both, the ring strapped on met1 to the row's VSS rail."""
     g = ArrayGeometry(c.array_params())
     cell = Cell(c.name)
     cell.use(caps, "caps", 0, 0)
-    ct_pad, vmid_pad, cb_pad = (_port(switch, n) for n in ("CT", "VMID", "CB"))
-    _, ct_via, _ = g.top_bar(g.columns(CFLY))
+    width, height = switch.bbox().x1, switch.bbox().y1
+    _, cb_via, _ = g.top_bar(g.columns(CFLY))
     _, vmid_via, _ = g.top_bar(g.columns(COUT))
-    ct_x = tech.mid(ct_via.x0, ct_via.x1)
-    x_s = (ct_x - tech.mid(ct_pad.x0, ct_pad.x1)) // (2 * tech.GRID) * 2 * tech.GRID
+    cb_x, vmid_x = tech.mid(cb_via.x0, cb_via.x1), tech.mid(vmid_via.x0, vmid_via.x1)
+    via_y = tech.mid(cb_via.y0, cb_via.y1)
+
+    # the row is mirrored about its origin x_m: a child x becomes x_m - x
+    cb = _port(switch, "CB")
+    x_m = (cb_x + tech.mid(cb.x0, cb.x1)) // (2 * tech.GRID) * 2 * tech.GRID
     y_s = -SWITCH_DROP
-    cell.use(switch, "switch", x_s, y_s)
-    width = switch.bbox().x1
-    top = y_s + switch.bbox().y1
+    cell.use(switch, "switch", x_m, y_s, mirror_x=True)
+    left, top = x_m - width, y_s + height
 
-    def pad(r: Rect) -> tuple[int, int]:
-        return x_s + tech.mid(r.x0, r.x1), y_s + tech.mid(r.y0, r.y1)
+    def placed(r: Rect) -> Rect:
+        return Rect(x_m - r.x1, y_s + r.y0, x_m - r.x0, y_s + r.y1)
 
-    (xc, yc), (xv, yv), (xb, yb) = pad(ct_pad), pad(vmid_pad), pad(cb_pad)
-    via_y = tech.mid(ct_via.y0, ct_via.y1)
-    _stack(cell, xc, yc, "m4")
-    _wire(cell, "m4", [(ct_x, via_y), (ct_x, yc)] if ct_x == xc else [(ct_x, via_y), (ct_x, top + 2000), (xc, top + 2000), (xc, yc)])
+    def centre(name: str) -> tuple[int, int]:
+        r = placed(_port(switch, name))
+        return tech.mid(r.x0, r.x1), tech.mid(r.y0, r.y1)
+
+    (xb, yb), (xv, yv), (xc, yc) = centre("CB"), centre("VMID"), centre("CT")
+    _stack(cell, xb, yb, "m4")
+    _wire(cell, "m4", [(cb_x, via_y), (cb_x, top + 2000), (xb, top + 2000), (xb, yb)] if cb_x != xb
+          else [(cb_x, via_y), (xb, yb)])
     _stack(cell, xv, yv, "m4")
-    vmid_x = tech.mid(vmid_via.x0, vmid_via.x1)
     y_v = top + 3000
     _wire(cell, "m4", [(vmid_x, via_y), (vmid_x, y_v), (xv, y_v), (xv, yv)])
-    _stack(cell, xb, yb, "m3")
+    _stack(cell, xc, yc, "m3")
     fly = cap_array.plate(g, CFLY)
-    y_b = top + 1500
-    _wire(cell, "m3", [(fly.x0 + WIRE // 2 + 500, via_y - 2500), (fly.x0 + WIRE // 2 + 500, y_b), (xb, y_b), (xb, yb)])
+    tab_x, y_c = fly.x0 + 1500, top + 1500
+    _wire(cell, "m3", [(tab_x, via_y - 2500), (tab_x, y_c), (xc, y_c), (xc, yc)])
 
     # VSS: the guard ring's bottom side down both ends of the row to its VSS rail
     ring = g.ring_out
     rail = 480
-    for x0 in (x_s - STRAP_GAP - STRAP, x_s + width + STRAP_GAP):
+    for x0 in (left - STRAP_GAP - STRAP, x_m + STRAP_GAP):
         cell.paint("m1", Rect(x0, y_s, x0 + STRAP, ring.y0 + g.ring_w))
-    cell.paint("m1", Rect(x_s - STRAP_GAP - STRAP, y_s, x_s + width + STRAP_GAP + STRAP, y_s + rail))
+    cell.paint("m1", Rect(left - STRAP_GAP - STRAP, y_s, x_m + STRAP_GAP + STRAP, y_s + rail))
 
     # ports on metal of this cell
     pieces = {}
     for name in ("VDD", "PH1", "PH2"):
-        r = _port(switch, name)
+        r = placed(_port(switch, name))
         layer = [l for text, l, _, _ in switch.labels if text == name][0]
-        piece = Rect(x_s + r.x0, y_s + r.y0, x_s + min(r.x1, r.x0 + 1000), y_s + r.y1)
+        piece = Rect(max(r.x0, r.x1 - 1000), r.y0, r.x1, r.y1)
         cell.paint(layer, piece)
         pieces[name] = (layer, piece)
-    pieces["VSS"] = ("m1", Rect(x_s - STRAP_GAP - STRAP, y_s, x_s - STRAP_GAP, y_s + rail))
+    pieces["VSS"] = ("m1", Rect(left - STRAP_GAP - STRAP, y_s, left - STRAP_GAP, y_s + rail))
     pieces["VMID"] = ("m4", Rect(vmid_x - WIRE // 2, y_v - WIRE // 2, vmid_x + WIRE // 2, y_v + WIRE // 2))
     for k, (name, _) in enumerate(PORTS, start=1):
         layer, r = pieces[name]

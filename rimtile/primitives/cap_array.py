@@ -18,6 +18,7 @@ from .. import tech
 from ..magic.tcl import Cell, Rect
 from .unit_cap import UnitCap, UnitGeometry, half
 
+EMPTY = -1             # a core position left without a unit
 SPINE_W = 2000         # met5 spine width
 RING_GAP = 1000        # grid edge to guard ring
 BAR_GAP = 2200         # grid edge to the met5 bar's near edge
@@ -26,7 +27,7 @@ BAR_H = 2000
 
 @dataclass(frozen=True)
 class CapArray:
-    """core[r][c] is the element at core row r (counted upwards) and column c."""
+    """core[r][c] is the element at core row r (counted upwards) and column c, or EMPTY."""
 
     unit: UnitCap
     core: tuple
@@ -45,7 +46,7 @@ class CapArray:
 
     @property
     def elements(self) -> list[int]:
-        return sorted({e for r in self.core for e in r})
+        return sorted({e for r in self.core for e in r} - {EMPTY})
 
     def positions(self, element: int) -> list[tuple[int, int]]:
         return [(r, c) for r, row in enumerate(self.core) for c, e in enumerate(row) if e == element]
@@ -87,9 +88,12 @@ class ArrayGeometry(UnitGeometry):
         return bar, via, via.grown(200)
 
     def columns(self, element: int) -> list[int]:
-        """The core columns that element fills; an element that is not whole columns is an error."""
+        """The neighbouring core columns that an element fills, empty positions aside; an
+        element that shares a column with another is an error."""
         cols = sorted({c for _, c in self.array.positions(element)})
-        if len(self.array.positions(element)) != len(cols) * self.rows or cols != list(range(cols[0], cols[-1] + 1)):
+        core = self.array.core
+        others = [(r, c) for c in cols for r in range(self.rows) if core[r][c] not in (element, EMPTY)]
+        if not cols or others or cols != list(range(cols[0], cols[-1] + 1)):
             raise ValueError(f"element {element} does not fill whole neighbouring columns")
         return cols
 
@@ -110,6 +114,8 @@ def draw_units(cell: Cell, g: ArrayGeometry, unit: Cell) -> None:
     for gr in range(g.g):
         for gc in range(g.cols + 2 * g.dr):
             x, y = g.window(gr, gc)
+            if g.element(gr, gc) == EMPTY:
+                continue
             cell.use(unit, f"u_{gr}_{gc}", x, y)
             if g.element(gr, gc) is None:
                 cell.paint("m4", g.bridge.moved(x, y))

@@ -3,18 +3,26 @@
 Rimtile is a Python library of SKY130 layout primitives for matched switched-capacitor
 arrays: a MIM unit-capacitor array with a dummy ring and a guard ring, a transmission-gate
 switch pair with its break-before-make driver, a matched router, and the blocks built from
-them. One typed Python description goes in (`rimtile/description.py`); Python
-writes the Magic Tcl that draws each layout and the xschem schematic and symbol of each
-cell, and Magic writes the LEF abstracts, so every view comes from the same description.
+them. A block's typed Python description goes in; Python writes the Magic Tcl that draws
+each layout and the xschem schematic and symbol of each cell, and Magic writes the LEF
+abstracts, so every view comes from the same description.
 
 The first block is `scdac9` (`designs/scdac9.py`, the default design): one slice of a
 nine-level switched-capacitor feedback DAC for a third-order delta-sigma modulator, with
-data weighted averaging over nine unit elements (one more than nine levels need).
+data weighted averaging over nine unit elements (one more than nine levels need). The
+second is `sc2to1` (`designs/sc2to1.py`), the 2:1 switched-capacitor converter that makes
+the 0.9 V mid-rail beside the modulator. It is drawn and passes drc, lvs, pex and its area
+row; its benches are not built yet (section *The mid-rail converter sc2to1*).
 
 ## Two commands
 
     make         # sets up .venv on first use, builds every view of designs/scdac9.py into build/scdac9/
-    make test    # the tests (pytest), `signoff run signoff/scdac9.toml`, then CACE's datasheet
+    make test    # the tests (pytest), `signoff run signoff/scdac9.toml`, CACE's datasheet, then sc2to1's sign-off
+
+The converter has its own two commands:
+
+    make DESIGN=designs/sc2to1.py    # its views into build/sc2to1/, the extracted netlist and build/sc2to1/sc2to1.png
+    make test-sc2to1                 # its views, `rimtile check-layout` and `signoff run signoff/sc2to1.toml`
 
 `make layout` rebuilds only layouts, schematics and LEF, and `make check-layout` runs the
 project's own layout checks on the built slice. `make datasheet` runs CACE on the extracted
@@ -57,6 +65,26 @@ fail, and leave its verdict at SIGNOFF FAIL: a variant is not signed off until t
 take the cell from the description. A design file named like the project's own design
 (scdac9) is refused, because that configuration's benches read `designs/scdac9.py`.
 
+## The primitives
+
+Each primitive takes its own parameters, never a block's description, and a block's cells
+compose them (`rimtile/blocks/scdac.py` for the DAC slice, `rimtile/blocks/sc2to1.py` and
+`rimtile/blocks/sc2to1_switch.py` for the converter).
+
+| module (`rimtile/primitives/`) | draws | parameters |
+|---|---|---|
+| `unit_cap` | one MIM unit in a pitch window | capm side, pitch, met4 shield or none, bottom plate with via2 pads (for the router) or inset (joined by the array) |
+| `cap_array` | units on a grid, dummy ties, top plates on met5 spines to a bar above or below, one bottom plate per capacitor | the unit, the core map (element per position), dummy rings, the ring width kept free |
+| `guard_ring` | a closed tap ring around any rectangle | the rectangle, width, contact pitch, p+ (VSS) or n+ in an n-well (VDD) |
+| `router` | the matched BOT routes of a square core into a row of switch cells | the array's geometry, the switch cell's width, BOT column and height |
+| `switch_row` | the DAC's reference switch pair and its break-before-make driver in one row tile | the two transmission gates, the driver, the row pitch |
+| `mos`, `tgate`, `driver` | one multi-finger transistor; a transmission gate with its nFET on the substrate or in an isolated p-well in a deep n-well; an inverter | sizes, fingers, the body mode and the terminals that the isolated p-well and the pFET's n-well sit on |
+| `params` | the sizes above (`Mos`, `TransmissionGate`, `Driver`, `GuardRing`), checked with errors that name the field | |
+
+scdac9's generated Magic Tcl, schematics and SPICE are byte-identical to those before the
+primitives took their own parameters: `tests/test_digest.py` compares their digests with
+those of commit e5e1fe4.
+
 ## Tools it needs
 
 Magic (layouts, extraction), Netgen (LVS), KLayout (DRC deck, GDS reading), xschem
@@ -64,7 +92,7 @@ Magic (layouts, extraction), Netgen (LVS), KLayout (DRC deck, GDS reading), xsch
 (the Verilog-A model), Python 3.11 or newer with numpy, klayout and CACE 2.13 (installed
 into `.venv` by `make`), the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and **`signoff`**, the
 project's sign-off. A block counts as signed off only when the last line of
-`signoff run signoff/scdac9.toml` reads `SIGNOFF PASS`; `SIGNOFF OPEN` means what failed
+`signoff run signoff/NAME.toml` reads `SIGNOFF PASS`; `SIGNOFF OPEN` means what failed
 is all on the pending list `signoff/pending`, which is not signed off.
 
 ## Views built now
@@ -103,7 +131,7 @@ switch cells sits 1.0 um off the array's centre line so that every drop clears t
 by at least the fan-out's half width (1.6 um for six rows, more for larger cores). The router
 refuses a route in which two elements' met1 or met2 come closer than the layer's spacing,
 and the description then takes or asks for another pitch.
-The figures come from `rimtile.magic.router.Router` on the default design, and
+The figures come from `rimtile.primitives.router.Router` on the default design, and
 `tests/test_router.py` measures them again as merged area over drawn width.
 
 ## Layout checks
