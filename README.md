@@ -134,6 +134,49 @@ and the description then takes or asks for another pitch.
 The figures come from `rimtile.primitives.router.Router` on the default design, and
 `tests/test_router.py` measures them again as merged area over drawn width.
 
+## The mid-rail converter sc2to1
+
+A series-parallel 2:1 converter makes VMID = VDD/2 from the modulator's own clocks. In PH1
+the flying capacitor Cfly sits between VDD and VMID, in PH2 between VMID and VSS, and Cout
+holds VMID (*Rimtile architecture*, section 7.3).
+
+| part | what | size (`designs/sc2to1.py`) |
+|---|---|---|
+| Cfly | 10 MIM units of 1 pF (22.21 um), bottom plate (met3) on CT, top plate on CB | two columns of five |
+| Cout | 20 MIM units of 1 pF, top plate on VMID, bottom plate on VSS | four columns of five |
+| S1 | pFET, VDD to CT, on in PH1 | 4 um / 0.25 um, two fingers |
+| S2 | transmission gate, CB to VMID, on in PH1; nFET in an isolated p-well on CB, pFET and deep n-well on VMID | nFET 4 / 0.15, pFET 8 / 0.25, two fingers each |
+| S3 | transmission gate, CT to VMID, on in PH2; nFET in an isolated p-well on VMID, pFET and deep n-well on CT | as S2 |
+| S4 | nFET, CB to VSS, on in PH2 | 2 um / 0.15 um |
+| drivers | two inverters a clock, PHx to PHxB to PHxD; pFET gates take PHxB, nFET gates PHxD of their switch's phase | 0.42 / 1.0 and 1.0 / 2.0 um, 0.25 um long |
+| guard ring | closed p+ tap ring on VSS around both capacitors | 0.8 um, contacts at 0.5 um |
+
+Both capacitors sit on one grid of 1 pF units at 23.69 um pitch inside one guard ring, with
+no dummies: no ratio of theirs enters a row, so the DAC's matching invariants do not bind
+them, and with a dummy ring the converter would miss its area row. The switch row is
+mirrored under the grid so that CB drops straight from Cfly's met5 bar, VMID comes on met4
+from Cout's bar and CT on met3 from a tab of Cfly's bottom plate. Every pFET is 0.25 um
+long. A schematic-level probe of these sizes read 49% efficiency at ff_hot with 0.15 um
+pFETs, because at ff and 125 C a 0.15 um pFET leaks about 115 nA per um of width, and 64%
+or more at every corner with 0.25 um (row at least 55%). That probe is not part of the
+project; the converter's own benches come with the next issue.
+
+`make DESIGN=designs/sc2to1.py` writes `build/sc2to1/sc2to1.png`, a picture of the layout
+(not committed):
+
+![sc2to1 layout, written by make DESIGN=designs/sc2to1.py](build/sc2to1/sc2to1.png)
+
+| cell | what | views |
+|---|---|---|
+| `sc2to1` | the converter: the caps cell, the switch row under it, the routes of CB, VMID and CT, VSS straps from the ring to the row's rail; ports VDD, VSS, PH1, PH2, VMID | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF, extracted netlist `build/extracted/sc2to1.spice`, PNG |
+| `sc2to1_caps` | Cfly and Cout on a 5 x 6 grid in one guard ring (ports CT, CB, VMID, VSS) | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
+| `sc2to1_switch` | S1 to S4 and the four inverters in one row, 32.3 um x 6.4 um | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
+| `sc2to1_unit` | one 1 pF unit, inset met3 bottom plate, no shield | `.mag`, GDS |
+
+Sign-off (`signoff run signoff/sc2to1.toml`) passes lock, drc, lvs, pex and lef, and the
+area row. The rows that need the converter's benches (offset, droop, ripple, efficiency,
+quiescent current, start-up) stay pending as not built, and so do its two faults.
+
 ## Layout checks
 
 Extraction gives R and C only, so a missing dummy or guard ring would not show in any
@@ -145,7 +188,10 @@ treats a via3 cut over capm as mimcc (capm to met4). For the guard ring's contac
 traces VSS a second time with the tap not conducting, so li or met1 tied to VSS only through
 the diffusion carries no counted contact. It prints one line per invariant and
 exits non-zero on any failure, an unreadable or missing GDS, or a plate on an unlabelled
-net. `make test` runs it on the built slice before signoff.
+net. `make test` runs it on the built slice before signoff, and on sc2to1. On a converter
+(`--design` names one) the dummy-ring, centroid and matched-route lines read N/A with the
+reason, because its capacitors are single capacitors, and the units, guard-ring and labels
+lines run as on the slice.
 
 | invariant | what is compared | default slice |
 |---|---|---|
@@ -310,6 +356,9 @@ Each figure names the run that made it.
 
 | figure | value | run |
 |---|---|---|
+| `sc2to1` area (row `area`, at most 25,000 um2) | 19,763 um2; drc, lvs, pex and lef PASS, SIGNOFF OPEN on the rows that need benches | `signoff run signoff/sc2to1.toml`, 10.4 s, commit 09177f9 |
+| `sc2to1` on `rimtile check-layout` | units PASS (30 capm shapes of 22.21 um on a 5 x 6 grid at 23.69 um), guard ring PASS (0.500 um largest contact gap at the 0.500 um pitch), labels PASS, the three matching lines N/A | same commit |
+| scdac9's generated Magic Tcl, schematics and SPICE after the primitives' move | 13 files byte-identical to commit e5e1fe4 (the SPICE with its build folder replaced) | `tests/test_digest.py` |
 | `scdac9` area (row `area`, at most 15,000 um2) | 6172.3 um2 (71.875 um x 85.875 um) | `signoff run signoff/scdac9.toml` in the timed `.ci/run` below, figure `scdac9.area_um2` |
 | bare MIM area of the nine units | 9 x 4 x 4.85 um x 4.85 um = 846.8 um2, 13.7% of the slice | hand figure from the description (`Description.cap_side_nm`) |
 | `scdac9` wiring capacitance | 664.2 fF ("c" extraction) | same run, figure `scdac9.wiring_fF` |
@@ -354,12 +403,15 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
 ## Layout of the project
 
-    rimtile/            the library (description, tech, magic/, views/, dsm/, circuit, xschem, weights,
-                        check_layout, dwa, tones, build, variant, datasheet, cace, cli)
-    designs/scdac9.py   the default design
+    rimtile/            the library: primitives/ (unit_cap, cap_array, guard_ring, router, switch_row,
+                        mos, tgate, driver, params), blocks/ (scdac, sc2to1, sc2to1_switch), description,
+                        tech, magic/ (the Tcl writer), views/, dsm/, circuit, xschem, weights,
+                        check_layout, dwa, tones, build, variant, datasheet, cace, cli
+    designs/            scdac9.py (the default design) and sc2to1.py
     rtl/                the DWA logic (dwa.v) and its Icarus bench
     benches/            ngspice decks and their generators
-    signoff/            scdac9.toml (cells, benches, faults), scdac9.limits.toml (locked copy), pending,
+    signoff/            scdac9.toml (cells, benches, faults), sc2to1.toml, the locked limits of
+                        scdac9, sc2to1, scdac8 and dwa_logic, pending,
                         scdac9_study.toml (studies that gate nothing), scdac9_cross.toml (the
                         crossings); neither of the last two runs in CI
     tests/              pytest
