@@ -22,6 +22,14 @@ endif
 endif
 NAME    := $(DESIGN_NAME)
 KIND    := $(lastword $(shell PYTHONPATH=. $(PYTHON) -m rimtile kind $(DESIGN) 2>/dev/null))
+ifneq ($(.SHELLSTATUS),0)
+$(error $(shell PYTHONPATH=. $(PYTHON) -m rimtile kind $(DESIGN) 2>&1 >/dev/null))
+endif
+ifneq ($(filter test,$(MAKECMDGOALS)),)
+ifneq ($(KIND),dac)
+$(error make test runs the project with a DAC slice as DESIGN; for the converter alone, make test-sc2to1)
+endif
+endif
 # a project configuration runs its benches on its own design file, never on another one
 ifneq ($(wildcard signoff/$(NAME).toml),)
 ifneq ($(abspath $(DESIGN)),$(abspath designs/$(NAME).py))
@@ -123,7 +131,7 @@ test: views
 
 # the converter after the slice: its views, its layout check and its sign-off
 test-sc2to1: $(VENV)/.done
-	$(MAKE) --no-print-directory views DESIGN=designs/sc2to1.py
+	$(MAKE) --no-print-directory views DESIGN=designs/sc2to1.py NAME=sc2to1 OUT=build/sc2to1
 	$(PY) -m rimtile check-layout build/sc2to1/sc2to1.gds --design designs/sc2to1.py
 	$(SIGNOFF) run signoff/sc2to1.toml
 

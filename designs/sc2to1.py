@@ -21,16 +21,21 @@ DESIGN = Converter(
     # effect off at the slow-cold corner (a 1 um gate on the rails is 337 kohm at ss, -40 C,
     # 1.62 V). Every pFET, drivers included, is 0.25 um long: at ff, 125 C a 0.15 um pfet_01v8
     # leaks about 115 nA per um of width at 1.62 V against 25 pA at 0.25 um, and a
-    # schematic-level probe of these sizes with 0.15 um pFETs read 49% efficiency at ff_hot
-    # (row at least 55%), 64% and more at every corner with 0.25 um. The driver's nFETs take the
-    # same length, because an inverter is drawn with both gates on one poly line.
-    s1=Mos(w=4.0, l=0.25, fingers=2),
-    s2=TransmissionGate(n=Mos(w=4.0, l=0.15, fingers=2), p=Mos(w=8.0, l=0.25, fingers=2)),
-    s3=TransmissionGate(n=Mos(w=4.0, l=0.15, fingers=2), p=Mos(w=8.0, l=0.25, fingers=2)),
-    s4=Mos(w=2.0, l=0.15),
+    # schematic-level probe with 0.15 um pFETs read 49% efficiency at ff_hot (row at least 55%).
+    # The driver's nFETs take the same length, because an inverter is drawn with both gates on
+    # one poly line.
+    # The switches are as small as droop allows. What VDD pays each cycle for the gates, the
+    # drivers and their met3 tracks is most of the efficiency lost on the extracted converter:
+    # twice these widths read 54 to 56%, these 61.6 to 62.9% at the five corners, with droop
+    # 14 to 18 mV (a review bench outside the project on the "c" netlist; the converter's own
+    # benches come next).
+    s1=Mos(w=2.0, l=0.25),
+    s2=TransmissionGate(n=Mos(w=2.0, l=0.15), p=Mos(w=4.0, l=0.25)),
+    s3=TransmissionGate(n=Mos(w=2.0, l=0.15), p=Mos(w=4.0, l=0.25)),
+    s4=Mos(w=1.0, l=0.15),
     driver=Inverters(
-        first_n=Mos(w=0.42, l=0.25), first_p=Mos(w=1.0, l=0.25),
-        second_n=Mos(w=1.0, l=0.25), second_p=Mos(w=2.0, l=0.25),
+        first_n=Mos(w=0.42, l=0.25), first_p=Mos(w=0.84, l=0.25),
+        second_n=Mos(w=0.5, l=0.25), second_p=Mos(w=1.0, l=0.25),
     ),
     guard_ring=GuardRing(width=0.8, contact_pitch=0.5),
     phases=Phases(s1="PH1", s2="PH1", s3="PH2", s4="PH2"),

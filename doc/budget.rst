@@ -36,8 +36,8 @@ on 2 cores against its share.
      - views, check-layout, drc, lvs, pex, lef and area now; then the ``dc``, ``load`` and
        ``startup`` benches at five corners (15 transients) and two faults of one row each
      - 6
-     - views, check-layout and ``signoff run`` measured at 17 s on one core (6.6 s for
-       ``make DESIGN=designs/sc2to1.py``, 10.4 s for the sign-off, 2026-12-23); the benches
+     - ``make test-sc2to1`` (views, check-layout, ``signoff run``) measured at 24.2 s under
+       ``taskset -c 0,1`` in a clean clone of commit 62771a8, 2026-12-23; the benches
        estimated from a schematic-level probe of the converter, about 7 s a corner for a
        steady-state run with its start set by ``.ic``, so about 3 CPU-minutes for the
        extracted benches with a start-up of 100 periods, and as much again for the faults

@@ -543,3 +543,95 @@ named in the report.
      - ``worst`` is gone. The other two are left: the ngspice jobs dominate the run's time,
        and six digits resolve the spread to 0.0005%.
      - ``tests/test_cace.py``
+
+Review of the primitives and the converter
+------------------------------------------
+
+The move of the primitives onto their own parameters and the first drawing of sc2to1 went
+to one reviewer who had no part in them, with the issue's text, the plan's sections 7.0 and
+7.3, findings NR1 to NR10 and the locked specification of the converter. The reviewer built
+the converter and its variants in a folder of its own, ran drc and lvs on them with
+``signoff``, and simulated the extracted converter with a bench of its own (ideal clocks,
+the specification's load, a 100 ohm load switch). That bench is review-only; the
+converter's own benches come with the next issue. The figures after the fixes below are
+that bench's on the extracted netlist of the fixed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **R1.** Efficiency failed on the extracted converter: 54.0 to 55.9% over the five
+       corners against the 55% row, 74.7 to 77.4% at schematic level. The four driven clock
+       nets cost about 11 points, because their met3 tracks run the whole row 0.7 um apart
+       and PHxB lay next to PHxD, which swings the other way on the same edge; Cfly's plate
+       capacitance to the substrate cost 4.6 points.
+     - Blocks a row
+     - The tracks are reordered PH1B, PH2B, PH1D, PH2D (+1.5 points), the switches halved and
+       the second inverter made smaller (together +6): 61.6 to 62.9% at the five corners,
+       droop at most 18.2 mV at ss_cold.
+     - ``test_no_driven_track_beside_its_complement``; the efficiency row of the next issue
+   * - **R2.** Magic counts the p-well to deep n-well junction at about 0.75 fF a hole, the
+       kit's diode model at 5.2 fF; the difference costs about 0.5 point of efficiency. The
+       kit's ``diode_pw2dn`` subcircuit gives false DC currents in ngspice.
+     - Degrades a margin
+     - None in the layout. The 6 points of margin hold it; a bench that adds the junction
+       must use a capacitor, not that subcircuit.
+     - The efficiency row of the next issue
+   * - **R3.** Ripple depends on the bench's load switch and on the extraction: 15.0 mV with
+       "c", 32.1 mV with "rc" at a 100 ohm switch, 12.6 mV with "rc" at 1 kohm (tt). The
+       configuration's reason for "c" named only the switches' resistance.
+     - Degrades a margin
+     - The reason in ``signoff/sc2to1.toml`` names what each row reads and the ripple's
+       sensitivity; the load bench must state its switch's resistance.
+     - The ripple row of the next issue
+   * - **R4.** scdac8's 4 x 8 core trips over the primitives: the router takes a square core
+       only, and the slice's VSS mesh was drawn to the grid's height on the x axis, which on a
+       wider grid would cover top plates and short TOP to VSS.
+     - Process only
+     - The mesh takes the grid's width and height (scdac9 unchanged by digest). The router
+       stays square until scdac8's issue, which must generalise it; it refuses a rectangle
+       with a message today.
+     - ``tests/test_digest.py``; ``test_router`` of scdac8's issue
+   * - **R5.** The description accepts a capacitor that does not fill its last column, and
+       check-layout's units line fails a grid with an empty position; such a column keeps
+       its full met3 plate (about 7 fF of swinging capacitance an empty window).
+     - Process only
+     - None now. The default design fills its columns; the partial column exists for the
+       fault of Cfly with 3 units, which is judged on droop alone.
+     - ``test_a_partial_column_is_left_empty_at_its_top``
+   * - **R6.** ``make test OUT=D`` built sc2to1's views into D and judged stale ones;
+       ``make test DESIGN=designs/sc2to1.py`` ran CACE on a converter; a failing
+       ``rimtile kind`` skipped the datasheet silently.
+     - Process only
+     - ``test-sc2to1`` passes its own NAME and OUT, ``make test`` refuses a converter before
+       building, and the Makefile stops when ``rimtile kind`` fails.
+     - ``make -n`` runs of this change; the ``.ci/run`` named in the README
+   * - **R7.** ``Converter.from_dict`` raised TypeError or KeyError without the field's name.
+     - Process only
+     - It builds field by field and names a missing, unknown or malformed field.
+     - ``test_from_dict_names_the_bad_field``
+   * - **R8.** S2's body is on CB, which is its higher terminal while it conducts (8 to 21 mV
+       in steady state, 0.17 to 0.20 V during start-up); CB dips to -0.25 V at start-up.
+     - Degrades a margin
+     - None: every junction stays under diode turn-on and CB is coupled only through
+       capacitors. The start-up bench should print max V(CB) - V(VMID) and min V(CB).
+     - The startup row of the next issue
+   * - **R9.** Two transmission gates and two drivers (the DAC's switch row and the
+       converter's), rule values copied into several modules, and tgate's "rails" mode and
+       the n+ guard ring drawn by no Magic or drc test.
+     - Process only
+     - The DAC's switch row is byte-identical by digest, so it keeps its own drawing. The n+
+       ring now passes Magic's full rules in a test. tgate's "rails" mode drawn alone breaks
+       nwell.4, LU.2 and LU.3 in Magic, because its taps are the block's; no block uses it
+       yet, and the first that does must draw them.
+     - ``test_n_guard_ring_is_clean_in_magic``
+   * - **R10.** The README quoted a probe's efficiency that no run in the project made and
+       that was wrong for the extracted block.
+     - Process only
+     - The README names the review bench and its netlist, and says these are not sign-off
+       figures.
+     - README section *The mid-rail converter sc2to1*

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, needs
 from rimtile import tech
 from rimtile.magic.tcl import Cell, Rect
 from rimtile.primitives import guard_ring
@@ -72,3 +72,46 @@ def test_guard_ring_refuses_an_unknown_tap_and_a_narrow_ring():
         guard_ring.draw(Cell("x"), Rect(0, 0, 1000, 1000), 800, 500, tap="x")
     with pytest.raises(ValueError, match="cannot be drawn"):
         guard_ring.draw(Cell("x"), Rect(0, 0, 1000, 1000), tech.TAP_RING_MIN_W - 5, 500)
+
+
+DRC_TCL = """load {top}
+select top cell
+flatten {top}_flat
+load {top}_flat
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+puts "DRCCOUNT [drc list count total]"
+puts "RIMTILE-DONE drc"
+quit -noprompt
+"""
+
+
+def magic_drc(cell, folder) -> int:
+    """Errors of Magic's full rules on the flattened cell."""
+    import re
+    from rimtile.magic import tcl
+    tcl.build(cell, folder)
+    script = folder / "drc.tcl"
+    script.write_text(DRC_TCL.format(top=cell.name))
+    out = tcl.run(script, folder, [])
+    found = re.search(r"DRCCOUNT (\d+)", out)
+    assert found, out[-2000:]
+    return int(found.group(1))
+
+
+@needs("magic")
+def test_n_guard_ring_is_clean_in_magic(tmp_path):
+    cell = Cell("nring")
+    guard_ring.draw(cell, Rect(0, 0, 20000, 10000), 800, 500, tap="n")
+    assert magic_drc(cell, tmp_path) == 0
+
+
+@needs("magic")
+def test_p_guard_ring_with_a_gap_is_caught_by_magic(tmp_path):
+    cell = Cell("pring")
+    guard_ring.draw(cell, Rect(0, 0, 20000, 10000), 800, 500)
+    cell.paint("m1", Rect(-800, 10900, -700, 10950))         # 0.1 um of met1, under met1.1
+    assert magic_drc(cell, tmp_path) > 0

@@ -71,6 +71,22 @@ def test_from_dict_round_trip(converter):
     assert sc2to1.Converter.from_dict(sc2to1.as_dict(converter)) == converter
 
 
+@pytest.mark.parametrize("change, field", [
+    (lambda d: d.update(colour="red"), "colour"),
+    (lambda d: d["s2"].pop("n"), "s2.n"),
+    (lambda d: d.update(s1=4.0), "s1"),
+    (lambda d: d["driver"].update(second_p=[1, 2]), "driver.second_p"),
+    (lambda d: d["s3"]["p"].update(fingers=0), "s3.p.fingers"),
+    (lambda d: d.pop("guard_ring"), "guard_ring"),
+])
+def test_from_dict_names_the_bad_field(converter, change, field):
+    data = sc2to1.as_dict(converter)
+    change(data)
+    with pytest.raises(DescriptionError) as e:
+        sc2to1.Converter.from_dict(data)
+    assert e.value.field == field
+
+
 def test_caps_circuit_units_and_plates(converter):
     c = sc2to1.caps_circuit(converter)
     assert [p for p, _ in c.ports] == ["CT", "CB", "VMID", "VSS"]
@@ -185,3 +201,13 @@ def test_converter_views_build(converter, tmp_path):
     assert {"sc2to1.mag", "sc2to1_caps.mag", "sc2to1_switch.mag", "sc2to1.spice", "sc2to1.lef"} <= names
     spice = (tmp_path / "sc2to1.spice").read_text()
     assert ".subckt sc2to1 VDD VSS PH1 PH2 VMID" in spice
+
+
+def test_no_driven_track_beside_its_complement():
+    # PHxB and PHxD swing in opposite directions on one edge; as neighbours their coupling is
+    # charged from VDD every cycle (design review, finding R1)
+    from rimtile.blocks import sc2to1_switch
+    tracks = sc2to1_switch.TRACKS
+    assert sorted(tracks) == ["PH1B", "PH1D", "PH2B", "PH2D"]
+    for a, b in zip(tracks, tracks[1:]):
+        assert a[:3] != b[:3], (a, b)

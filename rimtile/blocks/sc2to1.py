@@ -126,17 +126,33 @@ class Converter:
 
     @classmethod
     def from_dict(cls, data) -> "Converter":
-        nested = {"s1": Mos, "s4": Mos, "guard_ring": GuardRing, "phases": Phases}
-        kwargs = dict(data)
-        for key, kind in nested.items():
-            if key in kwargs:
-                kwargs[key] = kind(**kwargs[key])
-        for key in ("s2", "s3"):
-            if key in kwargs:
-                kwargs[key] = TransmissionGate(Mos(**kwargs[key]["n"]), Mos(**kwargs[key]["p"]))
-        if "driver" in kwargs:
-            kwargs["driver"] = Inverters(**{k: Mos(**v) for k, v in kwargs["driver"].items()})
-        return cls(**kwargs)
+        """Build from plain data (a TOML or JSON table); a missing, unknown or malformed field
+        is an error that names it."""
+        return _build(cls, data, "")
+
+
+_NESTED = {("Converter", "s1"): Mos, ("Converter", "s4"): Mos, ("Converter", "s2"): TransmissionGate,
+           ("Converter", "s3"): TransmissionGate, ("Converter", "driver"): Inverters,
+           ("Converter", "guard_ring"): GuardRing, ("Converter", "phases"): Phases,
+           ("TransmissionGate", "n"): Mos, ("TransmissionGate", "p"): Mos}
+
+
+def _build(cls, data, prefix):
+    if not isinstance(data, dict):
+        raise DescriptionError(prefix.rstrip(".") or cls.__name__, f"must be a table, got {data!r}")
+    known = {f.name: f for f in fields(cls)}
+    unknown = sorted(set(data) - set(known))
+    if unknown:
+        raise DescriptionError(prefix + unknown[0], f"is not a field of {cls.__name__}")
+    kwargs = {}
+    for name, f in known.items():
+        if name not in data:
+            if f.default is dataclasses.MISSING:
+                raise DescriptionError(prefix + name, "is missing")
+            continue
+        sub = _NESTED.get((cls.__name__, name)) or (Mos if cls is Inverters else None)
+        kwargs[name] = _build(sub, data[name], prefix + name + ".") if sub else data[name]
+    return cls(**kwargs)
 
 
 def as_dict(c: Converter) -> dict:
@@ -275,16 +291,18 @@ def top_cell(c: Converter, caps: Cell, switch: Cell) -> Cell:
         return tech.mid(r.x0, r.x1), tech.mid(r.y0, r.y1)
 
     (xb, yb), (xv, yv), (xc, yc) = centre("CB"), centre("VMID"), centre("CT")
+    # a wire ends with its lower edge on its landing's, clear of the row's met3 tracks below
+    end = WIRE // 2 - STACK // 2
     _stack(cell, xb, yb, "m4")
-    _wire(cell, "m4", [(cb_x, via_y), (cb_x, top + 2000), (xb, top + 2000), (xb, yb)] if cb_x != xb
-          else [(cb_x, via_y), (xb, yb)])
+    _wire(cell, "m4", [(cb_x, via_y), (cb_x, top + 2000), (xb, top + 2000), (xb, yb + end)] if cb_x != xb
+          else [(cb_x, via_y), (xb, yb + end)])
     _stack(cell, xv, yv, "m4")
     y_v = top + 3000
-    _wire(cell, "m4", [(vmid_x, via_y), (vmid_x, y_v), (xv, y_v), (xv, yv)])
+    _wire(cell, "m4", [(vmid_x, via_y), (vmid_x, y_v), (xv, y_v), (xv, yv + end)])
     _stack(cell, xc, yc, "m3")
     fly = cap_array.plate(g, CFLY)
     tab_x, y_c = fly.x0 + 1500, top + 1500
-    _wire(cell, "m3", [(tab_x, via_y - 2500), (tab_x, y_c), (xc, y_c), (xc, yc)])
+    _wire(cell, "m3", [(tab_x, via_y - 2500), (tab_x, y_c), (xc, y_c), (xc, yc + end)])
 
     # VSS: the guard ring's bottom side down both ends of the row to its VSS rail
     ring = g.ring_out

@@ -16,7 +16,10 @@ PORTS = [("CT", "inout"), ("CB", "inout"), ("VMID", "inout"), ("PH1", "in"), ("P
          ("VDD", "inout"), ("VSS", "inout")]
 PHASES = ("PH1", "PH2")
 SWITCHES = ("s1", "s2", "s3", "s4")
-TRACKS = ("PH1B", "PH1D", "PH2B", "PH2D")
+# PHxB and PHxD swing in opposite directions on the same edge, so they are kept off
+# neighbouring tracks: their coupling, charged from VDD every cycle, cost about 1.5 points of
+# efficiency on the extracted converter when they were neighbours.
+TRACKS = ("PH1B", "PH2B", "PH1D", "PH2D")
 
 # Each transmission gate's nFET is in an isolated p-well on its lower terminal. Its deep n-well,
 # the n-well ring and the pFET in that ring are on its higher terminal, so each deep n-well has

@@ -25,15 +25,15 @@ def unit_cell(d: Description) -> Cell:
 def array_cell(d: Description, unit: Cell) -> Cell:
     g = ArrayGeometry(d.array_params())
     cell = Cell(f"{d.name}_array")
-    P, S = g.P, g.side
+    P, W, H = g.P, g.width, g.height
     cap_array.draw_units(cell, g, unit)
     cap_array.draw_top(cell, g, "TOP", port=1)
     d.router().draw_array(cell)
     guard_ring.draw(cell, g.ring_in, g.ring_w, tech.nm(d.guard_ring.contact_pitch))
     # VSS mesh to guard ring: met4 over the gap on the left and right, via stacks to met1
     ri, ro = g.ring_in, g.ring_out
-    for xa, xb in ((ro.x0, 0), (S, ro.x1)):
-        cell.paint("m4", Rect(xa, 0, xb, S))
+    for xa, xb in ((ro.x0, 0), (W, ro.x1)):
+        cell.paint("m4", Rect(xa, 0, xb, H))
         xc = tech.mid(ro.x0, ri.x0) if xa < 0 else tech.mid(ri.x1, ro.x1)
         for gr in range(g.g):
             yc = gr * P + P // 2

@@ -66,7 +66,7 @@ class ArrayGeometry(UnitGeometry):
         self.g = self.rows + 2 * self.dr
         self.width = (self.cols + 2 * self.dr) * self.P
         self.height = self.g * self.P
-        self.side = self.height
+        self.side = self.height         # the square core's side; a rectangle uses width and height
         self.ring_w = a.ring_width
         self.ring_in = Rect(-RING_GAP, -RING_GAP, self.width + RING_GAP, self.height + RING_GAP)
         self.ring_out = self.ring_in.grown(self.ring_w)

@@ -144,11 +144,11 @@ holds VMID (*Rimtile architecture*, section 7.3).
 |---|---|---|
 | Cfly | 10 MIM units of 1 pF (22.21 um), bottom plate (met3) on CT, top plate on CB | two columns of five |
 | Cout | 20 MIM units of 1 pF, top plate on VMID, bottom plate on VSS | four columns of five |
-| S1 | pFET, VDD to CT, on in PH1 | 4 um / 0.25 um, two fingers |
-| S2 | transmission gate, CB to VMID, on in PH1; nFET in an isolated p-well on CB, pFET and deep n-well on VMID | nFET 4 / 0.15, pFET 8 / 0.25, two fingers each |
+| S1 | pFET, VDD to CT, on in PH1 | 2 um / 0.25 um |
+| S2 | transmission gate, CB to VMID, on in PH1; nFET in an isolated p-well on CB, pFET and deep n-well on VMID | nFET 2 / 0.15, pFET 4 / 0.25 |
 | S3 | transmission gate, CT to VMID, on in PH2; nFET in an isolated p-well on VMID, pFET and deep n-well on CT | as S2 |
-| S4 | nFET, CB to VSS, on in PH2 | 2 um / 0.15 um |
-| drivers | two inverters a clock, PHx to PHxB to PHxD; pFET gates take PHxB, nFET gates PHxD of their switch's phase | 0.42 / 1.0 and 1.0 / 2.0 um, 0.25 um long |
+| S4 | nFET, CB to VSS, on in PH2 | 1 um / 0.15 um |
+| drivers | two inverters a clock, PHx to PHxB to PHxD; pFET gates take PHxB, nFET gates PHxD of their switch's phase | nFET / pFET 0.42 / 0.84 and 0.5 / 1.0 um, 0.25 um long |
 | guard ring | closed p+ tap ring on VSS around both capacitors | 0.8 um, contacts at 0.5 um |
 
 Both capacitors sit on one grid of 1 pF units at 23.69 um pitch inside one guard ring, with
@@ -156,10 +156,16 @@ no dummies: no ratio of theirs enters a row, so the DAC's matching invariants do
 them, and with a dummy ring the converter would miss its area row. The switch row is
 mirrored under the grid so that CB drops straight from Cfly's met5 bar, VMID comes on met4
 from Cout's bar and CT on met3 from a tab of Cfly's bottom plate. Every pFET is 0.25 um
-long. A schematic-level probe of these sizes read 49% efficiency at ff_hot with 0.15 um
-pFETs, because at ff and 125 C a 0.15 um pFET leaks about 115 nA per um of width, and 64%
-or more at every corner with 0.25 um (row at least 55%). That probe is not part of the
-project; the converter's own benches come with the next issue.
+long, because at ff and 125 C a 0.15 um pFET leaks about 115 nA per um of width (a
+schematic-level probe read 49% efficiency at ff_hot with 0.15 um pFETs). The switches are
+as small as droop allows, because what VDD charges every cycle (gates, the drivers' met3
+tracks, the plates' capacitance to the substrate) is most of the efficiency lost after
+extraction. On the extracted netlist (commit of this README's last sc2to1 figures), a
+review bench outside the project read efficiency 61.6 to 62.9%, droop 14.0 to 18.2 mV,
+ripple 9.4 to 18.5 mV with a 100 ohm load switch, offset 1.0 to 1.9 mV (VMID above VDD/2),
+quiescent current 0.40 to 0.49 uA and start-up 1.17 us at ss_cold, over the five corners;
+switches twice as wide read 54 to 56% efficiency. These figures are not the converter's
+sign-off, whose benches come with the next issue.
 
 `make DESIGN=designs/sc2to1.py` writes `build/sc2to1/sc2to1.png`, a picture of the layout
 (not committed):
@@ -170,7 +176,7 @@ project; the converter's own benches come with the next issue.
 |---|---|---|
 | `sc2to1` | the converter: the caps cell, the switch row under it, the routes of CB, VMID and CT, VSS straps from the ring to the row's rail; ports VDD, VSS, PH1, PH2, VMID | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF, extracted netlist `build/extracted/sc2to1.spice`, PNG |
 | `sc2to1_caps` | Cfly and Cout on a 5 x 6 grid in one guard ring (ports CT, CB, VMID, VSS) | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
-| `sc2to1_switch` | S1 to S4 and the four inverters in one row, 32.3 um x 6.4 um | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
+| `sc2to1_switch` | S1 to S4 and the four inverters in one row, 30.9 um x 6.4 um | `.mag`, GDS, xschem `.sch`/`.sym`, SPICE, LEF |
 | `sc2to1_unit` | one 1 pF unit, inset met3 bottom plate, no shield | `.mag`, GDS |
 
 Sign-off (`signoff run signoff/sc2to1.toml`) passes lock, drc, lvs, pex and lef, and the
