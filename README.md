@@ -160,7 +160,7 @@ long, because at ff and 125 C a 0.15 um pFET leaks about 115 nA per um of width 
 schematic-level probe read 49% efficiency at ff_hot with 0.15 um pFETs). The switches are
 as small as droop allows, because what VDD charges every cycle (gates, the drivers' met3
 tracks, the plates' capacitance to the substrate) is most of the efficiency lost after
-extraction. On the extracted netlist (commit of this README's last sc2to1 figures), a
+extraction. On the extracted netlist of commit ff334ea, a
 review bench outside the project read efficiency 61.6 to 62.9%, droop 14.0 to 18.2 mV,
 ripple 9.4 to 18.5 mV with a 100 ohm load switch, offset 1.0 to 1.9 mV (VMID above VDD/2),
 quiescent current 0.40 to 0.49 uA and start-up 1.17 us at ss_cold, over the five corners;
@@ -362,7 +362,7 @@ Each figure names the run that made it.
 
 | figure | value | run |
 |---|---|---|
-| `sc2to1` area (row `area`, at most 25,000 um2) | 19,763 um2; drc, lvs, pex and lef PASS, SIGNOFF OPEN on the rows that need benches | `signoff run signoff/sc2to1.toml`, 10.4 s, commit 09177f9 |
+| `sc2to1` area (row `area`, at most 25,000 um2) | 19,763 um2; drc, lvs, pex and lef PASS, SIGNOFF OPEN on the rows that need benches | `signoff run signoff/sc2to1.toml`, commit ff334ea (the same figure at 09177f9) |
 | `sc2to1` on `rimtile check-layout` | units PASS (30 capm shapes of 22.21 um on a 5 x 6 grid at 23.69 um), guard ring PASS (0.500 um largest contact gap at the 0.500 um pitch), labels PASS, the three matching lines N/A | same commit |
 | scdac9's generated Magic Tcl, schematics and SPICE after the primitives' move | 13 files byte-identical to commit e5e1fe4 (the SPICE with its build folder replaced) | `tests/test_digest.py` |
 | `scdac9` area (row `area`, at most 15,000 um2) | 6172.3 um2 (71.875 um x 85.875 um) | `signoff run signoff/scdac9.toml` in the timed `.ci/run` below, figure `scdac9.area_um2` |
