@@ -19,7 +19,7 @@ from typing import Any, Mapping
 
 from . import tech
 from .primitives.cap_array import ArrayGeometry, CapArray
-from .primitives.params import DescriptionError, Driver, GuardRing, Mos, TransmissionGate, number, on_grid
+from .primitives.params import DescriptionError, Driver, GuardRing, Mos, TransmissionGate, from_table, number, on_grid
 from .primitives.router import RouteError, Router, Row, RowError
 from .primitives.switch_row import SwitchGeometry
 from .primitives.unit_cap import UnitCap, nominal_ff, side_for
@@ -271,7 +271,7 @@ class Description:
     @classmethod
     def from_dict(cls, data: Mapping[str, Any]) -> "Description":
         """Build from plain data (a TOML or JSON table); missing and unknown fields are errors."""
-        return _build(cls, data, "")
+        return from_table(cls, data, "", _NESTED, _placement)
 
 
 _NESTED = {
@@ -289,27 +289,10 @@ _NESTED = {
 }
 
 
-def _build(cls, data, prefix):
-    if not isinstance(data, Mapping):
-        raise DescriptionError(prefix.rstrip(".") or cls.__name__, f"must be a table, got {data!r}")
-    known = {f.name: f for f in fields(cls)}
-    unknown = sorted(set(data) - set(known))
-    if unknown:
-        raise DescriptionError(prefix + unknown[0], "is not a field of " + cls.__name__)
-    kwargs = {}
-    for name, f in known.items():
-        if name not in data:
-            if f.default is dataclasses.MISSING and f.default_factory is dataclasses.MISSING:
-                raise DescriptionError(prefix + name, "is missing")
-            continue
-        value = data[name]
-        sub = _NESTED.get((cls.__name__, name))
-        if sub is not None:
-            value = _build(sub, value, prefix + name + ".")
-        elif name == "placement" and isinstance(value, list):
-            value = tuple(tuple(r) if isinstance(r, list) else r for r in value)
-        kwargs[name] = value
-    return cls(**kwargs)
+def _placement(name: str, value):
+    if name == "placement" and isinstance(value, list):
+        return tuple(tuple(r) if isinstance(r, list) else r for r in value)
+    return value
 
 
 def as_dict(desc) -> dict:

@@ -21,7 +21,7 @@ from ..circuit import Circuit, Device, _fmt
 from ..magic.tcl import Cell, Rect
 from ..primitives import cap_array, guard_ring, unit_cap
 from ..primitives.cap_array import EMPTY, ArrayGeometry, CapArray
-from ..primitives.params import DescriptionError, GuardRing, Mos, TransmissionGate, number, on_grid
+from ..primitives.params import DescriptionError, GuardRing, Mos, TransmissionGate, from_table, number, on_grid
 from ..primitives.unit_cap import UnitCap, side_for
 from . import sc2to1_switch
 
@@ -128,31 +128,14 @@ class Converter:
     def from_dict(cls, data) -> "Converter":
         """Build from plain data (a TOML or JSON table); a missing, unknown or malformed field
         is an error that names it."""
-        return _build(cls, data, "")
+        return from_table(cls, data, "", _NESTED)
 
 
 _NESTED = {("Converter", "s1"): Mos, ("Converter", "s4"): Mos, ("Converter", "s2"): TransmissionGate,
            ("Converter", "s3"): TransmissionGate, ("Converter", "driver"): Inverters,
            ("Converter", "guard_ring"): GuardRing, ("Converter", "phases"): Phases,
-           ("TransmissionGate", "n"): Mos, ("TransmissionGate", "p"): Mos}
-
-
-def _build(cls, data, prefix):
-    if not isinstance(data, dict):
-        raise DescriptionError(prefix.rstrip(".") or cls.__name__, f"must be a table, got {data!r}")
-    known = {f.name: f for f in fields(cls)}
-    unknown = sorted(set(data) - set(known))
-    if unknown:
-        raise DescriptionError(prefix + unknown[0], f"is not a field of {cls.__name__}")
-    kwargs = {}
-    for name, f in known.items():
-        if name not in data:
-            if f.default is dataclasses.MISSING:
-                raise DescriptionError(prefix + name, "is missing")
-            continue
-        sub = _NESTED.get((cls.__name__, name)) or (Mos if cls is Inverters else None)
-        kwargs[name] = _build(sub, data[name], prefix + name + ".") if sub else data[name]
-    return cls(**kwargs)
+           ("TransmissionGate", "n"): Mos, ("TransmissionGate", "p"): Mos,
+           **{("Inverters", f.name): Mos for f in fields(Inverters)}}
 
 
 def as_dict(c: Converter) -> dict:

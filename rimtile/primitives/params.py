@@ -5,9 +5,10 @@ dotted name of the field, so that a block's description reports the field it hol
 """
 from __future__ import annotations
 
+import dataclasses
 import math
-from dataclasses import dataclass
-from typing import Any
+from dataclasses import dataclass, fields
+from typing import Any, Callable, Mapping
 
 from .. import tech
 
@@ -35,6 +36,30 @@ def on_grid(name: str, value_um: float, grid_nm: int = tech.GRID) -> None:
     nm = value_um * 1000.0
     if abs(nm - round(nm / grid_nm) * grid_nm) > 1e-6:
         raise DescriptionError(name, f"{value_um} um is off the kit's {grid_nm} nm grid")
+
+
+def from_table(cls, data: Any, prefix: str, nested: Mapping[tuple[str, str], type],
+               convert: Callable[[str, Any], Any] | None = None):
+    """A dataclass from plain data (a TOML or JSON table), tables within it by `nested`
+    (class name and field to class); a missing, unknown or malformed field is named."""
+    if not isinstance(data, Mapping):
+        raise DescriptionError(prefix.rstrip(".") or cls.__name__, f"must be a table, got {data!r}")
+    known = {f.name: f for f in fields(cls)}
+    unknown = sorted(set(data) - set(known))
+    if unknown:
+        raise DescriptionError(prefix + unknown[0], "is not a field of " + cls.__name__)
+    kwargs = {}
+    for name, f in known.items():
+        if name not in data:
+            if f.default is dataclasses.MISSING and f.default_factory is dataclasses.MISSING:
+                raise DescriptionError(prefix + name, "is missing")
+            continue
+        sub = nested.get((cls.__name__, name))
+        if sub is not None:
+            kwargs[name] = from_table(sub, data[name], prefix + name + ".", nested, convert)
+        else:
+            kwargs[name] = convert(name, data[name]) if convert else data[name]
+    return cls(**kwargs)
 
 
 @dataclass(frozen=True)
