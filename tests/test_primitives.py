@@ -110,7 +110,7 @@ def test_n_guard_ring_is_clean_in_magic(tmp_path):
 
 
 @needs("magic")
-def test_p_guard_ring_with_a_gap_is_caught_by_magic(tmp_path):
+def test_met1_sliver_beside_a_p_guard_ring_is_caught_by_magic(tmp_path):
     cell = Cell("pring")
     guard_ring.draw(cell, Rect(0, 0, 20000, 10000), 800, 500)
     cell.paint("m1", Rect(-800, 10900, -700, 10950))         # 0.1 um of met1, under met1.1
