@@ -48,7 +48,7 @@ CONFIG  := $(OUT)/$(NAME).toml
 endif
 LIMITS  := $(if $(wildcard signoff/$(NAME).limits.toml),signoff/$(NAME).limits.toml,$(OUT)/$(NAME).limits.toml)
 
-.PHONY: all views layout cace datasheet crossings check-layout check-tones test test-sc2to1 pytest signoff clean
+.PHONY: all views layout cace datasheet crossings check-layout check-tones inl-compare test test-sc2to1 pytest signoff clean
 
 # every view and the datasheet without CACE's run, which takes minutes (make datasheet); a
 # converter has no datasheet yet
@@ -81,16 +81,30 @@ layout: $(VENV)/.done
 	$(PY) -m rimtile build $(DESIGN) --out $(OUT) --views schematic,layout,lef
 
 # CACE's datasheet of the extracted slice: rimtile writes its description, templates and scripts,
-# and CACE runs the project's decks at every corner. --nofail lets a failed row still reach
-# CACE's documentation; the datasheet step below fails on a parameter that did not run.
+# and CACE runs the project's decks at every corner and sample (the argument narrows them).
+# --nofail lets a failed row still reach CACE's documentation; the datasheet step below fails on
+# a parameter that did not run.
 JOBS      ?= 2
 define run_cace
-	$(PY) -m rimtile cace $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --views $(OUT) --out $(OUT)/cace
+	$(PY) -m rimtile cace $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --views $(OUT) --out $(OUT)/cace $(1)
 	cd $(OUT)/cace && $(abspath $(VENV))/bin/cace $(NAME).yaml -s pex -j $(JOBS) --nofail --no-progress-bar --max-runs 1
 endef
 
+# make test gives CACE the typical corner and the first sample only, since the sign-off run has
+# just simulated every one of them with the same decks
+CACE_TEST ?= --corners tt --samples 1
+
 cace: views
-	$(run_cace)
+	$(call run_cace)
+
+# The inl bench composes every code from one-hot cycles; inl_full simulates every code at every
+# pointer. This holds the last sign-off run's inl runs to inl_full's at the runs named here.
+INL_FULL     := build/inl_full/$(NAME)
+INL_COMPARED := tt,ss_hot,tt_sample_1,tt_sample_2,tt_sample_3
+inl-compare: $(VENV)/.done
+	$(SIGNOFF) sim signoff/$(NAME)_study.toml inl_full -j $(JOBS) --out $(INL_FULL)
+	$(PY) -m rimtile inl-compare $(DESIGN) --limits $(LIMITS) --cut build/signoff/$(NAME)/spec/inl \
+		--full $(INL_FULL)/spec/inl_full --where $(INL_COMPARED)
 
 # the datasheet with CACE's figures beside those of the last sign-off run in build/signoff
 # (make test writes it again after its own run)
@@ -124,7 +138,10 @@ test: views
 	$(PY) -m pytest -q
 	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds --design $(DESIGN)
 	$(SIGNOFF) run $(CONFIG)
-	$(run_cace)
+ifneq ($(wildcard signoff/$(NAME)_study.toml),)
+	$(MAKE) --no-print-directory inl-compare
+endif
+	$(call run_cace,$(CACE_TEST))
 	$(PY) -m rimtile cace-compare $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --out $(OUT)/cace
 	$(PY) -m rimtile datasheet $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --cace $(OUT)/cace
 	$(MAKE) --no-print-directory test-sc2to1

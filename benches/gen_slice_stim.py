@@ -38,12 +38,21 @@ def sources(codes, hold: str | None = None, sel=None) -> list[str]:
     return out
 
 
-def inl_cycles():
-    """(code, pointer, selection) of every cycle: two warm-up cycles (codes 0 and 8 at
-    pointer 0), then every pointer p with every code k, elements p..p+k-1 (mod 9)."""
+def inl_full_cycles():
+    """(code, pointer) of every cycle of the full INL bench and its selection: two warm-up
+    cycles (codes 0 and 8 at pointer 0), then every pointer p with every code k, elements
+    p..p+k-1 (mod 9)."""
     cycles = [(0, 0), (8, 0)] + [(k, p) for p in range(UNITS) for k in range(LEVELS)]
     sel = [[(i - p) % UNITS < k for i in range(UNITS)] for k, p in cycles]
     return cycles, sel
+
+
+def inl_cycles():
+    """Codes and selection of the INL bench: the same two warm-up cycles, then one cycle with
+    no element selected and one with each element alone."""
+    sel = [[False] * UNITS, [i < 8 for i in range(UNITS)], [False] * UNITS]
+    sel += [[i == e for i in range(UNITS)] for e in range(UNITS)]
+    return [sum(s) for s in sel], sel
 
 
 def write(path: Path, title: str, codes, hold: str | None = None, params: dict | None = None, sel=None) -> None:
@@ -60,8 +69,11 @@ def main() -> None:
     out = Path(args.outdir)
     write(out / "settle_stim.sp", "settle: code 0, 0, then 8 with its PH2 held", SETTLE_CODES, SETTLE_HOLD,
           {"hold": SETTLE_HOLD, "step_cycle": len(SETTLE_CODES) - 1})
-    cycles, sel = inl_cycles()
-    write(out / "inl_stim.sp", "inl: two warm-up cycles, then codes 0..8 at each pointer 0..8",
+    codes, sel = inl_cycles()
+    write(out / "inl_stim.sp", "inl: two warm-up cycles, then no element and each element alone",
+          codes, params={"warmup": INL_WARMUP, "cycles": len(codes)}, sel=sel)
+    cycles, sel = inl_full_cycles()
+    write(out / "inl_full_stim.sp", "inl_full: two warm-up cycles, then codes 0..8 at each pointer 0..8",
           [k for k, _ in cycles], params={"warmup": INL_WARMUP, "cycles": len(cycles)}, sel=sel)
     write(out / "power_stim.sp", "power: code 8 through the DWA rotation", (8,) * (POWER_WARMUP + POWER_CYCLES),
           params={"warmup": POWER_WARMUP, "measured": POWER_CYCLES})

@@ -9,10 +9,12 @@
   check-layout GDS --design DESIGN.py                          the array's layout invariants
   check-tones                                                  the DWA tone cases of the reference paper
   loop [DESIGN.py] [--peak | --study | --budget | --extra-element]  the behavioural modulator (bench under signoff)
-  inl DESIGN.py [CHARGES]                                      endpoint INL from the inl bench's charges
+  inl DESIGN.py [CHARGES] [--full]                             endpoint INL from the inl (or inl_full) bench's charges
+  inl-compare DESIGN.py --limits F --cut D --full D --where W  the inl bench against inl_full, run by run
   veriloga DESIGN.py --netlist F [--out DIR]                   Verilog-A model with the extracted weights, and its OSDI
   datasheet DESIGN.py [--out D] [--limits F] [--config F] [--cace D]  the datasheet (last sign-off and CACE runs)
-  cace DESIGN.py --limits F --config F [--views D] [--out D]    CACE's datasheet description, templates and scripts
+  cace DESIGN.py --limits F --config F [--views D] [--out D] [--corners C] [--samples N]
+                                                               CACE's datasheet description, templates and scripts
   cace-compare DESIGN.py --limits F --config F [--out DIR]     CACE's last run against the last sign-off run
 """
 from __future__ import annotations
@@ -62,6 +64,13 @@ def main(argv=None) -> int:
     il = sub.add_parser("inl", help="endpoint INL from the inl bench's charges (its post)")
     il.add_argument("design")
     il.add_argument("charges", nargs="?", help="default $SIGNOFF_DIR/inl_charges.txt")
+    il.add_argument("--full", action="store_true", help="the charges of every code at every pointer (inl_full)")
+    ic = sub.add_parser("inl-compare", help="the inl bench's charges against the inl_full bench's, run by run")
+    ic.add_argument("design")
+    ic.add_argument("--limits", required=True, help="limits file whose inl row sets the tolerance (a tenth of it)")
+    ic.add_argument("--cut", required=True, metavar="DIR", help="the inl bench's run folders (signoff's spec/inl)")
+    ic.add_argument("--full", required=True, metavar="DIR", help="the inl_full bench's run folders")
+    ic.add_argument("--where", required=True, help="run folders to compare, with commas (tt,ss_hot,tt_sample_1)")
     va = sub.add_parser("veriloga", help="Verilog-A model with the extracted weights, compiled by OpenVAF")
     va.add_argument("design")
     va.add_argument("--netlist", required=True)
@@ -80,6 +89,8 @@ def main(argv=None) -> int:
         p.add_argument("--config", required=True)
     ca.add_argument("--out", default=None, help="folder (default VIEWS/cace)")
     ca.add_argument("--views", default=None, help="the design's built views (default build/NAME)")
+    ca.add_argument("--corners", default=None, help="only these corners, with commas between them (default all)")
+    ca.add_argument("--samples", type=int, default=None, help="at most this many mismatch samples (default all)")
     cc.add_argument("--out", default=None, help="CACE's folder (default build/NAME/cace)")
     cc.add_argument("--signoff", default=None, help="the sign-off run (default build/signoff/NAME)")
     args = ap.parse_args(argv)
@@ -133,12 +144,13 @@ def main(argv=None) -> int:
         from .datasheet import main as datasheet_main
         return datasheet_main(d, ".", args.out, args.limits, args.config, args.cace)
     if args.cmd == "cace":
-        from .cace import CaceError, write as cace_write
+        from .cace import CaceError, Selection, write as cace_write
         build = Path(args.views or f"build/{d.name}")
         out = Path(args.out or build / "cace")
         try:
             params = cace_write(d, design, Path("."), out, Path(args.limits), Path(args.config), build,
-                                Path(f"build/extracted/{d.name}.spice"))
+                                Path(f"build/extracted/{d.name}.spice"),
+                                selection=Selection.parse(args.corners, args.samples))
         except (CaceError, OSError) as e:
             print(f"rimtile: cace of {d.name}: {e}", file=sys.stderr)
             return 1
@@ -156,7 +168,10 @@ def main(argv=None) -> int:
         return va_main(d, args.netlist, args.out or f"build/{d.name}", f"build/{d.name}/veriloga")
     if args.cmd == "inl":
         from .inl import main as inl_main
-        return inl_main(d, args.charges)
+        return inl_main(d, args.charges, args.full)
+    if args.cmd == "inl-compare":
+        from .inl import main_compare
+        return main_compare(d, Path(args.limits), Path(args.cut), Path(args.full), args.where.split(","))
     if args.cmd == "loop" and args.extra_element:
         from .dsm.extra import main as extra_main
         return extra_main(d, args.netlist or f"build/extracted/{d.name}.spice", args.out or f"build/{d.name}/extra")

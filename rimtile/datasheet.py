@@ -473,6 +473,12 @@ def cace_lines(d: Description, root: Path, limits_path: Path, config_path: Path,
              f"with its summary and plot in `{_shown(doc / (d.name + '_pex.md'), root)}`. Its testbenches are the "
              f"project's decks, included by the templates that `rimtile cace` writes into "
              f"`{_shown(folder / 'templates', root)}`.", ""]
+    corners = sorted({c for runs in result.planned.values() for c, _ in runs if c})
+    samples = max((n for runs in result.planned.values() for _, n in runs), default=0)
+    lines += [f"The run covers the corners {', '.join(corners) or 'none'}"
+              + (f" and mismatch samples 1 to {samples}" if samples else "")
+              + ". `make datasheet` gives CACE every corner and sample of the specification, and `make test` "
+              "the typical corner and the first sample, which the sign-off run has simulated already.", ""]
     if result.comparisons and result.same_netlist:
         lines += ["Each figure beside the sign-off run's, with the tolerance `rimtile cace-compare` holds it to in "
                   "`make test`.", "",

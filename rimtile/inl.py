@@ -3,6 +3,9 @@
 Q(k, p) is the charge of code k at DWA pointer p. For each pointer the endpoint line runs
 through Q(0, p) and Q(levels - 1, p); the INL is the largest distance of any code from its
 pointer's line, in % of that pointer's full-scale step, worst over codes and pointers.
+
+The inl bench simulates a cycle with no element selected and one with each element alone,
+and Q(k, p) is composed from those; the inl_full bench simulates every code at every pointer.
 """
 from __future__ import annotations
 
@@ -56,6 +59,42 @@ def read_charges(path: Path, count: int) -> np.ndarray:
     return np.array([rows[i] for i in range(count)])
 
 
+def one_hot_table(charges, units: int, levels: int) -> np.ndarray:
+    """q[p, k] from the empty cycle's charge and each element's charge alone: the empty
+    cycle's charge plus the excess of every element p..p+k-1 (mod units)."""
+    charges = np.asarray(charges, float)
+    if charges.shape != (units + 1,):
+        raise InlError(f"expected {units + 1} charges (no element, then each alone), got {charges.shape}")
+    if levels > units + 1:
+        raise InlError(f"{levels} levels cannot be selected from {units} elements")
+    empty, excess = charges[0], charges[1:] - charges[0]
+    q = np.empty((units, levels))
+    for p in range(units):
+        for k in range(levels):
+            q[p, k] = empty + sum(excess[(p + j) % units] for j in range(k))
+    return q
+
+
+def charge_table(path: Path, units: int, levels: int, full: bool = False) -> np.ndarray:
+    """q[p, k] from the charges file of the inl bench, or of the inl_full bench with full."""
+    if full:
+        return read_charges(path, units * levels).reshape(units, levels)
+    return one_hot_table(read_charges(path, units + 1), units, levels)
+
+
+def code_error_pct(q: np.ndarray, reference: np.ndarray) -> float:
+    """Largest difference of any code's step from code 0, Q(k, p) - Q(0, p), between two
+    tables, in % of the reference's full-scale step at that pointer."""
+    q, reference = np.asarray(q, float), np.asarray(reference, float)
+    if q.shape != reference.shape:
+        raise InlError(f"tables of {q.shape} and {reference.shape} charges")
+    span = np.abs(reference[:, -1] - reference[:, 0])
+    if np.any(span == 0):
+        raise InlError("a pointer's full-scale step is zero")
+    steps = (q - q[:, :1]) - (reference - reference[:, :1])
+    return 100 * float(np.max(np.abs(steps) / span[:, None]))
+
+
 def endpoint_inl(q: np.ndarray) -> tuple[float, int, int]:
     """(INL in % of full scale, code, pointer) of the worst point; q[p, k]."""
     q = np.asarray(q, float)
@@ -72,8 +111,9 @@ def endpoint_inl(q: np.ndarray) -> tuple[float, int, int]:
     return 100 * float(error[p, code]), int(code), int(p)
 
 
-def main(d, path: str | None) -> int:
-    """The inl bench's post: reads $SIGNOFF_DIR/inl_charges.txt unless given a file."""
+def main(d, path: str | None, full: bool = False) -> int:
+    """The post of the inl bench (or of inl_full): reads $SIGNOFF_DIR/inl_charges.txt unless
+    given a file."""
     if path is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
@@ -82,7 +122,7 @@ def main(d, path: str | None) -> int:
         path = str(Path(folder) / "inl_charges.txt")
     pointers, codes = d.units, d.levels
     try:
-        q = read_charges(Path(path), pointers * codes).reshape(pointers, codes)
+        q = charge_table(Path(path), pointers, codes, full)
         inl, code, pointer = endpoint_inl(q)
     except InlError as e:
         print(f"inl: {e}", file=sys.stderr)
@@ -94,3 +134,46 @@ def main(d, path: str | None) -> int:
     print(f"q_fs_fc = {1e15 * float(np.mean(full)):.4f}")
     print(f"# full scale by pointer from {1e15 * full.min():.4f} to {1e15 * full.max():.4f} fC")
     return 0
+
+
+def inl_limit(limits: Path) -> float:
+    """The tightest maximum of the limits file's rows on inl.inl_pct_fs, in %."""
+    import tomllib
+    try:
+        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise InlError(f"cannot read the limits: {e}") from None
+    found = [float(r["max"]) for r in rows if r.get("figure") == "inl.inl_pct_fs" and "max" in r]
+    if not found:
+        raise InlError(f"{limits} has no row with a maximum on inl.inl_pct_fs")
+    return min(found)
+
+
+def compare_run(cut: Path, full: Path, units: int, levels: int) -> tuple[float, float, float]:
+    """(INL of the inl bench, INL of inl_full, largest code error between them), all in % of
+    full scale, from the charges of one run of each."""
+    q_cut = charge_table(Path(cut) / "inl_charges.txt", units, levels)
+    q_full = charge_table(Path(full) / "inl_charges.txt", units, levels, full=True)
+    return endpoint_inl(q_cut)[0], endpoint_inl(q_full)[0], code_error_pct(q_cut, q_full)
+
+
+def main_compare(d, limits: Path, cut: Path, full: Path, where: list[str]) -> int:
+    """Both figures of each run of the inl bench within a tenth of the INL limit of the
+    inl_full bench's: the INL itself and every code's step from code 0."""
+    where = [w for w in where if w]
+    try:
+        tolerance = inl_limit(limits) / 10
+        if not where:
+            raise InlError("no run folders to compare")
+        results = [(w, *compare_run(Path(cut) / w, Path(full) / w, d.units, d.levels)) for w in where]
+    except InlError as e:
+        print(f"inl-compare: {e}", file=sys.stderr)
+        return 1
+    bad = 0
+    for w, inl_cut, inl_full, code_error in results:
+        ok = abs(inl_cut - inl_full) <= tolerance and code_error <= tolerance
+        bad += not ok
+        print(f"{w:16s} inl {inl_cut:.5f} % against {inl_full:.5f} % (inl_full), codes within {code_error:.5f} % "
+              f"of full scale: {'agree' if ok else 'DIFFER'}")
+    print(f"inl-compare: {len(results) - bad} of {len(results)} runs within {tolerance:g} % of full scale")
+    return 1 if bad else 0

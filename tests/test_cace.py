@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from rimtile import cace
 from rimtile.description import load_design
@@ -212,14 +213,32 @@ def test_zero_agrees_only_with_zero():
     assert not cace.agree(-1.0, 1.0, 1.01)
 
 
-def copy_case(tmp_path) -> tuple[Path, Path]:
-    """The recorded run and sign-off table, with a short stand-in for the slice's netlist on both sides."""
+def copy_case(tmp_path, selection=cace.Selection()) -> tuple[Path, Path]:
+    """The recorded run and sign-off table, with a short stand-in for the slice's netlist on both
+    sides and the description `rimtile cace` writes for the selection."""
     out = tmp_path / "cace"
     shutil.copytree(FIXTURES / "cace", out)
     signoff = tmp_path / "signoff"
     shutil.copytree(FIXTURES / "signoff", signoff)
     put_slice(out, signoff)
+    put_description(out, selection)
     return out, signoff
+
+
+def put_description(out: Path, selection=cace.Selection()):
+    sheet = cace.datasheet(SCDAC9, scdac9_plan(), tomllib.loads(LIMITS.read_text()), "..", "netlist",
+                           selection=selection)
+    (out / "scdac9.yaml").write_text(yaml.safe_dump(sheet, sort_keys=False, allow_unicode=True))
+
+
+def narrow_run(out: Path, corner: str = "tt", seed: int = 1):
+    """The recorded run cut to what CACE makes at one corner and one sample."""
+    for csv_path in run_of(out).glob("parameters/*/simulation_summary.csv"):
+        lines = csv_path.read_text().splitlines()
+        header = lines[0].split(",")
+        column, wanted = ("seed", str(seed)) if "seed" in header else ("corner", corner)
+        kept = [line for line in lines[1:] if line.split(",")[header.index(column)] == wanted]
+        csv_path.write_text("\n".join([lines[0], *kept]) + "\n")
 
 
 def put_slice(out: Path, signoff: Path):
@@ -430,18 +449,74 @@ def charges_file(folder: Path, q: np.ndarray):
 
 
 def test_inl_script_reads_the_run_folder(tmp_path):
-    q = np.outer(np.ones(9), np.arange(9.0)) * 1e-13
-    q[3, 4] += 1e-16                               # 0.0125 % of the 0.8 pC full scale
-    charges_file(tmp_path, q)
+    alone = np.full(9, 1e-13)
+    alone[4] += 1e-16
+    charges_file(tmp_path, np.concatenate([[0.0], alone]))
     out = cace.post_inl(str(ROOT / "designs" / "scdac9.py"), {}, {"simpath": str(tmp_path)})
-    assert out["inl_pct_fs"][0] == pytest.approx(0.0125 * 0.01, rel=1e-6)
-    assert out["inl_in_percent"][0] == pytest.approx(0.0125, rel=1e-6)
+    # worst at pointer 4, code 1: 7/8 of the extra 0.1 fC off the line, over a full scale of 0.8001 pC
+    hand = 100 * 0.875e-16 / 8.001e-13
+    assert out["inl_pct_fs"][0] == pytest.approx(hand * 0.01, rel=1e-6)
+    assert out["inl_in_percent"][0] == pytest.approx(hand, rel=1e-6)
     with pytest.raises(cace.CaceError, match="folder"):
         cace.post_inl(str(ROOT / "designs" / "scdac9.py"), {}, {})
 
 
 def test_inl_script_refuses_an_index_vector(tmp_path):
     """An aborted transient leaves 0, 1, 2 ... in the file, a perfectly linear table."""
-    charges_file(tmp_path, np.arange(81.0))
+    charges_file(tmp_path, np.arange(10.0))
     with pytest.raises(cace.CaceError, match="under 1 nC"):
         cace.post_inl(str(ROOT / "designs" / "scdac9.py"), {}, {"simpath": str(tmp_path)})
+
+
+# the corners and samples CACE is given
+
+def test_a_selection_narrows_the_description():
+    sheet = cace.datasheet(SCDAC9, scdac9_plan(), tomllib.loads(LIMITS.read_text()), "..", "netlist",
+                           selection=cace.Selection.parse("tt", 1))
+    corner = sheet["default_conditions"]["corner"]
+    assert corner["enumerate"] == ["tt"] and "ss_hot" not in corner["description"]
+    assert sheet["parameters"]["inl_mismatch"]["conditions"]["seed"]["enumerate"] == [1]
+
+
+def test_every_corner_and_sample_without_a_selection():
+    sheet = sheet_of(scdac9_plan())
+    assert sheet["default_conditions"]["corner"]["enumerate"] == ["tt", "ss_hot", "ff_cold"]
+    assert sheet["parameters"]["inl_mismatch"]["conditions"]["seed"]["enumerate"] == list(range(1, 31))
+
+
+@pytest.mark.parametrize("corners, samples, match", [("tt,cold", 1, "cold are not in the limits"),
+                                                     ("tt", 0, "at least one sample")])
+def test_a_selection_outside_the_specification_is_refused(corners, samples, match):
+    with pytest.raises(cace.CaceError, match=match):
+        cace.Selection.parse(corners, samples).corners_of(tomllib.loads(LIMITS.read_text()))
+
+
+def test_a_narrowed_run_is_held_to_the_signoff_where_it_ran(tmp_path):
+    out, signoff = copy_case(tmp_path, cace.Selection.parse("tt", 1))
+    narrow_run(out)
+    r = result(out, signoff)
+    assert r.comparisons and all(c.agrees for c in r.comparisons)
+    assert {c.corner for c in r.comparisons} == {"tt", ""}
+    assert {c.sample for c in r.comparisons} == {0, 1}
+    worst = next(c for c in r.comparisons if c.figure.startswith("worst of"))
+    assert worst.figure == "worst of 1 and 1 samples" and worst.signoff == pytest.approx(0.01583, rel=1e-3)
+
+
+def test_a_run_the_narrowed_description_asked_for_and_cace_lacks_fails(tmp_path):
+    out, signoff = copy_case(tmp_path, cace.Selection.parse("tt", 1))
+    narrow_run(out)
+    csv_path = run_of(out) / "parameters" / "power" / "simulation_summary.csv"
+    csv_path.write_text(csv_path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(cace.CaceError, match="is empty"):
+        result(out, signoff)
+    out, signoff = copy_case(tmp_path / "b", cace.Selection.parse("tt", 1))
+    narrow_run(out, corner="ss_hot", seed=2)
+    bad = {(c.row, c.corner, c.sample) for c in result(out, signoff).comparisons if c.cace is None}
+    assert ("current", "tt", 0) in bad and ("inl_mismatch", "tt", 1) in bad
+
+
+def test_a_description_that_cannot_be_read_fails(tmp_path):
+    out, signoff = copy_case(tmp_path)
+    (out / "scdac9.yaml").unlink()
+    with pytest.raises(cace.CaceError, match="corners CACE was given"):
+        result(out, signoff)

@@ -282,8 +282,9 @@ def cace_tree(tmp_path) -> Path:
     shutil.copytree(fixtures / "cace", root / "build" / "scdac9" / "cace")
     shutil.copytree(fixtures / "signoff", root / "build" / "signoff" / "scdac9")
     (root / "benches").symlink_to(ROOT / "benches")
-    from test_cace import put_slice
+    from test_cace import put_description, put_slice
     put_slice(root / "build" / "scdac9" / "cace", root / "build" / "signoff" / "scdac9")
+    put_description(root / "build" / "scdac9" / "cace")
     return root
 
 
@@ -296,6 +297,7 @@ def test_cace_section_puts_each_figure_beside_the_signoff_one(tmp_path):
     assert "RUN_2026-12-23_06-19-15" in text
     assert "| `current` | i_total_ua | ss_hot | 10.91 | 10.91 | uA | 1 % | yes |" in lines
     assert "Mismatch samples compared one by one: 30 of 30 agree." in lines
+    assert any(l.startswith("The run covers the corners ff_cold, ss_hot, tt and mismatch samples 1 to 30.") for l in lines)
     assert any(l.startswith("| `input_common_mode` | its deck instantiates scdac9_array") and "25.38 mV" in l
                for l in lines)
 

@@ -29,14 +29,14 @@ def write(path: Path, q, rows=None) -> Path:
     return path
 
 
-def run(path):
-    out = subprocess.run([sys.executable, "-m", "rimtile", "inl", "designs/scdac9.py", str(path)],
+def run(path, *options):
+    out = subprocess.run([sys.executable, "-m", "rimtile", "inl", "designs/scdac9.py", str(path), *options],
                          capture_output=True, text=True, cwd=ROOT)
     return out, {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", out.stdout, re.M)}
 
 
 def test_known_inl_and_where_it_sits(tmp_path):
-    out, fig = run(write(tmp_path / "q.txt", table({(3, 5): 0.02})))
+    out, fig = run(write(tmp_path / "q.txt", table({(3, 5): 0.02})), "--full")
     assert out.returncode == 0, out.stderr
     assert fig["inl_pct_fs"] == pytest.approx(0.02, abs=1e-9)
     assert (fig["inl_code"], fig["inl_pointer"]) == (5, 3)
@@ -66,7 +66,7 @@ def test_endpoints_carry_no_error_and_offsets_cancel():
 def test_missing_charge_fails(tmp_path):
     q = table({})
     rows = [f"{i}\t{v:.12e}\t" for i, v in enumerate(q.ravel()) if i != 40]
-    out, fig = run(write(tmp_path / "q.txt", q, rows))
+    out, fig = run(write(tmp_path / "q.txt", q, rows), "--full")
     assert out.returncode != 0 and "80 charges, not 81" in out.stderr and not fig
 
 
@@ -74,10 +74,10 @@ def test_non_numeric_charge_fails(tmp_path):
     q = table({})
     rows = [f"{i}\t{v:.12e}\t" for i, v in enumerate(q.ravel())]
     rows[7] = "7\tnan\t"
-    out, _ = run(write(tmp_path / "a.txt", q, rows))
+    out, _ = run(write(tmp_path / "a.txt", q, rows), "--full")
     assert out.returncode != 0 and "not finite" in out.stderr
     rows[7] = "7\t1.2e-1x\t"
-    out, _ = run(write(tmp_path / "b.txt", q, rows))
+    out, _ = run(write(tmp_path / "b.txt", q, rows), "--full")
     assert out.returncode != 0 and "not a number" in out.stderr
 
 
@@ -91,3 +91,126 @@ def test_zero_full_scale_fails():
     q[2, -1] = q[2, 0]
     with pytest.raises(inl.InlError):
         inl.endpoint_inl(q)
+
+
+# the inl bench's table from one-hot cycles, and its comparison with inl_full
+
+def test_one_hot_table_sums_each_selected_element():
+    """Hand figure: Q(k, p) = Q(no element) + the excess of elements p..p+k-1 (mod 9)."""
+    empty = 3e-15
+    alone = empty + STEP * (1 + 0.001 * np.arange(9))
+    q = inl.one_hot_table(np.concatenate([[empty], alone]), 9, 9)
+    assert q[0, 0] == q[5, 0] == empty
+    assert q[7, 3] == pytest.approx(empty + sum(alone[i] - empty for i in (7, 8, 0)), rel=1e-12)
+    assert q[1, 8] == pytest.approx(empty + sum(alone[i] - empty for i in range(1, 9)), rel=1e-12)
+
+
+def test_one_hot_table_of_equal_elements_is_linear():
+    q = inl.one_hot_table(np.concatenate([[2e-15], np.full(9, 2e-15 + STEP)]), 9, 9)
+    assert inl.endpoint_inl(q)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_hot_table_needs_one_charge_more_than_elements():
+    with pytest.raises(inl.InlError, match="expected 10 charges"):
+        inl.one_hot_table(np.zeros(9), 9, 9)
+
+
+def test_post_reads_the_inl_bench_and_the_full_bench(tmp_path):
+    alone = 2e-15 + np.full(9, STEP)
+    alone[4] += 0.0002 * 8 * STEP                # element 4 heavy by 0.02 % of full scale
+    out, fig = run(write(tmp_path / "cut.txt", np.concatenate([[2e-15], alone])))
+    assert out.returncode == 0, out.stderr
+    cut = fig["inl_pct_fs"]
+    full_table = inl.one_hot_table(np.concatenate([[2e-15], alone]), 9, 9)
+    out, fig = run(write(tmp_path / "full.txt", full_table), "--full")
+    assert out.returncode == 0, out.stderr
+    assert fig["inl_pct_fs"] == pytest.approx(cut, rel=1e-6)
+    assert 0.01 < cut < 0.02                    # a heavy element bends every code that holds it
+
+
+def test_post_refuses_the_full_bench_without_full(tmp_path):
+    out, fig = run(write(tmp_path / "q.txt", table({})))
+    assert out.returncode != 0 and "81 charges, not 10" in out.stderr and not fig
+
+
+@pytest.mark.parametrize("pct", [0.0049, 0.0051])
+@pytest.mark.parametrize("where", [(2, 7), (8, 1)])
+def test_code_error_either_side_of_a_tenth_of_the_limit(pct, where):
+    reference = table({})
+    moved = table({where: pct})
+    for a, b in ((moved, reference), (reference, moved)):
+        assert inl.code_error_pct(a, b) == pytest.approx(pct, rel=1e-6)
+
+
+def test_code_error_ignores_an_offset_of_the_whole_pointer():
+    q = table({}) + 5e-16
+    assert inl.code_error_pct(q, table({})) == pytest.approx(0.0, abs=1e-9)
+
+
+def run_folders(tmp_path, cut_charges, full_table, where=("tt", "ss_hot")):
+    cut, full = tmp_path / "cut", tmp_path / "full"
+    for w in where:
+        (cut / w).mkdir(parents=True)
+        (full / w).mkdir(parents=True)
+        write(cut / w / "inl_charges.txt", cut_charges)
+        write(full / w / "inl_charges.txt", full_table)
+    return cut, full
+
+
+def compare(cut, full, where="tt,ss_hot", limits=ROOT / "signoff" / "scdac9.limits.toml"):
+    return subprocess.run([sys.executable, "-m", "rimtile", "inl-compare", "designs/scdac9.py", "--limits", str(limits),
+                           "--cut", str(cut), "--full", str(full), "--where", where],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def one_hot_of(q_full: np.ndarray) -> np.ndarray:
+    """The one-hot charges whose table equals q_full's pointer-0 codes 0 and 1 and its diagonal."""
+    return np.concatenate([[q_full[0, 0]], [q_full[p, 1] for p in range(9)]])
+
+
+@pytest.mark.parametrize("pct, code", [(0.0049, 0), (0.0051, 1)])
+def test_compare_just_inside_and_just_past_a_tenth_of_the_limit(tmp_path, pct, code):
+    full = table({(5, 6): pct})
+    cut, folder = run_folders(tmp_path, one_hot_of(table({})), full)
+    out = compare(cut, folder)
+    assert out.returncode == code, out.stdout + out.stderr
+    assert ("DIFFER" in out.stdout) is bool(code)
+
+
+def test_compare_fails_on_a_missing_run(tmp_path):
+    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    out = compare(cut, full, "tt,ss_hot,tt_sample_1")
+    assert out.returncode == 1 and "tt_sample_1" in out.stderr and "cannot read" in out.stderr
+
+
+def test_compare_fails_on_a_garbled_charge(tmp_path):
+    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    path = full / "ss_hot" / "inl_charges.txt"
+    path.write_text(path.read_text().replace("\n40\t", "\n40\tx", 1))
+    out = compare(cut, full)
+    assert out.returncode == 1 and "ss_hot" in out.stderr
+
+
+def test_compare_fails_without_runs_or_without_the_limit(tmp_path):
+    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    out = compare(cut, full, ",")
+    assert out.returncode == 1 and "no run folders" in out.stderr
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "analog"\n[[spec]]\nname = "area"\nfigure = "scdac9.area_um2"\nmax = 1\n')
+    out = compare(cut, full, limits=limits)
+    assert out.returncode == 1 and "no row with a maximum on inl.inl_pct_fs" in out.stderr
+
+
+def test_committed_stimulus_is_the_generator_output(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "benches" / "gen_slice_stim.py"), "-o", str(tmp_path)], check=True)
+    for name in ("inl_stim.sp", "inl_full_stim.sp", "settle_stim.sp", "power_stim.sp"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+@pytest.mark.parametrize("bad", ["tt", "ss_hot"])
+def test_compare_names_the_run_that_differs(tmp_path, bad):
+    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    write(full / bad / "inl_charges.txt", table({(3, 3): 0.006}))
+    out = compare(cut, full)
+    assert out.returncode == 1
+    assert [line.split()[0] for line in out.stdout.splitlines() if "DIFFER" in line] == [bad]

@@ -26,15 +26,15 @@ def design():
 
 
 def inl_deck(folder: Path, device: list[str], head: list[str], cycles=None) -> Path:
-    """The inl bench with another DUT (and, if given, other cycles)."""
-    body = (ROOT / "benches" / "inl.sp").read_text()
-    stim_file = ROOT / "benches" / "inl_stim.sp"
+    """The inl_full bench with another DUT (and, if given, other cycles)."""
+    body = (ROOT / "benches" / "inl_full.sp").read_text()
+    stim_file = ROOT / "benches" / "inl_full_stim.sp"
     if cycles is not None:
         stim_file = folder / "stim.sp"
         codes = [k for k, _ in cycles]
         sel = [[(i - p) % 9 < k for i in range(9)] for k, p in cycles]
         stim.write(stim_file, "test cycles", codes, params={"warmup": 2, "cycles": len(cycles)}, sel=sel)
-    body = body.replace("$ROOT/benches/inl_stim.sp", str(stim_file)).replace("$ROOT", str(ROOT))
+    body = body.replace("$ROOT/benches/inl_full_stim.sp", str(stim_file)).replace("$ROOT", str(ROOT))
     body = body.replace("xdut top vrefp vrefn d0 d1 d2 d3 d4 d5 d6 d7 d8 ph1 ph2 vdd 0 scdac9", "\n".join(device))
     title, rest = body.split("\n", 1)
     deck = folder / "deck.sp"
