@@ -14,9 +14,9 @@ Shares of the release
 ---------------------
 
 The next release adds three blocks to ``make test`` (*Rimtile architecture*, section 7),
-and the 60 minutes on 2 cores must hold all four. scdac9's share is what it takes now;
-the others are estimates from their benches until each block's issue times its own run
-on 2 cores against its share.
+and the 60 minutes on 2 cores must hold all four with 10 minutes to spare, so the shares
+add up to at most 50. scdac9's share is measured. The others are estimates until each
+block's issue times its own run on 2 cores against its share.
 
 .. list-table::
    :header-rows: 1
@@ -28,19 +28,20 @@ on 2 cores against its share.
      - Basis
    * - ``scdac9``
      - views, pytest (all blocks' tests), check-layout, ``signoff run`` with the 30 INL
-       samples, CACE's datasheet and its comparison
-     - 33
-     - measured: 1994 s in the timed 2-core ``.ci/run`` of commit 5036860 (CACE 15 min,
-       spec check 15.6 min, pytest 1.6 min)
+       samples, the INL comparison with ``inl_full``, CACE at tt and the first sample and
+       its comparison, the datasheet
+     - 10
+     - measured: 560 s of the 581 s timed 2-core ``.ci/run`` of commit 7b325f2 (the rest
+       is ``make test-sc2to1``): pytest 127 s, spec check 189 s, ``make inl-compare``
+       144 s, CACE 42 s
    * - ``sc2to1``
      - views, check-layout, drc, lvs, pex, lef and area now; then the ``dc``, ``load`` and
        ``startup`` benches at five corners (15 transients) and two faults of one row each
      - 6
-     - ``make test-sc2to1`` (views, check-layout, ``signoff run``) measured at 24.2 s under
-       ``taskset -c 0,1`` in a clean clone of commit 62771a8, 2026-12-23; the benches
-       estimated from a schematic-level probe of the converter, about 7 s a corner for a
-       steady-state run with its start set by ``.ic``, so about 3 CPU-minutes for the
-       extracted benches with a start-up of 100 periods, and as much again for the faults
+     - ``make test-sc2to1`` measured at 22 s in the same run; the benches estimated from a
+       schematic-level probe of the converter, about 7 s a corner for a steady-state run
+       with its start set by ``.ic``, so about 3 CPU-minutes for the extracted benches with
+       a start-up of 100 periods, and as much again for the faults
    * - ``dwa_logic``
      - synthesis, placement and routing of about 400 cells in the flow, and the block
        sign-off (function bench of 20,000 cycles, mutants, gate-level runs, timing at three
@@ -49,21 +50,96 @@ on 2 cores against its share.
      - estimate: a few minutes of the flow on a design of this size and about as long
        again for 50 mutant runs of the bench
    * - ``scdac8``
-     - views, check-layout and ``signoff run`` as for scdac9, without a second CACE run
-     - 17
-     - estimate: scdac9's spec check (15.6 min, two thirds of it the 30 INL samples) on a
-       slice of eight elements, plus views and faults
+     - views, check-layout, ``signoff run`` as for scdac9 with its two faults, the
+       datasheet and Verilog-A model; no second CACE run
+     - 7
+     - estimate from scdac9's measured runs scaled by the slice-cycle (below): spec check
+       160 s, its own ``inl_full`` comparison 100 s, views, cells and faults 60 s, tests
+       30 s, about 6 minutes
+   * - layout mutations
+     - the fixed list of layout mutation kinds that ``rimtile check-layout`` must catch,
+       on the slice and the converter
+     - 2
+     - estimate: a GDS edit and a 0.5 s layout check for each of about 17 kinds on two
+       blocks, with a margin for kinds that rebuild a cell in Magic (about 10 s each)
    * - all four
      - everything above
-     - 68
-     - over the 60 minutes by about 8
+     - 37
+     - 13 minutes under the 50
 
-The estimates put the release about 8 minutes over the budget. The largest single item is
-that CACE repeats the sign-off run's 30 INL samples (about 10 of its 15 minutes), and
-scdac8 would run 30 more. The overrun is the release's to close before scdac8 lands: the
-later issues time each block on 2 cores against the share above, and where the total
-does not fit, the remedy is found in how the runs are shared, never in a limit or a
-sample count that the specification sets.
+The last timed run before these changes took 1994 s (commit 5036860), of which CACE was
+15 minutes and the spec check 15.6. Three changes bring scdac9 from 33 to 10 minutes.
+The INL bench simulates 12 cycles in place of 83 (next section), which takes the spec
+check from 937 s to 189 s. On one core the 12-cycle deck takes 0.15 of the time of the
+83-cycle deck at tt (median ratio of three pairs by ``farm-bench --vs``, 7.3 s against
+48.1 s, pinned to one core of the 8-core development machine, 2026-12-23). CACE in ``make test`` runs the typical corner and the first
+mismatch sample (``rimtile cace --corners tt --samples 1``) and ``rimtile cace-compare``
+holds those runs to the sign-off's, while ``make datasheet`` still gives CACE every
+corner and all 30 samples. The 83-cycle bench survives as ``inl_full``, the INL's second
+simulation, at tt, ss_hot and three samples (144 s).
+
+scdac8's estimate scales scdac9's measured runs. Its elements cost 8/9 of a slice-cycle
+and its INL bench 11 cycles against 12 (two warm-up cycles, the empty cycle and eight
+one-hot ones). From the CPU time of scdac9's runs in the same configuration (cm 50 s,
+settle 43 s, power 15 s, inl 238 s for 33 runs, loop 20 s, 366 s in all) this gives
+309 CPU-seconds, 160 s on 2 cores. Its ``inl_full`` at 66 cycles would take about 100 s on
+2 cores for the same five runs.
+
+Where the time of the spec check went
+-------------------------------------
+
+The spec check of the timed CI runs grew from 811 s (commit b4e4367) to 978 s (e1816e6)
+and 937 s (5036860), and reached 1230 s at commit 7f6b237 on a machine whose other cores
+were busy. The project's work did not change over those commits, so the growth belongs to
+the machines the runs had.
+
+We checked this by building each of the four commits and running its spec check again on
+one machine, two commits at a time on two cores each (``signoff run signoff/scdac9.toml
+--only spec`` under ``taskset``, 2026-12-23). The four took 857, 884, 875 and 867 s, within
+3% of each other and in no order of the commits. At every commit the extracted slice is
+the same file (723 capacitors and 226 devices), the 48 decks that signoff writes for the
+check (three corners of six benches and the 30 INL samples) have the same digest once the
+clone's path is removed, and each bench makes the same number of runs. ngspice's own
+counters, which do not depend on the machine, are identical at tt for every commit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 14 22 14
+
+   * - Bench
+     - Accepted time points
+     - Rejected
+     - Transient iterations
+     - Equations
+   * - ``inl`` (83 cycles)
+     - 28061
+     - 6667
+     - 99334
+     - 914
+   * - ``power``
+     - 2633
+     - 0
+     - 8990
+     - 913
+   * - ``settle``
+     - 13056
+     - 326
+     - 29596
+     - 914
+   * - ``cm``
+     - 3916
+     - 112
+     - 13240
+     - 1827
+
+The 83-cycle INL bench carried about 1600 of the 1700 CPU-seconds, so the CI figures
+amount to 46, 56, 53 and 70 s for the same 99334 iterations of one INL run. One INL run
+took 46 s alone on a core here and 50 to 53 s with three copies beside it on the
+neighbouring cores, which shows that load elsewhere on a machine slows the same work,
+though by less than the 40% of the busiest CI run. The CI machines themselves were not
+measured again and their logs were not kept, so the cause is found by ruling out the
+project's work, not by reading those machines. With the 12-cycle INL bench the spec check
+took 189 s in the timed run of commit 7b325f2, so such a swing now costs about a minute.
 
 Benches
 -------
@@ -104,13 +180,18 @@ keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
      - 0.8
      - 0.4
    * - ``inl``
-     - 83 cycles
+     - 12 cycles: two warm-up cycles, no element, each element alone
      - 3 corners + 30 samples
-     - 0.64, measured (38 s at tt alone on one core with reltol 1e-3; the 33 runs took
-       3 min 42 s on 8 cores side by side, ``signoff sim signoff/scdac9.toml inl``,
-       2026-12-22)
-     - 21 (33 runs, 25 CPU-minutes on 8 cores side by side)
-     - 11 to 13
+     - 0.12, measured (6.9 s median of the 33 runs, two side by side on 2 cores, in the
+       ``signoff run`` of commit 7b325f2)
+     - 4.0 (238 CPU-seconds for the 33 runs)
+     - 2.0
+   * - ``inl_full`` (``make inl-compare``)
+     - 83 cycles: two warm-up cycles, every code at every pointer
+     - tt, ss_hot and 3 samples
+     - 0.75 to 0.87, measured (45 s alone on one core, 52 s with another run beside it)
+     - 3.9
+     - 2.4 (144 s in the timed ``.ci/run`` of commit 7b325f2)
    * - ``power``
      - 20 cycles
      - 3 corners
@@ -135,42 +216,92 @@ The other parts of ``make test``:
    * - Part
      - 2-core minutes
    * - venv, pip install and every view (``make``)
-     - 0.3, measured from a clean clone on 2 cores (15.8 s at commit 5f7b77a, 20.4 s at
-       debe39a)
+     - 0.6, measured in the timed 2-core ``.ci/run`` of commit 7b325f2 (27 s for the venv,
+       about 12 s for the views; 20.4 s in all at commit debe39a)
    * - pytest
-     - 1.6 (496 tests and one listed miss in 96.9 s, timed 2-core ``.ci/run`` of commit
-       5036860; 446 tests took 105.3 s at e1816e6; 266 tests took 46.2 s at commit b4e4367). The additions are Magic builds of
-       patched generators, the datasheet's ngspice runs and the loop at eight levels.
+     - 2.1 (608 tests and one listed miss in 126.5 s, timed 2-core ``.ci/run`` of commit
+       7b325f2; 496 tests took 96.9 s at 5036860). Most of it is Magic builds of patched
+       generators, the datasheet's ngspice runs and the loop at eight levels.
    * - signoff's spec check (weights, loop, cm, settle, power and inl at three corners, and
        inl's 30 samples)
-     - 15.6, measured in the timed 2-core ``.ci/run`` of commit 5036860 (937 s; 978 s at
-       commit e1816e6, whose whole ``.ci/run`` took 1142 s). The decks are unchanged since
-       commit b4e4367, where the same check took 811 s; the difference was not traced.
+     - 3.2, measured in the timed 2-core ``.ci/run`` of commit 7b325f2 (189 s; 937 s with
+       the 83-cycle INL bench at commit 5036860)
    * - drc, lvs, pex and lef of the cells
-     - 0.2 now (the slice and its two subcells, drc 7 s), measured in the timed
-       ``.ci/run`` of commit debe39a
+     - 0.2 (the slice and its two subcells, drc 7 s), same run
    * - ``make check-layout`` on the slice
      - under 0.1 (0.5 s on one core)
-   * - CACE's datasheet: its run of the weights, settle, inl and power decks at three
-       corners and the inl deck's 30 samples, its area, ``rimtile cace-compare`` and the
-       Python datasheet
-     - 15.1, measured (``make datasheet`` under ``taskset -c 0,1``, 2026-12-23, commit
-       a7800ac with the review's fixes in the working tree: 906 s, of which CACE 886 s;
-       874 s for the first version of the change), and 14 min 56 s for CACE inside the
-       timed 2-core ``.ci/run`` of commit 5036860 (1994 s in all). The 30 INL samples take
-       about two thirds of it. ``make`` alone does not run CACE.
+   * - ``make inl-compare``: ``inl_full`` at tt, ss_hot and three samples, and ``rimtile
+       inl-compare``
+     - 2.4, same run (144 s)
+   * - CACE in ``make test``: the weights, settle, inl and power decks at tt and the inl
+       deck's first sample, its area, ``rimtile cace-compare`` and the Python datasheet
+     - 0.8, same run (CACE 42 s). ``make datasheet`` runs CACE at every corner and on all
+       30 samples outside CI: 4.0 minutes with the 12-cycle INL deck (239 s under
+       ``taskset -c 0,1``, working tree on commit 7b325f2, every figure agreeing with the
+       sign-off run), 15.1 minutes with the 83-cycle deck (commit a7800ac).
    * - the five faults of the specification
-     - four measured: 41 s together on 8 cores (``signoff run signoff/scdac9.toml --only
-       faults``, 2026-12-22) and 9 s inside the timed 2-core ``.ci/run``; the switch-width
-       fault planned, about 3, most of it its three settle runs
+     - 0.2, four measured (12 s in the same run); the switch-width fault stops at its
+       build, because the kit has no model for its cut (pending row
+       ``scdac9:faults:switch_width_div10``)
 
-The projection above assumed about 1.2 s of simulation per slice-cycle, and the first
+The first projection assumed about 1.2 s of simulation per slice-cycle, and the first
 settle and power decks ran at 3 to 5 s a cycle. The cause was ngspice's default step cap:
 without an explicit one it limits every step to the deck's tstep (0.1 ns). With a 5 ns cap
-the power deck went from 61 s to 4.5 s and the INL deck takes about 0.46 s a cycle. The
-INL bench therefore runs the full 83 cycles in each of its 33 runs, and no shortened bench
-was needed (*Rimtile architecture*, section 6.4, allows one only when the budget asks for
-it). The timed CI run with every bench is in the README.
+the power deck went from 61 s to 4.5 s and the 83-cycle INL deck took about 0.46 s a
+cycle. That deck ran in each of the 33 INL runs until four blocks had to share the 60
+minutes, and then it became the second simulation of the 12-cycle bench (next section).
+The timed CI runs are in the README.
+
+The INL bench from one-hot cycles
+---------------------------------
+
+TOP sits on an ideal source at vcm, and every BOT net is driven through its switch at both
+instants the charge is read, so an element's charge depends on its own switches and not on
+which other elements are selected. Q(k, p) is then the charge of the cycle with no element
+selected plus the excess charge of each element p..p+k-1 (mod 9) when it is selected
+alone. The ``inl`` bench simulates exactly those ten cycles after the two warm-up cycles,
+and ``rimtile inl`` composes the 81 charges and takes the endpoint INL as before. The
+``inl_full`` bench simulates all 81 codes and pointers in 83 cycles, and ``rimtile
+inl-compare`` holds the two to a tenth of the INL limit (0.005% of full scale) in two
+ways: the INL figure itself, and every code's step from code 0, Q(k, p) - Q(0, p), in %
+of the pointer's full scale. Both decks share their measurement (``benches/inl_measure.sp``)
+and run in the kit's compatibility mode, as signoff and CACE run ngspice.
+
+``make test`` runs the comparison at tt, ss_hot and the first three mismatch samples,
+against the inl runs of the sign-off run just made. Outside CI the same comparison ran on
+every run the specification asks for at tt and at ss_hot (``rimtile inl-compare`` on the
+sign-off run of commit 7b325f2 and ``inl_full`` runs of the same netlist, 2026-12-23,
+ff_cold by ``signoff sim signoff/scdac9_study.toml inl_full --corner ff_cold``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 22
+
+   * - Runs
+     - INL, ``inl`` bench (%)
+     - INL, ``inl_full`` (%)
+     - Largest code difference (% of full scale)
+   * - tt
+     - 0.00164
+     - 0.00225
+     - 0.00148
+   * - ss_hot
+     - 0.00143
+     - 0.00338
+     - 0.00240
+   * - ff_cold
+     - 0.00190
+     - 0.00269
+     - 0.00155
+   * - 30 samples at tt
+     - 0.00539 to 0.02172
+     - 0.00536 to 0.02171
+     - 0.00235 at most (sample 12); INL apart by 0.00197 at most (sample 14)
+
+Every run lies within the tenth of the limit, but with only a factor of about 2 to spare
+on the codes. The bench reads the nominal INL lower than the full bench at all three corners (by
+0.0006 to 0.0020% of full scale), so the comparison rather than the cut figure sets how
+close to its limit the INL row may go.
 
 The timed ``.ci/run`` with the whole slice laid out (2026-12-22, commit debe39a, clean
 clone, empty HOME, pinned to 2 cores) took 64 s, and its figures are in the README.

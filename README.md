@@ -17,7 +17,7 @@ row; its benches are not built yet (section *The mid-rail converter sc2to1*).
 ## Two commands
 
     make         # sets up .venv on first use, builds every view of designs/scdac9.py into build/scdac9/
-    make test    # the tests (pytest), `signoff run signoff/scdac9.toml`, CACE's datasheet, then sc2to1's sign-off
+    make test    # the tests (pytest), `signoff run signoff/scdac9.toml`, the INL's second simulation, CACE at tt, then sc2to1's sign-off
 
 The converter has its own two commands:
 
@@ -26,7 +26,9 @@ The converter has its own two commands:
 
 `make layout` rebuilds only layouts, schematics and LEF, and `make check-layout` runs the
 project's own layout checks on the built slice. `make datasheet` runs CACE on the extracted
-slice (about 14 minutes on two cores) and writes both datasheets. `make crossings` runs every bench at the
+slice at every corner and on all 30 mismatch samples and writes both datasheets. `make
+inl-compare` runs the 83-cycle `inl_full` bench at tt, ss_hot and three samples and holds
+the last sign-off run's INL to it. `make crossings` runs every bench at the
 four crossings of the specification's ranges that the locked corners leave out
 (`signoff/scdac9_cross.toml`, report *Corner crossings of scdac9*); CI does not run it. `.ci/run` is what CI runs: it installs
 what the project uses, runs `make test` and prints `signoff/pending`.
@@ -327,9 +329,11 @@ each BOTi's capacitance outside its element, the switches' on-resistance at each
 (a DC operating point at tt, `benches/switch_ron.sp`) and the kT/C noise as a hand figure.
 It ends with the weights, a picture of the layout with a scale bar and its length, and the
 loop's spectrum at -45 dBFS. A design without a limits file still gets its datasheet
-(report *The datasheet*). `make test` runs CACE after the sign-off run and fails unless
-`rimtile cace-compare` finds every CACE figure of the sign-off's netlist within 1% of the
-sign-off's (the one-hot spread within 5%, the loop's figures within 2.5 dB). These views are built, never committed.
+(report *The datasheet*). `make test` runs CACE after the sign-off run at the typical
+corner and on the first mismatch sample only (`rimtile cace --corners tt --samples 1`),
+since the sign-off run has just simulated every corner and sample with the same decks, and
+fails unless `rimtile cace-compare` finds each figure of the runs CACE was given within 1%
+of the sign-off's (the one-hot spread within 5%, the loop's figures within 2.5 dB). These views are built, never committed.
 
 ## Benches
 
@@ -339,7 +343,8 @@ sign-off's (the one-hot spread within 5%, the loop's figures within 2.5 dB). The
 | `loop` (`python -m rimtile loop DESIGN`, `rimtile/dsm/`) | `sndr_db` with the extracted weights at -45 dBFS and fs/2048, `sndr_ideal_db` with an ideal DAC, `spur_dbfs` and `spur_seed`, the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch | `sndr`, `spur` (stretch) |
 | `settle` (`benches/settle.sp`) | `error_pct_fs`, the charge into an ideal virtual ground at 150 ns against its value at 5 us for a full-scale step (code 0, then 8 with that PH2 held 5 us), in % of the step; also the errors at 10 and 30 ns | `settling_error` |
 | `power` (`benches/power.sp`) | `i_total_ua`, the mean current from VDD plus the mean magnitudes from VREFP and VREFN over 18 cycles of code 8 through the DWA rotation, and each part | `current` |
-| `inl` (`benches/inl.sp`, post `python -m rimtile inl DESIGN`) | `inl_pct_fs`, the endpoint INL worst over the nine codes and nine DWA pointers, with `inl_code` and `inl_pointer` where it sits; the deck writes the 81 charges to `inl_charges.txt` | `inl`, `inl_mismatch` (30 fixed-seed samples at tt) |
+| `inl` (`benches/inl.sp`, post `python -m rimtile inl DESIGN`) | `inl_pct_fs`, the endpoint INL worst over the nine codes and nine DWA pointers, with `inl_code` and `inl_pointer` where it sits; the deck simulates a cycle with no element and one with each element alone and writes their ten charges to `inl_charges.txt`, from which the post composes all 81 | `inl`, `inl_mismatch` (30 fixed-seed samples at tt) |
+| `inl_full` (`benches/inl_full.sp`, `signoff/scdac9_study.toml`, post `python -m rimtile inl DESIGN --full`) | the same figure from every code at every pointer in one 83-cycle transient; `rimtile inl-compare` holds the `inl` runs to it within 0.005% of full scale, on the INL and on every code's step | the second simulation of `inl`, in `make test` at tt, ss_hot and three samples |
 | `cm` (`benches/cm_pair.sp`) | the input common mode of a P/N pair of slices on an ideal integrator | the project's `input_common_mode` |
 
 The transistor-level benches instantiate the extracted slice by name and take the clocks
@@ -404,6 +409,9 @@ Each figure names the run that made it.
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 | `.ci/run` on 2 cores, with the layout check's labels line, the variant route and the loop that follows the description | 1142 s wall, rc 0; 446 tests passed and 1 listed miss in 105.3 s; spec check 978 s (every row passes); faults check 15 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit e1816e6 |
 | `.ci/run` on 2 cores, with CACE's datasheet and its comparison | 1994 s wall, rc 0; 496 tests passed and 1 listed miss in 96.9 s; spec check 937 s (every row passes); faults check 15 s; CACE 14 min 56 s, `rimtile cace-compare` 53 of 53 agree; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit 5036860 |
+| static endpoint INL from the one-hot bench (row `inl`, at most 0.05% of full scale), extracted | tt 0.001639%, ss_hot 0.001431%, ff_cold 0.001896%; 30 samples at tt 0.00539% (sample 15) to 0.021721% (sample 24) | `signoff run` in the `.ci/run` below, `spec/values.csv` |
+| `inl` bench against `inl_full`, its 83-cycle second simulation (tolerance 0.005% of full scale) | tt: INL 0.00164 against 0.00225%, codes within 0.00148%; ss_hot: 0.00143 against 0.00338%, codes within 0.00240%; samples 1 to 3 within 0.00200%; outside CI also ff_cold (codes within 0.00155%) and all 30 samples (within 0.00235%) | `make inl-compare` in the `.ci/run` below; the rest in `doc/budget.rst`, section *The INL bench from one-hot cycles* |
+| `.ci/run` on 2 cores, with the one-hot INL bench and CACE at tt and one sample | 581 s wall, rc 0; 608 tests passed and 1 listed miss in 126.5 s; spec check 189 s (every row passes); faults check 12 s; `make inl-compare` 144 s, 5 of 5 runs agree; CACE 42 s, `rimtile cace-compare` 10 of 10 agree; SIGNOFF OPEN on the switch-width fault alone, and on sc2to1's pending rows | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit 7b325f2 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 

@@ -7,8 +7,11 @@ writer (`rimtile/datasheet.py`) writes `build/NAME/datasheet/datasheet.md` besid
 every row's sign-off figure, CACE's figure next to it, the figures that the views give
 without a simulation run, the layout and the loop's spectrum.
 
-`make` writes only the Python datasheet, because CACE's run takes about 14 minutes on two
-cores. `make datasheet` runs CACE first, and `make test` runs it after the sign-off run and
+`make` writes only the Python datasheet, because CACE's run takes minutes. `make datasheet`
+runs CACE first, at every corner and on all 30 mismatch samples. `make test` runs it after
+the sign-off run at the typical corner and on the first sample only
+(`rimtile cace --corners tt --samples 1`, 42 s in the timed CI run of commit 7b325f2), because
+the sign-off run has just simulated every corner and sample with the same decks, and
 compares the two. Both datasheets are built, never committed.
 
 ## CACE
@@ -96,7 +99,9 @@ paper's loop*). Two rows agree by construction and show little: the spur comes f
 fixed weight sets that do not depend on the simulated weights, and the settling error is 0
 in both runs, which is why its 10 ns error is compared as well.
 
-`rimtile cace-compare` holds every CACE figure to the sign-off's in `make test`. The deck
+`rimtile cace-compare` holds every CACE figure to the sign-off's in `make test`. It reads
+which corners and samples CACE was given from the description `rimtile cace` wrote, and a
+run it was given but did not make fails like a figure it lacks. The deck
 figures must agree within 1%, the one-hot spread within 5% and the loop's figures within
 2.5 dB, each tighter than a factor of 2 (3 dB on a power ratio) and than the figure's step
 between corners, so a run of the wrong corner fails as well. A zero agrees only with a
