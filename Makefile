@@ -102,6 +102,7 @@ cace: views
 INL_FULL     := build/inl_full/$(NAME)
 INL_COMPARED := tt,ss_hot,tt_sample_1,tt_sample_2,tt_sample_3
 inl-compare: $(VENV)/.done
+	@test -f signoff/$(NAME)_study.toml || { echo "inl-compare: no signoff/$(NAME)_study.toml with the inl_full bench"; exit 1; }
 	$(SIGNOFF) sim signoff/$(NAME)_study.toml inl_full -j $(JOBS) --out $(INL_FULL)
 	$(PY) -m rimtile inl-compare $(DESIGN) --limits $(LIMITS) --cut build/signoff/$(NAME)/spec/inl \
 		--full $(INL_FULL)/spec/inl_full --where $(INL_COMPARED)
@@ -138,7 +139,7 @@ test: views
 	$(PY) -m pytest -q
 	$(PY) -m rimtile check-layout $(OUT)/$(NAME).gds --design $(DESIGN)
 	$(SIGNOFF) run $(CONFIG)
-ifneq ($(wildcard signoff/$(NAME)_study.toml),)
+ifeq ($(CONFIG),signoff/$(NAME).toml)
 	$(MAKE) --no-print-directory inl-compare
 endif
 	$(call run_cace,$(CACE_TEST))

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from rimtile.dwa import select  # noqa: E402
+from rimtile.inl import checked_cycles  # noqa: E402
 from rimtile.stimulus import phase_pwl, selection_pwl  # noqa: E402
 
 UNITS = 9
@@ -49,9 +50,10 @@ def inl_full_cycles():
 
 def inl_cycles():
     """Codes and selection of the INL bench: the same two warm-up cycles, then one cycle with
-    no element selected and one with each element alone."""
+    no element selected, one with each element alone, and the checked codes."""
     sel = [[False] * UNITS, [i < 8 for i in range(UNITS)], [False] * UNITS]
     sel += [[i == e for i in range(UNITS)] for e in range(UNITS)]
+    sel += [[(i - p) % UNITS < k for i in range(UNITS)] for k, p in checked_cycles(UNITS, LEVELS)]
     return [sum(s) for s in sel], sel
 
 
@@ -70,7 +72,7 @@ def main() -> None:
     write(out / "settle_stim.sp", "settle: code 0, 0, then 8 with its PH2 held", SETTLE_CODES, SETTLE_HOLD,
           {"hold": SETTLE_HOLD, "step_cycle": len(SETTLE_CODES) - 1})
     codes, sel = inl_cycles()
-    write(out / "inl_stim.sp", "inl: two warm-up cycles, then no element and each element alone",
+    write(out / "inl_stim.sp", "inl: two warm-up cycles, no element, each element alone, then two checked codes",
           codes, params={"warmup": INL_WARMUP, "cycles": len(codes)}, sel=sel)
     cycles, sel = inl_full_cycles()
     write(out / "inl_full_stim.sp", "inl_full: two warm-up cycles, then codes 0..8 at each pointer 0..8",

@@ -11,8 +11,12 @@
 .csparam cs_cycles={cycles}
 .csparam cs_warmup={warmup}
 .csparam cs_period={1/fs}
-.csparam cs_t1fall={tphase}
-.csparam cs_t2fall={2*tphase + (1/fs - 2*tphase)/2}
+* Each charge is read 0.5 ns before a falling ramp starts, where no switch moves, so it is the
+* charge from the ramp's start. At the start itself ngspice's value on some cycles already
+* holds part of the ramp's injection (about 0.001 fC an element from cycle 23 on in the
+* 83-cycle run), which put 0.0015% of full scale between the two INL benches.
+.csparam cs_t1fall={tphase - 0.5n}
+.csparam cs_t2fall={2*tphase + (1/fs - 2*tphase)/2 - 0.5n}
 .tran 1n {cycles/fs} 0 5n
 
 .control

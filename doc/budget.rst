@@ -180,7 +180,7 @@ keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
      - 0.8
      - 0.4
    * - ``inl``
-     - 12 cycles: two warm-up cycles, no element, each element alone
+     - 14 cycles: two warm-up cycles, no element, each element alone, two checked codes
      - 3 corners + 30 samples
      - 0.12, measured (6.9 s median of the 33 runs, two side by side on 2 cores, in the
        ``signoff run`` of commit 7b325f2)
@@ -259,19 +259,32 @@ TOP sits on an ideal source at vcm, and every BOT net is driven through its swit
 instants the charge is read, so an element's charge depends on its own switches and not on
 which other elements are selected. Q(k, p) is then the charge of the cycle with no element
 selected plus the excess charge of each element p..p+k-1 (mod 9) when it is selected
-alone. The ``inl`` bench simulates exactly those ten cycles after the two warm-up cycles,
-and ``rimtile inl`` composes the 81 charges and takes the endpoint INL as before. The
-``inl_full`` bench simulates all 81 codes and pointers in 83 cycles, and ``rimtile
-inl-compare`` holds the two to a tenth of the INL limit (0.005% of full scale) in two
-ways: the INL figure itself, and every code's step from code 0, Q(k, p) - Q(0, p), in %
-of the pointer's full scale. Both decks share their measurement (``benches/inl_measure.sp``)
-and run in the kit's compatibility mode, as signoff and CACE run ngspice.
+alone. The ``inl`` bench simulates those ten cycles after the two warm-up cycles, and
+``rimtile inl`` composes the 81 charges and takes the endpoint INL as before. It also
+simulates two codes as they are, code 8 at pointer 0 and code 4 at pointer 8, and prints
+how far they lie from the composed table. The project's rows ``inl_composition`` and
+``inl_composition_mismatch`` hold that within a tenth of the INL limit in every one of the
+33 runs, so a charge that depends on the code (a resistance shared in a reference, say)
+fails the sign-off and not only the comparison below. The bench is 14 cycles in all.
 
-``make test`` runs the comparison at tt, ss_hot and the first three mismatch samples,
-against the inl runs of the sign-off run just made. Outside CI the same comparison ran on
-every run the specification asks for at tt and at ss_hot (``rimtile inl-compare`` on the
-sign-off run of commit 7b325f2 and ``inl_full`` runs of the same netlist, 2026-12-23,
-ff_cold by ``signoff sim signoff/scdac9_study.toml inl_full --corner ff_cold``):
+The ``inl_full`` bench simulates all 81 codes and pointers in 83 cycles, and ``rimtile
+inl-compare`` holds the two benches to a tenth of the INL limit (0.005% of full scale) in
+two ways: the INL figure itself, and every code's step from code 0, Q(k, p) - Q(0, p), in
+% of the pointer's full scale. Both runs must have simulated the same netlist of the
+slice. Both decks share their measurement (``benches/inl_measure.sp``) and run in the
+kit's compatibility mode, as signoff and CACE run ngspice. ``make test`` runs the
+comparison at tt, ss_hot and the first three mismatch samples against the inl runs of the
+sign-off run just made.
+
+Each charge is read 0.5 ns before a falling ramp starts. At the start of the ramp itself
+ngspice's value of the charge already holds part of the ramp's injection on every fourth
+cycle from cycle 23 on (up to 0.006 fC), which the 83-cycle bench reaches and the short
+bench does not; with those instants the two benches stood 0.0015 to 0.0024% of full scale
+apart, half the comparison's tolerance. No switch moves in the last 0.5 ns before a ramp,
+so the charge read there is the charge from the ramp's start. Outside CI the comparison
+ran on every run the specification asks for (``rimtile inl-compare`` on the sign-off run
+in the working tree after commit 620f25f and on ``inl_full`` runs of the same netlist by
+``signoff sim signoff/scdac9_study.toml inl_full``, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -282,29 +295,26 @@ ff_cold by ``signoff sim signoff/scdac9_study.toml inl_full --corner ff_cold``):
      - INL, ``inl_full`` (%)
      - Largest code difference (% of full scale)
    * - tt
-     - 0.00164
-     - 0.00225
-     - 0.00148
+     - 0.00163
+     - 0.00161
+     - 0.00008
    * - ss_hot
-     - 0.00143
-     - 0.00338
-     - 0.00240
+     - 0.00141
+     - 0.00145
+     - 0.00063
    * - ff_cold
-     - 0.00190
-     - 0.00269
-     - 0.00155
+     - 0.00188
+     - 0.00188
+     - 0.00004
    * - 30 samples at tt
-     - 0.00539 to 0.02172
-     - 0.00536 to 0.02171
-     - 0.00235 at most (sample 12); INL apart by 0.00197 at most (sample 14)
+     - 0.0054 to 0.0217
+     - 0.0054 to 0.0217
+     - 0.0001 at most (sample 29); INL apart by 0.00005 at most (sample 21)
 
-Every run lies within the tenth of the limit, but with only a factor of about 2 to spare
-on the codes. The bench reads the nominal INL lower than the full bench at all three corners (by
-0.0006 to 0.0020% of full scale), so the comparison rather than the cut figure sets how
-close to its limit the INL row may go.
-
-The timed ``.ci/run`` with the whole slice laid out (2026-12-22, commit debe39a, clean
-clone, empty HOME, pinned to 2 cores) took 64 s, and its figures are in the README.
+The checked codes lay within 0.000466% of the composed table at ss_hot and within
+0.000078% at tt, ff_cold and every sample, against the 0.005% of the rows. Before the
+instants moved, the same comparison gave 0.00148, 0.00240 and 0.00155% at the three
+corners and up to 0.00235% on the samples (commit 7b325f2).
 
 Extraction of each cell
 -----------------------

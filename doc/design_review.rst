@@ -132,8 +132,9 @@ only a check, a fault or the budget of CI is at stake.
      - Every bench's deck caps the time step explicitly (without it ngspice steps at
        tstep, 0.1 ns), and the accuracy options were chosen against a tighter run: the
        INL deck at reltol 1e-3 takes 38 s for its 83 cycles on one core and moves no code's
-       error by more than 0.0010% of full scale. The INL bench keeps its full 83 cycles.
-       Layout faults build with ``make layout``.
+       error by more than 0.0010% of full scale. The INL bench kept its 83 cycles until four
+       blocks had to share CI (CR3 below), and then became 14 cycles of one-hot charges with
+       the 83-cycle bench as its second simulation. Layout faults build with ``make layout``.
      - The timed 2-core ``.ci/run`` in the README and the budget table in
        ``doc/budget.rst``, each bench's ``minutes`` from a timed run.
    * - **Second review, case 1.** A P/N pair selects 8 units every cycle, so with TOP reset to vcm each integrator
@@ -635,3 +636,96 @@ that bench's on the extracted netlist of the fixed design.
      - The README names the review bench and its netlist, and says these are not sign-off
        figures.
      - README section *The mid-rail converter sc2to1*
+
+Review of the CI budget (CR3 and CR6)
+-------------------------------------
+
+CR3 and CR6 of *Design review of the scdac9 plan* (section *Review of the converter's first
+layout*) found that the release could not fit 60 minutes on 2 cores. The change that
+answers them (the INL bench from one-hot cycles and CACE at one corner and one sample in
+``make test``) went to one reviewer who had no part in it, with the issue's text, sections
+2.5 and 6.4 of *Rimtile architecture*, CR3 and CR6, the locked limits and the first
+comparison figures. The reviewer ran its cases on a clone with ``signoff sim`` on copies of
+the benches. B1 to B6 are its findings, each fixed and checked here by the runs and tests
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **CR3.** The shares of the release added to 68 minutes on 2 cores against 60, and CACE
+       repeated the sign-off's 30 INL samples in ``make test``.
+     - Process only
+     - ``make test`` gives CACE the typical corner and the first sample
+       (``rimtile cace --corners tt --samples 1``), and ``rimtile cace-compare`` reads from
+       CACE's description which runs it was given and holds each to the sign-off's. ``make
+       datasheet`` keeps every corner and all 30 samples. CACE took 42 s in CI.
+     - The timed 2-core ``.ci/run`` of commit 7b325f2 (581 s) in the README;
+       ``test_a_narrowed_run_is_held_to_the_signoff_where_it_ran`` and
+       ``test_a_run_the_narrowed_description_asked_for_and_cace_lacks_fails``
+   * - **CR6.** Even with CACE cut to three corners and three samples the release stayed at
+       about 59 minutes, because the INL bench's 33 runs of 83 cycles were two thirds of
+       the spec check.
+     - Process only
+     - The INL bench simulates the empty cycle and each element alone and composes all 81
+       charges (14 cycles with two checked codes, 0.15 of the 83-cycle deck's time on one
+       core by ``farm-bench --vs``); the 83-cycle deck stays as ``inl_full``. scdac8's share
+       comes from the slice-cycle, and the layout mutations have a line. The projected
+       release is 37 minutes against 50.
+     - ``doc/budget.rst``, section *Shares of the release*; the timed 2-core ``.ci/run``
+       in the README
+   * - **B1.** The 83-cycle bench had an error of its own: from cycle 23 on, every fourth
+       cycle read about 0.005 fC of the next ramp's injection at the instant its window
+       opened, and one more warm-up cycle moved its code steps by 0.0022% of full scale.
+       That error, and not the composition, made most of the 0.0015 to 0.0024% between the
+       two benches.
+     - Degrades a margin
+     - Both benches read each charge 0.5 ns before a falling ramp starts, where no switch
+       moves. A probe of v(qint) at cycle 23 showed the step of 0.0011 fC landing exactly
+       at the ramp's start and nothing 1 ps before it. With the new instant the two
+       benches agree within 0.00008% at tt and 0.00063% at ss_hot, and the one-hot bench's
+       own figures moved by at most 0.00024%.
+     - ``make inl-compare`` in every ``make test``; the comparison table in
+       ``doc/budget.rst``, section *The INL bench from one-hot cycles*
+   * - **B2.** With only one-hot cycles the sign-off no longer sees a charge that depends on
+       the code: 10 kilohm planted on VREFN gave the 83-cycle bench 0.1006% (twice the
+       limit), the one-hot bench 0.0087% and the settle bench 0.
+     - Degrades a margin
+     - The bench also simulates code 8 at pointer 0 and code 4 at pointer 8 as they are,
+       and the post prints how far they lie from the composed table. The project's rows
+       ``inl_composition`` and ``inl_composition_mismatch`` hold that within a tenth of the
+       INL limit in every one of the 33 runs, inside the sign-off's verdict. They read at
+       most 0.0005% (ss_hot).
+     - The two rows in every ``signoff run``;
+       ``test_composition_either_side_of_a_tenth_of_the_limit``
+   * - **B3.** ``make test`` left the INL comparison out without a word when the study
+       configuration was missing.
+     - Process only
+     - ``make test`` runs ``make inl-compare`` for every design with a configuration of the
+       project's, and the target stops with the missing file's name.
+     - ``make -n test`` of this change
+   * - **B4.** Two changes of ``rimtile inl-compare`` passed every test: dropping its INL
+       criterion, and taking the loosest INL row's limit.
+     - Process only
+     - Tests of a table whose codes agree while its INL differs, of the verdict with
+       unequal values in both orders, and of two INL rows of unequal limits in both
+       orders.
+     - ``test_compare_holds_the_inl_itself_where_every_code_agrees``,
+       ``test_runs_agree_within_a_tenth_either_way``,
+       ``test_tolerance_comes_from_the_tightest_inl_row``
+   * - **B5.** ``rimtile inl-compare`` could compare a sign-off run of an earlier layout with a
+       fresh ``inl_full`` run.
+     - Process only
+     - Each pair of runs must have simulated the same subcircuit of the slice, read from
+       the ``cells.spice`` signoff leaves in each run folder, as ``cace-compare`` does.
+     - ``test_compare_fails_on_runs_of_different_netlists``
+   * - **B6.** The README, the budget, DR10 and the study configuration's first line still
+       described the 83-cycle bench and the full CACE run in ``make test``.
+     - Process only
+     - Rewritten with this change.
+     - None: the files were read again after the change, and no test reads their prose
+

@@ -177,7 +177,8 @@ def plan(d: Description, root: Path, limits: dict, benches: list[dict], rows: li
                 p = params.setdefault(name, Parameter(name, deck, bench_name, samples=row.samples))
                 if bench.get("post"):
                     p.echo = {"cycles": ("cs_cycles", 1.0)}
-                    p.script, p.script_results = "inl", [figure, "inl_in_percent"]
+                    p.script = "inl"
+                    p.script_results = list(dict.fromkeys(p.script_results + [figure, "inl_in_percent"]))
                 else:
                     p.echo[figure] = (figure, cace_unit(unit)[1])
                     for extra, extra_unit in ALSO.get(bench_name, {}).items():
@@ -422,12 +423,14 @@ def post_inl(design: str, results: dict, conditions: dict) -> dict:
     folder = conditions.get("simpath")
     if not folder:
         raise CaceError("the run's folder is not among the conditions")
-    charges = inl_mod.read_charges(Path(folder) / "inl_charges.txt", d.units + 1)
+    path = Path(folder) / "inl_charges.txt"
+    charges = inl_mod.read_charges(path, d.units + 1 + len(inl_mod.checked_cycles(d.units, d.levels)))
     # an aborted transient leaves ngspice's index vector 0, 1, 2 ... in place of the charges
     if abs(charges).max() >= 1e-9:
         raise CaceError(f"{folder}: charges up to {abs(charges).max():g} C are not a slice's (under 1 nC)")
-    inl, _, _ = inl_mod.endpoint_inl(inl_mod.one_hot_table(charges, d.units, d.levels))
-    return {"inl_pct_fs": [inl * 0.01], "inl_in_percent": [inl]}
+    q, composition = inl_mod.cut_charges(path, d.units, d.levels)
+    inl, _, _ = inl_mod.endpoint_inl(q)
+    return {"inl_pct_fs": [inl * 0.01], "inl_in_percent": [inl], "composition_pct_fs": [composition * 0.01]}
 
 
 # CACE's figures, read back from its run, beside the sign-off's
@@ -625,30 +628,14 @@ def read_printed(log: Path, name: str) -> float:
     return _number(found[0], str(log))
 
 
-def subckt(text: str, name: str) -> list[str]:
-    """The lines of one subcircuit, without comments."""
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-        if inside:
-            lines.append(line.rstrip())
-            if words[0].lower() == ".ends":
-                return lines
-    return lines
-
-
 def same_netlist(signoff_dir: Path, netlist: Path, name: str) -> bool:
     """Whether the sign-off run simulated the netlist CACE did, as far as its benches' cells show."""
-    ours = subckt(netlist.read_text(), name)
+    ours = weights_mod.subckt(netlist.read_text(), name)
     if not ours:
         raise CaceError(f"{netlist} has no subcircuit {name}")
     seen = 0
     for cells in sorted(Path(signoff_dir).glob("spec/*/*/cells.spice")):
-        theirs = subckt(cells.read_text(), name)
+        theirs = weights_mod.subckt(cells.read_text(), name)
         if theirs:
             seen += 1
             if theirs != ours:

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .weights import subckt
+
 _ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s*$")
 
 
@@ -75,11 +77,39 @@ def one_hot_table(charges, units: int, levels: int) -> np.ndarray:
     return q
 
 
+def checked_cycles(units: int, levels: int) -> list[tuple[int, int]]:
+    """(code, pointer) of the cycles the inl bench simulates after its one-hot cycles, to
+    hold the composition to real codes: the largest code at pointer 0, where an error that
+    grows with the code is largest, and the middle code across the wrap."""
+    return [(levels - 1, 0), (levels // 2, units - 1)]
+
+
+def composition_pct(q: np.ndarray, measured: np.ndarray, units: int, levels: int) -> float:
+    """Largest difference between a checked cycle's charge and the composed table's, in % of
+    that pointer's full-scale step."""
+    worst = 0.0
+    for (k, p), value in zip(checked_cycles(units, levels), measured):
+        span = abs(q[p, -1] - q[p, 0])
+        if span == 0:
+            raise InlError(f"pointer {p}'s full-scale step is zero")
+        worst = max(worst, abs(value - q[p, k]) / span)
+    return 100 * worst
+
+
+def cut_charges(path: Path, units: int, levels: int) -> tuple[np.ndarray, float]:
+    """q[p, k] composed from the inl bench's charges, and the composition's largest error on
+    its checked cycles in % of full scale."""
+    checked = len(checked_cycles(units, levels))
+    charges = read_charges(path, units + 1 + checked)
+    q = one_hot_table(charges[:units + 1], units, levels)
+    return q, composition_pct(q, charges[units + 1:], units, levels)
+
+
 def charge_table(path: Path, units: int, levels: int, full: bool = False) -> np.ndarray:
     """q[p, k] from the charges file of the inl bench, or of the inl_full bench with full."""
     if full:
         return read_charges(path, units * levels).reshape(units, levels)
-    return one_hot_table(read_charges(path, units + 1), units, levels)
+    return cut_charges(path, units, levels)[0]
 
 
 def code_error_pct(q: np.ndarray, reference: np.ndarray) -> float:
@@ -122,17 +152,22 @@ def main(d, path: str | None, full: bool = False) -> int:
         path = str(Path(folder) / "inl_charges.txt")
     pointers, codes = d.units, d.levels
     try:
-        q = charge_table(Path(path), pointers, codes, full)
+        if full:
+            q, composition = charge_table(Path(path), pointers, codes, full=True), None
+        else:
+            q, composition = cut_charges(Path(path), pointers, codes)
         inl, code, pointer = endpoint_inl(q)
     except InlError as e:
         print(f"inl: {e}", file=sys.stderr)
         return 1
-    full = q[:, -1] - q[:, 0]
+    span = q[:, -1] - q[:, 0]
     print(f"inl_pct_fs = {inl:.6f}")
     print(f"inl_code = {code}")
     print(f"inl_pointer = {pointer}")
-    print(f"q_fs_fc = {1e15 * float(np.mean(full)):.4f}")
-    print(f"# full scale by pointer from {1e15 * full.min():.4f} to {1e15 * full.max():.4f} fC")
+    print(f"q_fs_fc = {1e15 * float(np.mean(span)):.4f}")
+    if composition is not None:
+        print(f"composition_pct_fs = {composition:.6g}")
+    print(f"# full scale by pointer from {1e15 * span.min():.4f} to {1e15 * span.max():.4f} fC")
     return 0
 
 
@@ -149,12 +184,31 @@ def inl_limit(limits: Path) -> float:
     return min(found)
 
 
+def same_cell(cut: Path, full: Path, cell: str) -> None:
+    """Both runs simulated the same netlist of the cell, as each run folder's cells.spice shows."""
+    found = []
+    for folder in (Path(cut), Path(full)):
+        try:
+            lines = subckt((folder / "cells.spice").read_text(), cell)
+        except OSError as e:
+            raise InlError(f"cannot read the netlist the run simulated: {e}") from None
+        if not lines:
+            raise InlError(f"{folder / 'cells.spice'} has no subcircuit {cell}")
+        found.append(lines)
+    if found[0] != found[1]:
+        raise InlError(f"{cut} and {full} simulated different netlists of {cell}")
+
+
 def compare_run(cut: Path, full: Path, units: int, levels: int) -> tuple[float, float, float]:
     """(INL of the inl bench, INL of inl_full, largest code error between them), all in % of
     full scale, from the charges of one run of each."""
     q_cut = charge_table(Path(cut) / "inl_charges.txt", units, levels)
     q_full = charge_table(Path(full) / "inl_charges.txt", units, levels, full=True)
     return endpoint_inl(q_cut)[0], endpoint_inl(q_full)[0], code_error_pct(q_cut, q_full)
+
+
+def runs_agree(inl_cut: float, inl_full: float, code_error: float, tolerance: float) -> bool:
+    return abs(inl_cut - inl_full) <= tolerance and code_error <= tolerance
 
 
 def main_compare(d, limits: Path, cut: Path, full: Path, where: list[str]) -> int:
@@ -165,13 +219,16 @@ def main_compare(d, limits: Path, cut: Path, full: Path, where: list[str]) -> in
         tolerance = inl_limit(limits) / 10
         if not where:
             raise InlError("no run folders to compare")
-        results = [(w, *compare_run(Path(cut) / w, Path(full) / w, d.units, d.levels)) for w in where]
+        results = []
+        for w in where:
+            same_cell(Path(cut) / w, Path(full) / w, d.name)
+            results.append((w, *compare_run(Path(cut) / w, Path(full) / w, d.units, d.levels)))
     except InlError as e:
         print(f"inl-compare: {e}", file=sys.stderr)
         return 1
     bad = 0
     for w, inl_cut, inl_full, code_error in results:
-        ok = abs(inl_cut - inl_full) <= tolerance and code_error <= tolerance
+        ok = runs_agree(inl_cut, inl_full, code_error, tolerance)
         bad += not ok
         print(f"{w:16s} inl {inl_cut:.5f} % against {inl_full:.5f} % (inl_full), codes within {code_error:.5f} % "
               f"of full scale: {'agree' if ok else 'DIFFER'}")

@@ -208,6 +208,22 @@ def weights(netlist: Path, cell: str, units: int, header: Path, workdir: Path) -
     return weights_of(read_cell(netlist, cell), units, header, workdir)
 
 
+def subckt(text: str, name: str) -> list[str]:
+    """The lines of one subcircuit, without comments."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        if inside:
+            lines.append(line.rstrip())
+            if words[0].lower() == ".ends":
+                return lines
+    return lines
+
+
 def read_cell(netlist: Path, cell: str) -> Subckt:
     """One subcircuit of a netlist file, parsed."""
     try:

@@ -284,7 +284,7 @@ def test_a_doubled_figure_fails(tmp_path):
 
 def test_a_figure_one_percent_off_fails(tmp_path):
     out, signoff = copy_case(tmp_path)
-    replace_in(run_of(out) / "parameters" / "inl" / "simulation_summary.csv", "3.381e-05", "3.420e-05")
+    replace_in(run_of(out) / "parameters" / "inl" / "simulation_summary.csv", "1.413e-05", "1.428e-05")
     assert disagreeing(out, signoff) == [("inl", "inl_pct_fs", "ss_hot", 0)]
 
 
@@ -348,15 +348,17 @@ def test_a_sample_run_without_mismatch_fails(tmp_path):
 
 
 def test_each_sample_is_compared_with_its_own(tmp_path):
-    """Seeds 3 and 24 swapped (the least and the largest INL): both comparisons fail, the worst
+    """Seeds 15 and 24 swapped (the least and the largest INL): both comparisons fail, the worst
     of the thirty still agrees."""
     out, signoff = copy_case(tmp_path)
     folder = run_of(out) / "parameters" / "inl_mismatch"
-    first, second = folder / "run_02" / "conditions.yaml", folder / "run_23" / "conditions.yaml"
+    first, second = folder / "run_14" / "conditions.yaml", folder / "run_23" / "conditions.yaml"
     text_a, text_b = first.read_text(), second.read_text()
-    first.write_text(text_a.replace("seed: '3'", "seed: '24'"))
-    second.write_text(text_b.replace("seed: '24'", "seed: '3'"))
-    assert disagreeing(out, signoff) == [("inl_mismatch", "inl_pct_fs", "tt", 3), ("inl_mismatch", "inl_pct_fs", "tt", 24)]
+    first.write_text(text_a.replace("seed: '15'", "seed: '24'"))
+    second.write_text(text_b.replace("seed: '24'", "seed: '15'"))
+    assert disagreeing(out, signoff) == [("inl_mismatch", "inl_pct_fs", "tt", 15), ("inl_mismatch", "inl_pct_fs", "tt", 24),
+                                         ("inl_composition_mismatch", "composition_pct_fs", "tt", 15),
+                                         ("inl_composition_mismatch", "composition_pct_fs", "tt", 24)]
 
 
 def test_another_netlist_in_the_signoff_run_is_named(tmp_path, capsys):
@@ -380,7 +382,7 @@ def test_a_signoff_run_without_its_cells_fails(tmp_path):
     ("summary.md", "Pass ✅", "Error ❗", "Error"),
     ("summary.md", "Pass ✅", "Maybe", "unknown status"),
     ("summary.md", "| ngspice ", "", "cells under a header"),
-    ("parameters/inl/simulation_summary.csv", "2.246e-05", "n/a", "not a number"),
+    ("parameters/inl/simulation_summary.csv", "1.628e-05", "n/a", "not a number"),
 ])
 def test_an_unreadable_or_failed_run_stops_the_reading(tmp_path, part, old, new, match):
     out, signoff = copy_case(tmp_path)
@@ -451,8 +453,10 @@ def charges_file(folder: Path, q: np.ndarray):
 def test_inl_script_reads_the_run_folder(tmp_path):
     alone = np.full(9, 1e-13)
     alone[4] += 1e-16
-    charges_file(tmp_path, np.concatenate([[0.0], alone]))
+    checked = [8e-13 + 1e-16, 4e-13 + 1e-18]     # code 8 at pointer 0 as composed, code 4 at pointer 8 off by 1 aC
+    charges_file(tmp_path, np.concatenate([[0.0], alone, checked]))
     out = cace.post_inl(str(ROOT / "designs" / "scdac9.py"), {}, {"simpath": str(tmp_path)})
+    assert out["composition_pct_fs"][0] == pytest.approx(1e-18 / 8e-13, rel=1e-3)
     # worst at pointer 4, code 1: 7/8 of the extra 0.1 fC off the line, over a full scale of 0.8001 pC
     hand = 100 * 0.875e-16 / 8.001e-13
     assert out["inl_pct_fs"][0] == pytest.approx(hand * 0.01, rel=1e-6)
@@ -463,7 +467,7 @@ def test_inl_script_reads_the_run_folder(tmp_path):
 
 def test_inl_script_refuses_an_index_vector(tmp_path):
     """An aborted transient leaves 0, 1, 2 ... in the file, a perfectly linear table."""
-    charges_file(tmp_path, np.arange(10.0))
+    charges_file(tmp_path, np.arange(12.0))
     with pytest.raises(cace.CaceError, match="under 1 nC"):
         cace.post_inl(str(ROOT / "designs" / "scdac9.py"), {}, {"simpath": str(tmp_path)})
 
@@ -499,7 +503,7 @@ def test_a_narrowed_run_is_held_to_the_signoff_where_it_ran(tmp_path):
     assert {c.corner for c in r.comparisons} == {"tt", ""}
     assert {c.sample for c in r.comparisons} == {0, 1}
     worst = next(c for c in r.comparisons if c.figure.startswith("worst of"))
-    assert worst.figure == "worst of 1 and 1 samples" and worst.signoff == pytest.approx(0.01583, rel=1e-3)
+    assert worst.figure == "worst of 1 and 1 samples" and worst.signoff == pytest.approx(0.015702, rel=1e-3)
 
 
 def test_a_run_the_narrowed_description_asked_for_and_cace_lacks_fails(tmp_path):

@@ -294,9 +294,9 @@ def test_cace_section_puts_each_figure_beside_the_signoff_one(tmp_path):
     lines = datasheet.cace_lines(SCDAC9, root, ROOT / "signoff" / "scdac9.limits.toml",
                                  ROOT / "signoff" / "scdac9.toml", values)
     text = "\n".join(lines)
-    assert "RUN_2026-12-23_06-19-15" in text
+    assert "RUN_2026-12-23_21-40-13" in text
     assert "| `current` | i_total_ua | ss_hot | 10.91 | 10.91 | uA | 1 % | yes |" in lines
-    assert "Mismatch samples compared one by one: 30 of 30 agree." in lines
+    assert "Mismatch samples compared one by one: 60 of 60 agree." in lines
     assert any(l.startswith("The run covers the corners ff_cold, ss_hot, tt and mismatch samples 1 to 30.") for l in lines)
     assert any(l.startswith("| `input_common_mode` | its deck instantiates scdac9_array") and "25.38 mV" in l
                for l in lines)

@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -115,22 +116,53 @@ def test_one_hot_table_needs_one_charge_more_than_elements():
         inl.one_hot_table(np.zeros(9), 9, 9)
 
 
+def cut_of(q: np.ndarray, checked=None) -> np.ndarray:
+    """The inl bench's charges whose table is q's pointer-0 codes 0 and 1 and its diagonal,
+    followed by the checked cycles (q's own, unless given)."""
+    checked = [q[p, k] for k, p in inl.checked_cycles(9, 9)] if checked is None else checked
+    return np.concatenate([[q[0, 0]], [q[p, 1] for p in range(9)], checked])
+
+
+def test_checked_cycles_are_the_largest_code_and_the_middle_one_across_the_wrap():
+    assert inl.checked_cycles(9, 9) == [(8, 0), (4, 8)]
+    assert inl.checked_cycles(8, 8) == [(7, 0), (4, 7)]
+
+
 def test_post_reads_the_inl_bench_and_the_full_bench(tmp_path):
     alone = 2e-15 + np.full(9, STEP)
     alone[4] += 0.0002 * 8 * STEP                # element 4 heavy by 0.02 % of full scale
-    out, fig = run(write(tmp_path / "cut.txt", np.concatenate([[2e-15], alone])))
+    full_table = inl.one_hot_table(np.concatenate([[2e-15], alone]), 9, 9)
+    out, fig = run(write(tmp_path / "cut.txt", cut_of(full_table)))
     assert out.returncode == 0, out.stderr
     cut = fig["inl_pct_fs"]
-    full_table = inl.one_hot_table(np.concatenate([[2e-15], alone]), 9, 9)
+    assert fig["composition_pct_fs"] == pytest.approx(0.0, abs=1e-9)
     out, fig = run(write(tmp_path / "full.txt", full_table), "--full")
     assert out.returncode == 0, out.stderr
-    assert fig["inl_pct_fs"] == pytest.approx(cut, rel=1e-6)
+    assert fig["inl_pct_fs"] == pytest.approx(cut, rel=1e-6) and "composition_pct_fs" not in fig
     assert 0.01 < cut < 0.02                    # a heavy element bends every code that holds it
+
+
+@pytest.mark.parametrize("pct", [0.0049, 0.0051])
+@pytest.mark.parametrize("which", [0, 1])
+def test_composition_either_side_of_a_tenth_of_the_limit(tmp_path, pct, which):
+    """One checked cycle off the composed table, the other on it, in both places."""
+    q = table({})
+    checked = [q[p, k] for k, p in inl.checked_cycles(9, 9)]
+    checked[which] += pct / 100 * 8 * STEP
+    out, fig = run(write(tmp_path / "cut.txt", cut_of(q, checked)))
+    assert out.returncode == 0, out.stderr
+    assert fig["composition_pct_fs"] == pytest.approx(pct, rel=1e-6)
+    assert (fig["composition_pct_fs"] > 0.005) is (pct > 0.005)
 
 
 def test_post_refuses_the_full_bench_without_full(tmp_path):
     out, fig = run(write(tmp_path / "q.txt", table({})))
-    assert out.returncode != 0 and "81 charges, not 10" in out.stderr and not fig
+    assert out.returncode != 0 and "81 charges, not 12" in out.stderr and not fig
+
+
+def test_post_refuses_the_bench_without_its_checked_cycles(tmp_path):
+    out, fig = run(write(tmp_path / "q.txt", cut_of(table({}))[:10]))
+    assert out.returncode != 0 and "10 charges, not 12" in out.stderr and not fig
 
 
 @pytest.mark.parametrize("pct", [0.0049, 0.0051])
@@ -147,13 +179,17 @@ def test_code_error_ignores_an_offset_of_the_whole_pointer():
     assert inl.code_error_pct(q, table({})) == pytest.approx(0.0, abs=1e-9)
 
 
+SLICE = ROOT / "tests" / "cases" / "cace" / "slice.spice"
+
+
 def run_folders(tmp_path, cut_charges, full_table, where=("tt", "ss_hot")):
+    """Run folders of both benches as signoff leaves them: the charges and the cells simulated."""
     cut, full = tmp_path / "cut", tmp_path / "full"
     for w in where:
-        (cut / w).mkdir(parents=True)
-        (full / w).mkdir(parents=True)
-        write(cut / w / "inl_charges.txt", cut_charges)
-        write(full / w / "inl_charges.txt", full_table)
+        for folder, charges in ((cut / w, cut_charges), (full / w, full_table)):
+            folder.mkdir(parents=True)
+            write(folder / "inl_charges.txt", charges)
+            shutil.copy(SLICE, folder / "cells.spice")
     return cut, full
 
 
@@ -163,28 +199,23 @@ def compare(cut, full, where="tt,ss_hot", limits=ROOT / "signoff" / "scdac9.limi
                           capture_output=True, text=True, cwd=ROOT)
 
 
-def one_hot_of(q_full: np.ndarray) -> np.ndarray:
-    """The one-hot charges whose table equals q_full's pointer-0 codes 0 and 1 and its diagonal."""
-    return np.concatenate([[q_full[0, 0]], [q_full[p, 1] for p in range(9)]])
-
-
 @pytest.mark.parametrize("pct, code", [(0.0049, 0), (0.0051, 1)])
 def test_compare_just_inside_and_just_past_a_tenth_of_the_limit(tmp_path, pct, code):
     full = table({(5, 6): pct})
-    cut, folder = run_folders(tmp_path, one_hot_of(table({})), full)
+    cut, folder = run_folders(tmp_path, cut_of(table({})), full)
     out = compare(cut, folder)
     assert out.returncode == code, out.stdout + out.stderr
     assert ("DIFFER" in out.stdout) is bool(code)
 
 
 def test_compare_fails_on_a_missing_run(tmp_path):
-    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    cut, full = run_folders(tmp_path, cut_of(table({})), table({}))
     out = compare(cut, full, "tt,ss_hot,tt_sample_1")
     assert out.returncode == 1 and "tt_sample_1" in out.stderr and "cannot read" in out.stderr
 
 
 def test_compare_fails_on_a_garbled_charge(tmp_path):
-    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    cut, full = run_folders(tmp_path, cut_of(table({})), table({}))
     path = full / "ss_hot" / "inl_charges.txt"
     path.write_text(path.read_text().replace("\n40\t", "\n40\tx", 1))
     out = compare(cut, full)
@@ -192,7 +223,7 @@ def test_compare_fails_on_a_garbled_charge(tmp_path):
 
 
 def test_compare_fails_without_runs_or_without_the_limit(tmp_path):
-    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    cut, full = run_folders(tmp_path, cut_of(table({})), table({}))
     out = compare(cut, full, ",")
     assert out.returncode == 1 and "no run folders" in out.stderr
     limits = tmp_path / "limits.toml"
@@ -209,8 +240,48 @@ def test_committed_stimulus_is_the_generator_output(tmp_path):
 
 @pytest.mark.parametrize("bad", ["tt", "ss_hot"])
 def test_compare_names_the_run_that_differs(tmp_path, bad):
-    cut, full = run_folders(tmp_path, one_hot_of(table({})), table({}))
+    cut, full = run_folders(tmp_path, cut_of(table({})), table({}))
     write(full / bad / "inl_charges.txt", table({(3, 3): 0.006}))
     out = compare(cut, full)
     assert out.returncode == 1
     assert [line.split()[0] for line in out.stdout.splitlines() if "DIFFER" in line] == [bad]
+
+
+
+def test_compare_holds_the_inl_itself_where_every_code_agrees(tmp_path):
+    """Code 8 up and code 4 down by 0.004 % each: every code within the tolerance, but the
+    endpoint line moves with code 8, so the INL differs by 0.006 %."""
+    full = table({(3, 8): 0.004, (3, 4): -0.004})
+    cut, folder = run_folders(tmp_path, cut_of(table({})), full)
+    out = compare(cut, folder)
+    assert out.returncode == 1 and "DIFFER" in out.stdout
+    assert inl.code_error_pct(table({}), full) == pytest.approx(0.004, rel=1e-3)
+
+
+@pytest.mark.parametrize("cut_inl, full_inl, code_error, agrees", [
+    (0.0100, 0.0149, 0.001, True), (0.0149, 0.0100, 0.001, True),
+    (0.0100, 0.0151, 0.001, False), (0.0151, 0.0100, 0.001, False),
+    (0.0100, 0.0100, 0.0051, False)])
+def test_runs_agree_within_a_tenth_either_way(cut_inl, full_inl, code_error, agrees):
+    assert inl.runs_agree(cut_inl, full_inl, code_error, 0.005) is agrees
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.03), (0.03, 0.05)])
+def test_tolerance_comes_from_the_tightest_inl_row(tmp_path, first, second):
+    limits = tmp_path / "limits.toml"
+    rows = "".join(f'[[spec]]\nname = "r{i}"\nfigure = "inl.inl_pct_fs"\nmax = {m}\n' for i, m in enumerate((first, second)))
+    limits.write_text('kind = "analog"\n' + rows)
+    assert inl.inl_limit(limits) == 0.03
+
+
+def test_compare_fails_on_runs_of_different_netlists(tmp_path):
+    cut, full = run_folders(tmp_path, cut_of(table({})), table({}))
+    cells = full / "ss_hot" / "cells.spice"
+    text = cells.read_text()
+    assert " w=0.84 " in text
+    cells.write_text(text.replace(" w=0.84 ", " w=0.85 ", 1))
+    out = compare(cut, full)
+    assert out.returncode == 1 and "different netlists of scdac9" in out.stderr
+    (cut / "tt" / "cells.spice").unlink()
+    out = compare(cut, full)
+    assert out.returncode == 1 and "cannot read the netlist" in out.stderr

@@ -343,7 +343,7 @@ of the sign-off's (the one-hot spread within 5%, the loop's figures within 2.5 d
 | `loop` (`python -m rimtile loop DESIGN`, `rimtile/dsm/`) | `sndr_db` with the extracted weights at -45 dBFS and fs/2048, `sndr_ideal_db` with an ideal DAC, `spur_dbfs` and `spur_seed`, the worst in-band spur over 20 fixed-seed weight sets of 0.5% largest mismatch | `sndr`, `spur` (stretch) |
 | `settle` (`benches/settle.sp`) | `error_pct_fs`, the charge into an ideal virtual ground at 150 ns against its value at 5 us for a full-scale step (code 0, then 8 with that PH2 held 5 us), in % of the step; also the errors at 10 and 30 ns | `settling_error` |
 | `power` (`benches/power.sp`) | `i_total_ua`, the mean current from VDD plus the mean magnitudes from VREFP and VREFN over 18 cycles of code 8 through the DWA rotation, and each part | `current` |
-| `inl` (`benches/inl.sp`, post `python -m rimtile inl DESIGN`) | `inl_pct_fs`, the endpoint INL worst over the nine codes and nine DWA pointers, with `inl_code` and `inl_pointer` where it sits; the deck simulates a cycle with no element and one with each element alone and writes their ten charges to `inl_charges.txt`, from which the post composes all 81 | `inl`, `inl_mismatch` (30 fixed-seed samples at tt) |
+| `inl` (`benches/inl.sp`, post `python -m rimtile inl DESIGN`) | `inl_pct_fs`, the endpoint INL worst over the nine codes and nine DWA pointers, with `inl_code` and `inl_pointer` where it sits; the deck simulates a cycle with no element and one with each element alone, from which the post composes all 81 charges, and then code 8 at pointer 0 and code 4 at pointer 8 as they are; `composition_pct_fs` is how far those two lie from the composed table | `inl`, `inl_mismatch` (30 fixed-seed samples at tt); the project's `inl_composition` and `inl_composition_mismatch` (at most 0.005% of full scale) |
 | `inl_full` (`benches/inl_full.sp`, `signoff/scdac9_study.toml`, post `python -m rimtile inl DESIGN --full`) | the same figure from every code at every pointer in one 83-cycle transient; `rimtile inl-compare` holds the `inl` runs to it within 0.005% of full scale, on the INL and on every code's step | the second simulation of `inl`, in `make test` at tt, ss_hot and three samples |
 | `cm` (`benches/cm_pair.sp`) | the input common mode of a P/N pair of slices on an ideal integrator | the project's `input_common_mode` |
 
@@ -359,7 +359,8 @@ layout. Two studies gate nothing and stay out of CI: the one-hot transient that 
 the weights a second way (bench `weights_onehot` of `signoff/scdac9_study.toml`), and
 `benches/weights_position.py`, which splits the array's plates into nets of their own to
 give the weight of every unit position. Report *Extracted unit weights of scdac9* has
-their figures.
+their figures. The same file holds `inl_full`, which `make test` does run (the `inl` bench's
+second simulation).
 
 ## Figures
 

@@ -71,23 +71,30 @@ header set, and the figures are read only where those are the corner's that the 
 
 ### One run beside the sign-off's
 
-`make datasheet` under `taskset -c 0,1` at commit a7800ac with the review's fixes in the
-working tree, CACE run `RUN_2026-12-23_06-19-15` (14 min 46 s for CACE, 15 min 6 s for the
-whole target), against the `signoff run signoff/scdac9.toml` of the same netlist made
-earlier that day (`rimtile cace-compare` checks that its benches simulated the slice's
-netlist line for line):
+`make datasheet` under `taskset -c 0,1` in the working tree after commit 620f25f (the INL
+bench of one-hot cycles with its two checked codes, read 0.5 ns before each ramp), CACE run
+`RUN_2026-12-23_21-40-13` (4 min 9 s for the whole target while four other cores ran
+simulations), against `signoff run signoff/scdac9.toml --only spec` of the same netlist
+made just after it (`rimtile cace-compare` checks that its benches simulated the slice's
+netlist line for line). All 87 comparisons agree. `tests/fixtures/cace` holds the tables
+of both runs, which the tests of `rimtile/cace.py` read.
 
 | row | figure | corner | CACE | sign-off |
 |---|---|---|---|---|
 | `unit_weight_spread` | spread (%) | tt, ss_hot, ff_cold | 0.01334, 0.01173, 0.01559 | 0.01377, 0.01197, 0.01597 |
 | `settling_error` | error after 150 ns (% of full scale) | every corner | 0 | 0 |
 | `settling_error` | error after 10 ns (%) | tt, ss_hot, ff_cold | 6.629e-05, 0.001153, 7.678e-05 | the same |
-| `inl` | INL (% of full scale) | tt, ss_hot, ff_cold | 0.002246, 0.003381, 0.002693 | the same |
-| `inl_mismatch` | INL, worst of 30 samples | tt | 0.02171 (seed 24) | 0.02171 (sample 24) |
+| `inl` | INL (% of full scale) | tt, ss_hot, ff_cold | 0.001628, 0.001413, 0.001883 | the same |
+| `inl_mismatch` | INL, worst of 30 samples | tt | 0.0217 (seed 24) | 0.021704 (sample 24) |
+| `inl_composition` | checked codes off the composed table (% of full scale) | tt, ss_hot, ff_cold | 6.563e-05, 4.658e-04, 1.557e-05 | the same |
 | `sndr` | SNDR (dB) | tt, ss_hot, ff_cold | 80.0, 79.3, 80.1 | 79.4, 78.6, 79.4 |
 | `spur` | worst spur (dBFS) | every corner | -127.5 | -127.5 |
 | `current` | current (uA) | tt, ss_hot, ff_cold | 9.636, 10.91, 8.861 | 9.636, 10.91, 8.861 |
-| `area` | area (um2) | the cell | 6172.266 | 6172.265625 |
+| `area` | area (um2) | the cell | 6172.27 | 6172.27 |
+
+The first run of the datasheet (commit a7800ac, CACE run `RUN_2026-12-23_06-19-15`, 14 min
+46 s for CACE) had the 83-cycle INL deck and agreed in the same way: INL 0.002246, 0.003381
+and 0.002693 % at the three corners, the worst sample 0.02171 %.
 
 The decks on one netlist give the same figures to CACE's four digits, sample by sample for
 the INL under mismatch, since the seeds are the sign-off's. The spread from one-hot
