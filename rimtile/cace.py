@@ -423,12 +423,11 @@ def post_inl(design: str, results: dict, conditions: dict) -> dict:
     folder = conditions.get("simpath")
     if not folder:
         raise CaceError("the run's folder is not among the conditions")
-    path = Path(folder) / "inl_charges.txt"
-    charges = inl_mod.read_charges(path, d.units + 1 + len(inl_mod.checked_cycles(d.units, d.levels)))
+    charges = inl_mod.read_charges(Path(folder) / "inl_charges.txt", inl_mod.cut_count(d.units, d.levels))
     # an aborted transient leaves ngspice's index vector 0, 1, 2 ... in place of the charges
     if abs(charges).max() >= 1e-9:
         raise CaceError(f"{folder}: charges up to {abs(charges).max():g} C are not a slice's (under 1 nC)")
-    q, composition = inl_mod.cut_charges(path, d.units, d.levels)
+    q, composition = inl_mod.compose(charges, d.units, d.levels)
     inl, _, _ = inl_mod.endpoint_inl(q)
     return {"inl_pct_fs": [inl * 0.01], "inl_in_percent": [inl], "composition_pct_fs": [composition * 0.01]}
 

@@ -12,6 +12,7 @@ from __future__ import annotations
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -96,13 +97,24 @@ def composition_pct(q: np.ndarray, measured: np.ndarray, units: int, levels: int
     return 100 * worst
 
 
-def cut_charges(path: Path, units: int, levels: int) -> tuple[np.ndarray, float]:
+def cut_count(units: int, levels: int) -> int:
+    """Charges the inl bench writes: no element, each element alone, the checked cycles."""
+    return units + 1 + len(checked_cycles(units, levels))
+
+
+def compose(charges, units: int, levels: int) -> tuple[np.ndarray, float]:
     """q[p, k] composed from the inl bench's charges, and the composition's largest error on
     its checked cycles in % of full scale."""
-    checked = len(checked_cycles(units, levels))
-    charges = read_charges(path, units + 1 + checked)
+    charges = np.asarray(charges, float)
+    if charges.shape != (cut_count(units, levels),):
+        raise InlError(f"expected {cut_count(units, levels)} charges of the inl bench, got {charges.shape}")
     q = one_hot_table(charges[:units + 1], units, levels)
     return q, composition_pct(q, charges[units + 1:], units, levels)
+
+
+def cut_charges(path: Path, units: int, levels: int) -> tuple[np.ndarray, float]:
+    """compose() of the inl bench's charges file."""
+    return compose(read_charges(path, cut_count(units, levels)), units, levels)
 
 
 def charge_table(path: Path, units: int, levels: int, full: bool = False) -> np.ndarray:
@@ -173,7 +185,6 @@ def main(d, path: str | None, full: bool = False) -> int:
 
 def inl_limit(limits: Path) -> float:
     """The tightest maximum of the limits file's rows on inl.inl_pct_fs, in %."""
-    import tomllib
     try:
         rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as e:
