@@ -30,15 +30,15 @@ block's issue times its own run on 2 cores against its share.
      - views, pytest (all blocks' tests), check-layout, ``signoff run`` with the 30 INL
        samples, the INL comparison with ``inl_full``, CACE at tt and the first sample and
        its comparison, the datasheet
-     - 10
-     - measured: 560 s of the 581 s timed 2-core ``.ci/run`` of commit 7b325f2 (the rest
-       is ``make test-sc2to1``): pytest 127 s, spec check 189 s, ``make inl-compare``
-       144 s, CACE 42 s
+     - 11
+     - measured: about 620 s of the 639 s of ``make test`` in the timed 2-core ``.ci/run``
+       of commit b167025 (the rest is ``make test-sc2to1``): pytest 160 s, spec check
+       200 s, faults 16 s, ``make inl-compare`` 150 s, CACE 36 s
    * - ``sc2to1``
      - views, check-layout, drc, lvs, pex, lef and area now; then the ``dc``, ``load`` and
        ``startup`` benches at five corners (15 transients) and two faults of one row each
      - 6
-     - ``make test-sc2to1`` measured at 22 s in the same run; the benches estimated from a
+     - ``make test-sc2to1`` measured at about 20 s in the same run; the benches estimated from a
        schematic-level probe of the converter, about 7 s a corner for a steady-state run
        with its start set by ``.ic``, so about 3 CPU-minutes for the extracted benches with
        a start-up of 100 periods, and as much again for the faults
@@ -54,7 +54,7 @@ block's issue times its own run on 2 cores against its share.
        datasheet and Verilog-A model; no second CACE run
      - 7
      - estimate from scdac9's measured runs scaled by the slice-cycle (below): spec check
-       160 s, its own ``inl_full`` comparison 100 s, views, cells and faults 60 s, tests
+       165 s, its own ``inl_full`` comparison 100 s, views, cells and faults 60 s, tests
        30 s, about 6 minutes
    * - layout mutations
      - the fixed list of layout mutation kinds that ``rimtile check-layout`` must catch,
@@ -64,26 +64,27 @@ block's issue times its own run on 2 cores against its share.
        blocks, with a margin for kinds that rebuild a cell in Magic (about 10 s each)
    * - all four
      - everything above
-     - 37
-     - 13 minutes under the 50
+     - 38
+     - 12 minutes under the 50
 
 The last timed run before these changes took 1994 s (commit 5036860), of which CACE was
-15 minutes and the spec check 15.6. Three changes bring scdac9 from 33 to 10 minutes.
-The INL bench simulates 12 cycles in place of 83 (next section), which takes the spec
-check from 937 s to 189 s. On one core the 12-cycle deck takes 0.15 of the time of the
-83-cycle deck at tt (median ratio of three pairs by ``farm-bench --vs``, 7.3 s against
-48.1 s, pinned to one core of the 8-core development machine, 2026-12-23). CACE in ``make test`` runs the typical corner and the first
-mismatch sample (``rimtile cace --corners tt --samples 1``) and ``rimtile cace-compare``
-holds those runs to the sign-off's, while ``make datasheet`` still gives CACE every
-corner and all 30 samples. The 83-cycle bench survives as ``inl_full``, the INL's second
-simulation, at tt, ss_hot and three samples (144 s).
+15 minutes and the spec check 15.6. Three changes bring scdac9 from 33 to 11 minutes.
+The INL bench simulates 14 cycles in place of 83 (section *The INL bench from one-hot
+cycles*), which takes the spec check from 937 s to 200 s. On one core the 14-cycle deck
+takes 0.17 of the time of the 83-cycle deck at tt (median ratio of three pairs by
+``farm-bench --vs``, 8.7 s against 45.8 s, pinned to one core of the 8-core development
+machine, 2026-12-23; 0.15 for the first 12-cycle version). CACE in ``make test`` runs
+the typical corner and the first mismatch sample (``rimtile cace --corners tt --samples
+1``) and ``rimtile cace-compare`` holds those runs to the sign-off's, while ``make
+datasheet`` still gives CACE every corner and all 30 samples. The 83-cycle bench survives
+as ``inl_full``, the INL's second simulation, at tt, ss_hot and three samples (150 s).
 
 scdac8's estimate scales scdac9's measured runs. Its elements cost 8/9 of a slice-cycle
-and its INL bench 11 cycles against 12 (two warm-up cycles, the empty cycle and eight
-one-hot ones). From the CPU time of scdac9's runs in the same configuration (cm 50 s,
-settle 43 s, power 15 s, inl 238 s for 33 runs, loop 20 s, 366 s in all) this gives
-309 CPU-seconds, 160 s on 2 cores. Its ``inl_full`` at 66 cycles would take about 100 s on
-2 cores for the same five runs.
+and its INL bench 13 cycles against 14 (two warm-up cycles, the empty cycle, eight
+one-hot ones and two checked codes). From the CPU time of scdac9's runs in the timed run
+of commit b167025 (cm 42 s, settle 41 s, power 14 s, inl 260 s for 33 runs, loop about
+20 s, 377 s in all) this gives 320 CPU-seconds, 165 s on 2 cores. Its ``inl_full`` at 66
+cycles would take about 100 s on 2 cores for the same five runs.
 
 Where the time of the spec check went
 -------------------------------------
@@ -138,8 +139,8 @@ took 46 s alone on a core here and 50 to 53 s with three copies beside it on the
 neighbouring cores, which shows that load elsewhere on a machine slows the same work,
 though by less than the 40% of the busiest CI run. The CI machines themselves were not
 measured again and their logs were not kept, so the cause is found by ruling out the
-project's work, not by reading those machines. With the 12-cycle INL bench the spec check
-took 189 s in the timed run of commit 7b325f2, so such a swing now costs about a minute.
+project's work, not by reading those machines. With the 14-cycle INL bench the spec check
+took 200 s in the timed run of commit b167025, so such a swing now costs about a minute.
 
 Benches
 -------
@@ -182,16 +183,16 @@ keeps both cores busy with independent runs, as it did in the timed ``.ci/run``.
    * - ``inl``
      - 14 cycles: two warm-up cycles, no element, each element alone, two checked codes
      - 3 corners + 30 samples
-     - 0.12, measured (6.9 s median of the 33 runs, two side by side on 2 cores, in the
-       ``signoff run`` of commit 7b325f2)
-     - 4.0 (238 CPU-seconds for the 33 runs)
-     - 2.0
+     - 0.13, measured (7.6 s median of the 33 runs, two side by side on 2 cores, in the
+       timed ``.ci/run`` of commit b167025)
+     - 4.3 (260 CPU-seconds for the 33 runs)
+     - 2.2
    * - ``inl_full`` (``make inl-compare``)
      - 83 cycles: two warm-up cycles, every code at every pointer
      - tt, ss_hot and 3 samples
      - 0.75 to 0.87, measured (45 s alone on one core, 52 s with another run beside it)
      - 3.9
-     - 2.4 (144 s in the timed ``.ci/run`` of commit 7b325f2)
+     - 2.5 (150 s in the timed ``.ci/run`` of commit b167025)
    * - ``power``
      - 20 cycles
      - 3 corners
@@ -216,31 +217,32 @@ The other parts of ``make test``:
    * - Part
      - 2-core minutes
    * - venv, pip install and every view (``make``)
-     - 0.6, measured in the timed 2-core ``.ci/run`` of commit 7b325f2 (27 s for the venv,
-       about 12 s for the views; 20.4 s in all at commit debe39a)
+     - 0.9, measured in the timed 2-core ``.ci/run`` of commit b167025 (40 s for the venv,
+       about 15 s for the views; 20.4 s in all at commit debe39a)
    * - pytest
-     - 2.1 (608 tests and one listed miss in 126.5 s, timed 2-core ``.ci/run`` of commit
-       7b325f2; 496 tests took 96.9 s at 5036860). Most of it is Magic builds of patched
+     - 2.7 (623 tests and one listed miss in 159.7 s, timed 2-core ``.ci/run`` of commit
+       b167025; 608 tests took 126.5 s at 7b325f2 and 496 took 96.9 s at 5036860). Most of it is Magic builds of patched
        generators, the datasheet's ngspice runs and the loop at eight levels.
    * - signoff's spec check (weights, loop, cm, settle, power and inl at three corners, and
        inl's 30 samples)
-     - 3.2, measured in the timed 2-core ``.ci/run`` of commit 7b325f2 (189 s; 937 s with
-       the 83-cycle INL bench at commit 5036860)
+     - 3.3, measured in the timed 2-core ``.ci/run`` of commit b167025 (200 s; 189 s with
+       the first 12-cycle INL bench at 7b325f2, 937 s with the 83-cycle bench at 5036860)
    * - drc, lvs, pex and lef of the cells
      - 0.2 (the slice and its two subcells, drc 7 s), same run
    * - ``make check-layout`` on the slice
      - under 0.1 (0.5 s on one core)
    * - ``make inl-compare``: ``inl_full`` at tt, ss_hot and three samples, and ``rimtile
        inl-compare``
-     - 2.4, same run (144 s)
+     - 2.5, same run (150 s)
    * - CACE in ``make test``: the weights, settle, inl and power decks at tt and the inl
        deck's first sample, its area, ``rimtile cace-compare`` and the Python datasheet
-     - 0.8, same run (CACE 42 s). ``make datasheet`` runs CACE at every corner and on all
-       30 samples outside CI: 4.0 minutes with the 12-cycle INL deck (239 s under
-       ``taskset -c 0,1``, working tree on commit 7b325f2, every figure agreeing with the
-       sign-off run), 15.1 minutes with the 83-cycle deck (commit a7800ac).
+     - 0.8, same run (CACE 36 s). ``make datasheet`` runs CACE at every corner and on all
+       30 samples outside CI: 4.0 and 4.2 minutes with the 12-cycle and the 14-cycle INL
+       deck (239 s and 249 s under ``taskset -c 0,1`` in the working trees on commits
+       7b325f2 and 620f25f, the second with four other cores busy, every figure agreeing
+       with the sign-off run), 15.1 minutes with the 83-cycle deck (commit a7800ac).
    * - the five faults of the specification
-     - 0.2, four measured (12 s in the same run); the switch-width fault stops at its
+     - 0.3, four measured (16 s in the same run); the switch-width fault stops at its
        build, because the kit has no model for its cut (pending row
        ``scdac9:faults:switch_width_div10``)
 

@@ -663,8 +663,8 @@ named.
      - ``make test`` gives CACE the typical corner and the first sample
        (``rimtile cace --corners tt --samples 1``), and ``rimtile cace-compare`` reads from
        CACE's description which runs it was given and holds each to the sign-off's. ``make
-       datasheet`` keeps every corner and all 30 samples. CACE took 42 s in CI.
-     - The timed 2-core ``.ci/run`` of commit 7b325f2 (581 s) in the README;
+       datasheet`` keeps every corner and all 30 samples. CACE took 36 s in CI.
+     - The timed 2-core ``.ci/run`` of commit b167025 (639 s) in the README;
        ``test_a_narrowed_run_is_held_to_the_signoff_where_it_ran`` and
        ``test_a_run_the_narrowed_description_asked_for_and_cace_lacks_fails``
    * - **CR6.** Even with CACE cut to three corners and three samples the release stayed at
@@ -672,10 +672,10 @@ named.
        the spec check.
      - Process only
      - The INL bench simulates the empty cycle and each element alone and composes all 81
-       charges (14 cycles with two checked codes, 0.15 of the 83-cycle deck's time on one
+       charges (14 cycles with two checked codes, 0.17 of the 83-cycle deck's time on one
        core by ``farm-bench --vs``); the 83-cycle deck stays as ``inl_full``. scdac8's share
        comes from the slice-cycle, and the layout mutations have a line. The projected
-       release is 37 minutes against 50.
+       release is 38 minutes against 50.
      - ``doc/budget.rst``, section *Shares of the release*; the timed 2-core ``.ci/run``
        in the README
    * - **B1.** The 83-cycle bench had an error of its own: from cycle 23 on, every fourth
@@ -688,7 +688,7 @@ named.
        moves. A probe of v(qint) at cycle 23 showed the step of 0.0011 fC landing exactly
        at the ramp's start and nothing 1 ps before it. With the new instant the two
        benches agree within 0.00008% at tt and 0.00063% at ss_hot, and the one-hot bench's
-       own figures moved by at most 0.00024%.
+       code steps moved by 0.00024% at tt.
      - ``make inl-compare`` in every ``make test``; the comparison table in
        ``doc/budget.rst``, section *The INL bench from one-hot cycles*
    * - **B2.** With only one-hot cycles the sign-off no longer sees a charge that depends on
@@ -699,7 +699,7 @@ named.
        and the post prints how far they lie from the composed table. The project's rows
        ``inl_composition`` and ``inl_composition_mismatch`` hold that within a tenth of the
        INL limit in every one of the 33 runs, inside the sign-off's verdict. They read at
-       most 0.0005% (ss_hot).
+       most 0.00047% (ss_hot).
      - The two rows in every ``signoff run``;
        ``test_composition_either_side_of_a_tenth_of_the_limit``
    * - **B3.** ``make test`` left the INL comparison out without a word when the study

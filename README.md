@@ -410,9 +410,11 @@ Each figure names the run that made it.
 | `.ci/run` on 2 cores, every bench of the specification | 896 s wall, rc 0; 266 tests passed and 1 listed miss in 46.2 s; spec check 811 s (every row passes); faults check 10 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-22, commit b4e4367 |
 | `.ci/run` on 2 cores, with the layout check's labels line, the variant route and the loop that follows the description | 1142 s wall, rc 0; 446 tests passed and 1 listed miss in 105.3 s; spec check 978 s (every row passes); faults check 15 s; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit e1816e6 |
 | `.ci/run` on 2 cores, with CACE's datasheet and its comparison | 1994 s wall, rc 0; 496 tests passed and 1 listed miss in 96.9 s; spec check 937 s (every row passes); faults check 15 s; CACE 14 min 56 s, `rimtile cace-compare` 53 of 53 agree; SIGNOFF OPEN on the switch-width fault alone | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit 5036860 |
-| static endpoint INL from the one-hot bench (row `inl`, at most 0.05% of full scale), extracted | tt 0.001639%, ss_hot 0.001431%, ff_cold 0.001896%; 30 samples at tt 0.00539% (sample 15) to 0.021721% (sample 24) | `signoff run` in the `.ci/run` below, `spec/values.csv` |
-| `inl` bench against `inl_full`, its 83-cycle second simulation (tolerance 0.005% of full scale) | tt: INL 0.00164 against 0.00225%, codes within 0.00148%; ss_hot: 0.00143 against 0.00338%, codes within 0.00240%; samples 1 to 3 within 0.00200%; outside CI also ff_cold (codes within 0.00155%) and all 30 samples (within 0.00235%) | `make inl-compare` in the `.ci/run` below; the rest in `doc/budget.rst`, section *The INL bench from one-hot cycles* |
-| `.ci/run` on 2 cores, with the one-hot INL bench and CACE at tt and one sample | 581 s wall, rc 0; 608 tests passed and 1 listed miss in 126.5 s; spec check 189 s (every row passes); faults check 12 s; `make inl-compare` 144 s, 5 of 5 runs agree; CACE 42 s, `rimtile cace-compare` 10 of 10 agree; SIGNOFF OPEN on the switch-width fault alone, and on sc2to1's pending rows | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit 7b325f2 |
+| `.ci/run` on 2 cores, with the first one-hot INL bench (12 cycles) and CACE at tt and one sample | 581 s wall, rc 0; 608 tests passed and 1 listed miss in 126.5 s; spec check 189 s (every row passes); faults check 12 s; `make inl-compare` 144 s, 5 of 5 runs agree; CACE 42 s, `rimtile cace-compare` 10 of 10 agree; SIGNOFF OPEN on the switch-width fault alone, and on sc2to1's pending rows | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit 7b325f2 |
+| static endpoint INL from the one-hot bench (row `inl`, at most 0.05% of full scale), extracted | tt 0.001628%, ss_hot 0.001413%, ff_cold 0.001883%; 30 samples at tt 0.005403% (sample 15) to 0.021704% (sample 24) | `signoff run` in the `.ci/run` below, `spec/values.csv` |
+| checked codes against the composed table (project rows `inl_composition` and `inl_composition_mismatch`, at most 0.005% of full scale) | tt 0.000066%, ss_hot 0.000466%, ff_cold 0.000016%; 30 samples at most 0.000078% | same run |
+| `inl` bench against `inl_full`, its 83-cycle second simulation (tolerance 0.005% of full scale) | tt: INL 0.00163 against 0.00161%, codes within 0.00008%; ss_hot: 0.00141 against 0.00145%, codes within 0.00063%; samples 1 to 3 within 0.00007%; outside CI also ff_cold (within 0.00004%) and all 30 samples (within 0.0001%) | `make inl-compare` in the `.ci/run` below; the rest in `doc/budget.rst`, section *The INL bench from one-hot cycles* |
+| `.ci/run` on 2 cores, with the 14-cycle INL bench, its checked codes and CACE at tt and one sample | 639 s of `make test` (10 min 39 s wall), rc 0; 623 tests passed and 1 listed miss in 159.7 s; spec check 200 s (every row passes); faults check 16 s; `make inl-compare` 150 s, 5 of 5 runs agree; CACE 36 s, `rimtile cace-compare` 13 of 13 agree; SIGNOFF OPEN on the switch-width fault alone, and on sc2to1's pending rows | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit b167025 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
