@@ -267,7 +267,10 @@ simulates two codes as they are, code 8 at pointer 0 and code 4 at pointer 8, an
 how far they lie from the composed table. The project's rows ``inl_composition`` and
 ``inl_composition_mismatch`` hold that within a tenth of the INL limit in every one of the
 33 runs, so a charge that depends on the code (a resistance shared in a reference, say)
-fails the sign-off and not only the comparison below. The bench is 14 cycles in all.
+fails the sign-off and not only the comparison below. With 10 kilohm planted in series
+with VREFN in a copy of the bench they read 0.597% at tt, where the composed INL alone
+reads 0.009% (``test_checked_codes_catch_a_resistance_shared_in_the_reset_reference``). The
+bench is 14 cycles in all.
 
 The ``inl_full`` bench simulates all 81 codes and pointers in 83 cycles, and ``rimtile
 inl-compare`` holds the two benches to a tenth of the INL limit (0.005% of full scale) in

@@ -699,9 +699,12 @@ named.
        and the post prints how far they lie from the composed table. The project's rows
        ``inl_composition`` and ``inl_composition_mismatch`` hold that within a tenth of the
        INL limit in every one of the 33 runs, inside the sign-off's verdict. They read at
-       most 0.00047% (ss_hot).
+       most 0.00047% (ss_hot). On copies of the new bench at tt the same plants read 0.597%
+       (10 kilohm on VREFN) and 0.052% (6 kilohm on both references). With "c" extraction
+       no layout change makes such a resistance, so there is no fault entry for it.
      - The two rows in every ``signoff run``;
-       ``test_composition_either_side_of_a_tenth_of_the_limit``
+       ``test_composition_either_side_of_a_tenth_of_the_limit``;
+       ``test_checked_codes_catch_a_resistance_shared_in_the_reset_reference``
    * - **B3.** ``make test`` left the INL comparison out without a word when the study
        configuration was missing.
      - Process only

@@ -285,3 +285,39 @@ def test_compare_fails_on_runs_of_different_netlists(tmp_path):
     (cut / "tt" / "cells.spice").unlink()
     out = compare(cut, full)
     assert out.returncode == 1 and "cannot read the netlist" in out.stderr
+
+
+# the checked codes on the extracted slice, with a resistance planted in a copy of the bench
+
+PARAMS = ".param vdd=1.8 vrefp=1.35 vrefn=0.45 vcm=0.9 fs=2.56e6 tphase=150e-9"
+
+
+def run_bench_copy(folder: Path, vrefn: list[str]) -> float:
+    """composition_pct_fs of the inl bench at tt with its VREFN source replaced, in the kit's
+    compatibility mode as signoff runs it."""
+    from rimtile import weights
+    netlist = ROOT / "build" / "extracted" / "scdac9.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make first")
+    folder.mkdir()
+    (folder / "tt.spice").write_text(weights.kit_header("tt", "nom", 27))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    title, body = (ROOT / "benches" / "inl.sp").read_text().split("\n", 1)
+    assert "vvrefn vrefn 0 {vrefn}" in body
+    body = body.replace("vvrefn vrefn 0 {vrefn}", "\n".join(vrefn)).replace("$ROOT", str(ROOT))
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join([title, ".include tt.spice", f".include {netlist}", PARAMS, body]))
+    out = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "run.log").write_text(out.stdout + out.stderr)
+    post = subprocess.run([sys.executable, "-m", "rimtile", "inl", "designs/scdac9.py", str(folder / "inl_charges.txt")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert post.returncode == 0, post.stderr
+    return float(re.search(r"^composition_pct_fs = (\S+)$", post.stdout, re.M).group(1))
+
+
+def test_checked_codes_catch_a_resistance_shared_in_the_reset_reference(tmp_path):
+    """10 kilohm in series with VREFN, shared by every element's reset: the 83-cycle bench read
+    0.1006 % INL with it (design review B2), the composed table alone 0.009 %."""
+    clean = run_bench_copy(tmp_path / "clean", ["vvrefn vrefn 0 {vrefn}"])
+    planted = run_bench_copy(tmp_path / "planted", ["vvrefn vrefns 0 {vrefn}", "rplanted vrefns vrefn 10k"])
+    assert clean < 0.005 < planted
