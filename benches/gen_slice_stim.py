@@ -39,21 +39,25 @@ def sources(codes, hold: str | None = None, sel=None) -> list[str]:
     return out
 
 
+def window(k: int, p: int) -> list[bool]:
+    """Elements p..p+k-1 (mod 9): code k at pointer p."""
+    return [(i - p) % UNITS < k for i in range(UNITS)]
+
+
 def inl_full_cycles():
     """(code, pointer) of every cycle of the full INL bench and its selection: two warm-up
     cycles (codes 0 and 8 at pointer 0), then every pointer p with every code k, elements
     p..p+k-1 (mod 9)."""
     cycles = [(0, 0), (8, 0)] + [(k, p) for p in range(UNITS) for k in range(LEVELS)]
-    sel = [[(i - p) % UNITS < k for i in range(UNITS)] for k, p in cycles]
-    return cycles, sel
+    return cycles, [window(k, p) for k, p in cycles]
 
 
 def inl_cycles():
     """Codes and selection of the INL bench: the same two warm-up cycles, then one cycle with
     no element selected, one with each element alone, and the checked codes."""
-    sel = [[False] * UNITS, [i < 8 for i in range(UNITS)], [False] * UNITS]
-    sel += [[i == e for i in range(UNITS)] for e in range(UNITS)]
-    sel += [[(i - p) % UNITS < k for i in range(UNITS)] for k, p in checked_cycles(UNITS, LEVELS)]
+    sel = [window(0, 0), window(8, 0), window(0, 0)]
+    sel += [window(1, e) for e in range(UNITS)]
+    sel += [window(k, p) for k, p in checked_cycles(UNITS, LEVELS)]
     return [sum(s) for s in sel], sel
 
 
