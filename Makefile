@@ -84,10 +84,16 @@ layout: $(VENV)/.done
 # and CACE runs the project's decks at every corner and sample (the argument narrows them).
 # --nofail lets a failed row still reach CACE's documentation; the datasheet step below fails on
 # a parameter that did not run.
+# CACE 2.13 swaps the process-wide sys.stdout into its logger while a parameter's post script
+# runs, so another parameter's thread that logs at that moment recurses through the logger and
+# hangs (seen once in six runs, with the weights script's loop running). One parameter at a
+# time avoids it, and the time-out turns any other hang into a failure.
 JOBS      ?= 2
+CACE_MINUTES ?= 40
 define run_cace
 	$(PY) -m rimtile cace $(DESIGN) --limits $(LIMITS) --config $(CONFIG) --views $(OUT) --out $(OUT)/cace $(1)
-	cd $(OUT)/cace && $(abspath $(VENV))/bin/cace $(NAME).yaml -s pex -j $(JOBS) --nofail --no-progress-bar --max-runs 1
+	cd $(OUT)/cace && timeout $(CACE_MINUTES)m $(abspath $(VENV))/bin/cace $(NAME).yaml -s pex -j $(JOBS) \
+		--parallel-parameters 1 --nofail --no-progress-bar --max-runs 1
 endef
 
 # make test gives CACE the typical corner and the first sample only, since the sign-off run has

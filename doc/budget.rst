@@ -240,7 +240,14 @@ The other parts of ``make test``:
        30 samples outside CI: 4.0 and 4.2 minutes with the 12-cycle and the 14-cycle INL
        deck (239 s and 249 s under ``taskset -c 0,1`` in the working trees on commits
        7b325f2 and 620f25f, the second with four other cores busy, every figure agreeing
-       with the sign-off run), 15.1 minutes with the 83-cycle deck (commit a7800ac).
+       with the sign-off run), 15.1 minutes with the 83-cycle deck (commit a7800ac). One
+       ``.ci/run`` of commit b08e037 hung in CACE itself: CACE 2.13 swaps the process-wide
+       ``sys.stdout`` into its logger while a parameter's post script runs, and another
+       parameter's thread that logged then recursed through the logger (a Python stack of
+       the hung process showed both). CACE now runs one parameter at a time
+       (``--parallel-parameters 1``) under a 40-minute time-out, and ``make datasheet``
+       took 4.0 minutes so (243 s, working tree on commit b08e037, 87 of 87 figures
+       agreeing).
    * - the five faults of the specification
      - 0.3, four measured (16 s in the same run); the switch-width fault stops at its
        build, because the kit has no model for its cut (pending row
