@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from rimtile import weights as weights_mod
-from rimtile.description import load_design
+from rimtile.design import load_design
 from rimtile.dsm import bench, loop
 
 RELATIVE = 1e-13

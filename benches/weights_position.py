@@ -15,7 +15,7 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from rimtile import tech  # noqa: E402
-from rimtile.description import load_design  # noqa: E402
+from rimtile.design import load_design  # noqa: E402
 from rimtile.primitives.cap_array import ArrayGeometry  # noqa: E402
 from rimtile.magic.tcl import MagicError, Rect, box, run  # noqa: E402
 from rimtile.weights import WeightsError, parse  # noqa: E402

@@ -3,8 +3,8 @@
 Sizes with their reasons; each figure quoted is a hand number or a named probe until a
 named run of the converter's benches replaces it.
 """
-from rimtile.blocks.sc2to1 import Converter, Inverters, Phases
-from rimtile.description import GuardRing, Mos, TransmissionGate
+from rimtile.blocks.sc2to1 import Converter, Inverters
+from rimtile.primitives.params import GuardRing, Mos, TransmissionGate
 
 DESIGN = Converter(
     name="sc2to1",
@@ -38,5 +38,4 @@ DESIGN = Converter(
         second_n=Mos(w=0.5, l=0.25), second_p=Mos(w=1.0, l=0.25),
     ),
     guard_ring=GuardRing(width=0.8, contact_pitch=0.5),
-    phases=Phases(s1="PH1", s2="PH1", s3="PH2", s4="PH2"),
 )

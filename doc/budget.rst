@@ -35,13 +35,18 @@ block's issue times its own run on 2 cores against its share.
        of commit b167025 (the rest is ``make test-sc2to1``): pytest 160 s, spec check
        200 s, faults 16 s, ``make inl-compare`` 150 s, CACE 36 s
    * - ``sc2to1``
-     - views, check-layout, drc, lvs, pex, lef and area now; then the ``dc``, ``load`` and
-       ``startup`` benches at five corners (15 transients) and two faults of one row each
+     - views, check-layout, drc, lvs, pex, lef and area now, and a copy of the converter
+       (``tests/cases/designs/cvt.py``) through ``make`` and ``make signoff``; then the
+       ``dc``, ``load`` and ``startup`` benches at five corners (15 transients) on the "c"
+       netlist and two faults of one row each
      - 6
-     - ``make test-sc2to1`` measured at about 20 s in the same run; the benches estimated from a
-       schematic-level probe of the converter, about 7 s a corner for a steady-state run
-       with its start set by ``.ic``, so about 3 CPU-minutes for the extracted benches with
-       a start-up of 100 periods, and as much again for the faults
+     - ``make test-sc2to1`` measured at about 20 s in the same run, and the copy's route at
+       23 s in pytest; the benches estimated from a schematic-level probe of the converter,
+       about 7 s a corner for a steady-state run with its start set by ``.ic``, so about 3
+       CPU-minutes for the extracted benches with a start-up of 100 periods, and as much
+       again for the faults. An "rc" extraction of the converter takes 3.4 s on one core
+       against 2.0 s for "c" (``signoff extract -j 1``, two runs each, 2026-12-23). The
+       start-up transient on one core is timed with the converter's benches
    * - ``dwa_logic``
      - synthesis, placement and routing of about 400 cells in the flow, and the block
        sign-off (function bench of 20,000 cycles, mutants, gate-level runs, timing at three

@@ -478,7 +478,7 @@ named in the report.
      - ``test_corners_are_described_with_their_conditions``
    * - **C8.** The pins were typed into a table in the generator, and the kit's name was fixed.
      - Process only
-     - The pins come from the slice's port list (``circuit.slice_ports``) with the Python
+     - The pins come from the slice's port list (``slice_ports``, now in ``rimtile/blocks/scdac.py``) with the Python
        datasheet's meanings, and the kit from ``$PDK``.
      - ``test_corners_are_described_with_their_conditions``
    * - **C9.** CACE drops a condition's column from its table when the condition has one
@@ -732,3 +732,86 @@ named.
      - Rewritten with this change.
      - None: the files were read again after the change, and no test reads their prose
 
+
+The converter's repair (CR1, CR2, CR4, CR5, CR7 and CR9)
+--------------------------------------------------------
+
+The rest of *Design review of the scdac9 plan*, section *Review of the converter's first
+layout*, was answered by one repair before the converter's benches. The converter's
+generated views are byte-identical to those of commit 1192d84 before it, and scdac9's to
+those of commit e5e1fe4 (``tests/test_digest.py``). CR2, CR7 and CR9 end in runs that need
+the converter's benches. Until those exist, the rows say what stands now and what comes
+with the benches, and ``brief:next:sc2to1`` stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **CR1.** The S1-on-PH2 fault was a switch in the product. The converter's
+       description had a ``phases`` field whose only use was the fault, so a user could
+       draw a converter that shorts VDD to VMID through S1 and S3 in PH2.
+     - Process only
+     - ``Phases`` and the field are gone. Each gate's clock is the topology, held in
+       ``GATES`` of ``rimtile/blocks/sc2to1_switch.py``, which both the schematic and the
+       layout read. ``Converter.from_dict`` refuses a table that names ``phases`` and names
+       the field, and a design file that passes ``phases=`` fails to load with the
+       keyword's name. The fault comes with the converter's benches as a patch of
+       ``GATES`` in ``tests/faults/``, applied to a copy.
+     - ``test_a_phase_assignment_is_refused_by_name``,
+       ``test_s1_and_s2_conduct_in_ph1_s3_and_s4_in_ph2_in_both_views``,
+       ``test_sc2to1_views_unchanged``; the fault's ``[[fault]]`` entry comes with the
+       benches
+   * - **CR2.** The ripple row was decided by the extraction and by a load switch that the
+       plan did not size: 15.0 mV with "c" and 32.1 mV with "rc" at a 100 ohm load switch,
+       over the 25 mV row.
+     - Blocks a row
+     - ``signoff/sc2to1.toml`` gives every converter bench the architecture's load, with
+       switches of 1 kilohm, the order of the modulator's own input switches, and
+       states that a miss of ripple under "rc" at 1 kilohm is mended in VMID's route from
+       Cout and never in the load.
+     - The ripple row at every corner and the ripple report's "rc" runs, both with the
+       converter's benches; nothing runs the load yet
+   * - **CR4.** A converter of one's own stopped after its layout, because ``rimtile
+       variant-config`` took only a DAC slice.
+     - Process only
+     - ``variant-config`` writes a converter's configuration (its one cell, the benches of
+       ``signoff/sc2to1.toml`` moved to that cell and design) and limits (every locked
+       sc2to1 row renamed to the cell, its words saying whose they are). The case
+       ``tests/cases/designs/cvt.py`` (Cfly 8 and Cout 16 units on 4 rows) reaches
+       ``make signoff`` with drc, lvs, pex, lef and area passing and SIGNOFF FAIL on the
+       six rows without a bench. The README gives the route beside the DAC's.
+     - ``test_a_converter_of_ones_own_reaches_its_verdict`` in every ``make test``;
+       ``test_a_converter_takes_every_locked_converter_row``,
+       ``test_a_converters_benches_move_to_its_cell_and_design``,
+       ``test_make_builds_a_converter_of_ones_own_to_its_picture``
+   * - **CR5.** Imports ran in circles: ``description.py`` imported ``blocks/sc2to1.py`` to
+       load a design, which imported ``circuit.py``, which imported ``description.py``;
+       ``cace.py`` and ``datasheet.py`` imported each other.
+     - Process only
+     - ``rimtile/design.py`` loads a design file from above the blocks. The slice's
+       circuits moved from ``circuit.py`` to ``blocks/scdac.py``, so ``circuit.py`` holds
+       only the netlist types. The slice's pin meanings moved to ``blocks/scdac.py`` and the
+       commit to ``rimtile/revision.py``, below both ``cace.py`` and ``datasheet.py``.
+     - ``test_no_import_circle_in_rimtile``, ``test_a_lower_layer_imports_no_upper_one``
+       and the finder's own cases in ``tests/test_imports.py``; ``test_scdac9_views_unchanged``
+   * - **CR7.** "rc" on the converter costs every run and moves ripple little at 1
+       kilohm (about 2 mV of spike across the route's 4 ohm).
+     - Process only
+     - CI keeps the "c" netlist with the 1 kilohm load. The ripple report runs "rc" once
+       outside CI at tt and ff_cold with the load switch from 100 ohm to 10 kilohm. An
+       "rc" extraction of the converter takes 3.4 s on one core against 2.0 s for "c"; the
+       start-up transient is timed with the start-up bench.
+     - ``doc/budget.rst``, the sc2to1 row of *Shares of the release*; the ripple report
+       comes with the converter's benches
+   * - **CR9.** ff at 1.98 V and 125 C, where leakage at the highest supply sets the
+       quiescent current and the offset (estimated 0.6 to 0.7 uA against 1 uA), was never
+       run.
+     - Degrades a margin
+     - None yet in the project. *Rimtile architecture*, section 7.3, lists the four
+       extremes that the five corners leave out. The converter's shortest bench runs at
+       them once outside CI when it exists.
+     - Nothing yet: the crossing run's report comes with the converter's benches

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from . import circuit, xschem
-from .description import Description, load_design  # noqa: F401 (re-exported)
+from .description import Description
 from .blocks import sc2to1, scdac
 from .magic import tcl
 from .views import lef
@@ -17,7 +17,7 @@ def circuits(d: Description | sc2to1.Converter) -> list[circuit.Circuit]:
     """The cells with a schematic, subcells before the top cell."""
     if isinstance(d, sc2to1.Converter):
         return sc2to1.circuits(d)
-    return [circuit.array_circuit(d), circuit.switch_circuit(d), circuit.slice_circuit(d)]
+    return [scdac.array_circuit(d), scdac.switch_circuit(d), scdac.slice_circuit(d)]
 
 
 def schematics(d: Description, out: Path) -> list[Path]:

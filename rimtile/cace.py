@@ -12,8 +12,10 @@ from pathlib import Path
 
 import yaml
 
-from . import circuit, inl as inl_mod, weights as weights_mod
+from . import inl as inl_mod, weights as weights_mod
+from .blocks.scdac import PIN_MEANING, slice_ports
 from .description import Description
+from .revision import commit
 
 CACE_FORMAT = 5.2
 
@@ -293,11 +295,10 @@ class Selection:
 
 def datasheet(d: Description, params: list[Parameter], limits: dict, schematic: str, netlist: str,
               root: Path | None = None, selection: Selection = Selection()) -> dict:
-    from .datasheet import PIN_MEANING, commit
     corners = selection.corners_of(limits)
     typical = next((c["name"] for c in limits["corner"] if c.get("process") == "tt"), limits["corner"][0]["name"])
     pins = {}
-    for name, direction in circuit.slice_ports(d):
+    for name, direction in slice_ports(d):
         meaning = PIN_MEANING.get(name) or f"selection of element {name[1:]}, CMOS 0/VDD, changes only while PH1 is high"
         pins[name] = {"description": meaning, "direction": direction}
     skipped = [r for p in params if not p.name for r in p.rows]
@@ -407,7 +408,7 @@ def _single(results: dict, name: str) -> float:
 
 def post_weights(design: str, results: dict, conditions: dict) -> dict:
     """Spread, SNDR and worst spur from the nine one-hot weights of one corner."""
-    from .description import load_design
+    from .design import load_design
     from .dsm import bench
     d = load_design(design)
     w = [_single(results, f"w{i}") for i in range(d.units)]
@@ -418,7 +419,7 @@ def post_weights(design: str, results: dict, conditions: dict) -> dict:
 
 def post_inl(design: str, results: dict, conditions: dict) -> dict:
     """Endpoint INL of one run from the charges the inl deck wrote into its folder."""
-    from .description import load_design
+    from .design import load_design
     d = load_design(design)
     folder = conditions.get("simpath")
     if not folder:

@@ -23,7 +23,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .description import DescriptionError
+from .primitives.params import DescriptionError
 
 
 def main(argv=None) -> int:
@@ -106,15 +106,14 @@ def main(argv=None) -> int:
     if args.cmd == "picture":
         from .views.picture import main as picture_main
         return picture_main(args.gds, args.out)
-    from .description import load_design
+    from .design import kind, load_design
     design = getattr(args, "design", None)
     try:
         d = load_design(design) if design else None
     except (DescriptionError, FileNotFoundError, TypeError) as e:
         print(f"rimtile: {design}: {e}", file=sys.stderr)
         return 2
-    from .blocks.sc2to1 import Converter
-    converter = isinstance(d, Converter)
+    converter = d is not None and kind(d) == "converter"
     if args.cmd == "check-layout":
         from .check_layout import main as check_main
         pitch = round(d.guard_ring.contact_pitch * 1000) if d else None
@@ -123,9 +122,9 @@ def main(argv=None) -> int:
         print(d.name)
         return 0
     if args.cmd == "kind":
-        print("converter" if converter else "dac")
+        print(kind(d))
         return 0
-    if converter and args.cmd != "build":
+    if converter and args.cmd not in ("build", "variant-config"):
         print(f"rimtile: {args.cmd} takes a DAC slice, and {d.name} is a converter", file=sys.stderr)
         return 2
     if args.cmd == "variant-config":

@@ -12,19 +12,11 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import circuit, weights as weights_mod
+from . import cace, weights as weights_mod
+from .blocks.scdac import PIN_MEANING, SWITCH_PORTS, slice_ports
 from .description import Description
 from .dsm import bench as loop_bench, loop
-
-PIN_MEANING = {
-    "TOP": "summing node, to the integrator's virtual ground",
-    "VREFP": "upper reference, 1.35 V",
-    "VREFN": "lower reference, 0.45 V",
-    "PH1": "reset phase: every BOTi to VREFN",
-    "PH2": "transfer phase: BOTi to VREFP where Di is high",
-    "VDD": "1.8 V supply of the switch drivers",
-    "VSS": "ground, the only net that taps the substrate",
-}
+from .revision import commit
 
 # The slice's conditions when no limits file gives a tt corner (Rimtile architecture, 2.2 and 2.4).
 NOMINAL = {"vdd": 1.8, "temp": 27.0, "vrefp": 1.35, "vrefn": 0.45}
@@ -36,11 +28,6 @@ NGSPICE_TIMEOUT = 300
 
 class DatasheetError(Exception):
     pass
-
-
-def commit(root: Path) -> str:
-    run = subprocess.run(["git", "-C", str(root), "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return run.stdout.strip() or "unknown"
 
 
 def read_values(path: Path) -> dict[tuple[str, str], tuple[str, str]]:
@@ -239,7 +226,7 @@ def write_switch_dut(d: Description, netlist: Path, header: Path, conditions: di
     if cell.lower() not in cells:
         raise DatasheetError(f"{netlist}: no subcircuit {cell}")
     ports = [p.upper() for p in cells[cell.lower()].ports]
-    wanted = [name for name, _ in circuit.SWITCH_PORTS]
+    wanted = [name for name, _ in SWITCH_PORTS]
     if sorted(ports) != sorted(wanted):
         raise DatasheetError(f"{cell} has ports {' '.join(ports)}, not {' '.join(wanted)}")
     workdir.mkdir(parents=True, exist_ok=True)
@@ -458,7 +445,6 @@ def views_lines(d: Description, root: Path, v: Views, area_note: str) -> list[st
 def cace_lines(d: Description, root: Path, limits_path: Path, config_path: Path, values: dict,
                folder: Path | None = None) -> list[str]:
     """CACE's figures of its last run beside the sign-off's, and the rows CACE does not run."""
-    from . import cace
     folder = Path(folder) if folder else root / "build" / d.name / "cace"
     signoff_dir = root / "build" / "signoff" / d.name
     try:
@@ -519,6 +505,8 @@ def write(d: Description, root: Path, out: Path, limits: str | Path | None = Non
     limits_path = Path(limits) if limits else root / "signoff" / f"{d.name}.limits.toml"
     if not limits_path.is_absolute():
         limits_path = root / limits_path
+    if limits and not limits_path.is_file():
+        raise DatasheetError(f"no limits file {limits_path}")
     spec = tomllib.loads(limits_path.read_text()) if limits_path.is_file() else None
     config_path = Path(config) if config else limits_path.parent / f"{d.name}.toml"
     command = f"signoff run {_shown(config_path if config_path.is_absolute() else root / config_path, root)}"
@@ -541,7 +529,7 @@ def write(d: Description, root: Path, out: Path, limits: str | Path | None = Non
              f"{d.levels - 1} - k.", "",
              f"Written {when} by `python -m rimtile datasheet` (`rimtile/datasheet.py`) at commit {commit(root)}.", "",
              "## Pins", "", "| pin | direction | meaning |", "|---|---|---|"]
-    for name, direction in circuit.slice_ports(d):
+    for name, direction in slice_ports(d):
         meaning = PIN_MEANING.get(name) or (f"selection of element {name[1:]}, CMOS 0/VDD, changes only while PH1 "
                                             "is high, at least 2 ns clear of both of its ramps")
         lines.append(f"| {name} | {direction} | {meaning} |")

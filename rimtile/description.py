@@ -11,10 +11,8 @@ made and raises DescriptionError whose message starts with the dotted name of th
 from __future__ import annotations
 
 import dataclasses
-import importlib.util
 import math
 from dataclasses import dataclass, field, fields
-from pathlib import Path
 from typing import Any, Mapping
 
 from . import tech
@@ -25,7 +23,7 @@ from .primitives.switch_row import SwitchGeometry
 from .primitives.unit_cap import UnitCap, nominal_ff, side_for
 
 __all__ = ["Description", "DescriptionError", "Driver", "GuardRing", "Mos", "Switch", "TransmissionGate",
-           "as_dict", "check_elements", "drawable_units", "load_design"]
+           "as_dict", "check_elements", "drawable_units"]
 
 
 PITCH_SEARCH_STEPS = 1000      # 10 nm steps above the plate's own pitch, 10 um in all
@@ -297,25 +295,3 @@ def _placement(name: str, value):
 
 def as_dict(desc) -> dict:
     return dataclasses.asdict(desc)
-
-
-def load_design(path: str | Path):
-    """The DESIGN object of a design file: a Description (designs/scdac9.py) or a Converter
-    (designs/sc2to1.py)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no design file {path}")
-    spec = importlib.util.spec_from_file_location(f"rimtile_design_{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    try:
-        spec.loader.exec_module(module)
-    except DescriptionError:
-        raise
-    except Exception as e:  # a garbled design file: say where, without a traceback
-        line = getattr(e, "lineno", None)
-        raise TypeError(f"{path} does not run{f' (line {line})' if line else ''}: {type(e).__name__}: {e}") from None
-    from .blocks.sc2to1 import Converter
-    design = getattr(module, "DESIGN", None)
-    if not isinstance(design, (Description, Converter)):
-        raise TypeError(f"{path} defines no DESIGN Description or Converter")
-    return design

@@ -1,20 +1,24 @@
 """A sign-off configuration for a design that the project has none for (a user's variant).
 
-The configuration lists the design's three cells and the two benches that follow any
-description (weights and loop). Its limits are the variant's own: the corners and every row
-of the locked specification with the same number of levels. The rows whose decks still
-instantiate scdac9's cells have no bench here, so they fail and the variant is not signed
-off. A design named like a locked specification is held to that file instead.
+For a DAC slice the configuration lists the design's three cells and the two benches that
+follow any description (weights and loop). Its limits are the variant's own: the corners and
+every row of the locked specification with the same number of levels. The rows whose decks
+still instantiate scdac9's cells have no bench here, so they fail and the variant is not
+signed off. A converter gets the locked sc2to1 rows and every bench of signoff/sc2to1.toml,
+moved to its own cell. A design named like a locked specification is held to that file
+instead.
 """
 from __future__ import annotations
 
 import tomllib
 from pathlib import Path
 
+from .blocks.sc2to1 import Converter
 from .description import Description
 from .dsm import loop
 
 LOCKED_BY_LEVELS = {9: "scdac9", 8: "scdac8"}
+CONVERTER = "sc2to1"
 
 
 def loop_serves(d: Description) -> bool:
@@ -43,10 +47,22 @@ def _table(header: str, rows: dict) -> list[str]:
     return [header] + [f"{k} = {_value(v)}" for k, v in rows.items()] + [""]
 
 
-def limits_for(d: Description, root: Path) -> tuple[str, dict]:
-    """(source, limits) the variant is held to: every row of the locked file of its level
-    count, renamed to the variant's cells."""
-    source = LOCKED_BY_LEVELS.get(d.levels, "scdac9")
+def source_of(d: Description | Converter) -> str:
+    """The locked specification whose rows a variant takes."""
+    return CONVERTER if isinstance(d, Converter) else LOCKED_BY_LEVELS.get(d.levels, "scdac9")
+
+
+def sizes(d: Description | Converter) -> str:
+    if isinstance(d, Converter):
+        return (f"this converter has Cfly of {d.cfly} and Cout of {d.cout} units of {d.unit_cap / 1000:g} pF "
+                f"on {d.rows} rows")
+    return f"this design has {d.units} units for {d.levels} levels at OSR {d.osr}"
+
+
+def limits_for(d: Description | Converter, root: Path) -> tuple[str, dict]:
+    """(source, limits) the variant is held to: every row of the locked file of its kind and
+    level count, renamed to the variant's cells."""
+    source = source_of(d)
     path = root / "signoff" / f"{source}.limits.toml"
     locked = tomllib.loads(path.read_text())
     rows = []
@@ -54,8 +70,7 @@ def limits_for(d: Description, root: Path) -> tuple[str, dict]:
         figure = row["figure"]
         if figure == f"{source}.area_um2":
             figure = f"{d.name}.area_um2"
-        about = (f"{row['about']} ({source}'s wording; this design has {d.units} units for {d.levels} levels "
-                 f"at OSR {d.osr})") if "about" in row else None
+        about = f"{row['about']} ({source}'s wording; {sizes(d)})" if "about" in row else None
         rows.append({**row, "figure": figure, "cell": d.name, **({"about": about} if about else {})})
     if not rows:
         raise ValueError(f"{path} has no [[spec]] row")
@@ -63,7 +78,19 @@ def limits_for(d: Description, root: Path) -> tuple[str, dict]:
                                          "corner": locked["corner"], "spec": rows}
 
 
-def write_config(d: Description, design: str, root: Path, out: Path) -> Path:
+def converter_benches(d: Converter, design: str, root: Path) -> list[dict]:
+    """The converter's benches from signoff/sc2to1.toml, each on the variant's cell and design."""
+    path = root / "signoff" / f"{CONVERTER}.toml"
+    benches = tomllib.loads(path.read_text()).get("bench", [])
+    moved = []
+    for bench in benches:
+        bench = {k: v.replace(f"designs/{CONVERTER}.py", design) if isinstance(v, str) else v
+                 for k, v in bench.items()}
+        moved.append({**bench, "cell": d.name} if "cell" in bench else bench)
+    return moved
+
+
+def write_config(d: Description | Converter, design: str, root: Path, out: Path) -> Path:
     """Write out/NAME.toml (and out/NAME.limits.toml unless a locked one exists)."""
     root, out = root.resolve(), out.resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -88,6 +115,13 @@ def write_config(d: Description, design: str, root: Path, out: Path) -> Path:
     lines += _table("[spice]", {"init": ["set num_threads=1"]})
     lines += _table("[library]", {"mag_path": [folder], "schematic": f"{folder}/{{cell}}.spice",
                                   "lef": [f"{folder}/{{cell}}.lef"]})
+    if isinstance(d, Converter):
+        lines += _table("[[cell]]", {"name": d.name, "layout": f"{folder}/{d.name}.mag", "parasitics": "c"})
+        for bench in converter_benches(d, design, root):
+            lines += _table("[[bench]]", bench)
+        path = out / f"{d.name}.toml"
+        path.write_text("\n".join(lines))
+        return path
     for cell in (d.name, f"{d.name}_array", f"{d.name}_switch"):
         lines += _table("[[cell]]", {"name": cell, "layout": f"{folder}/{cell}.mag", "parasitics": "c"})
     lines += _table("[[bench]]", {"name": "weights", "command": f".venv/bin/python -m rimtile weights {design}",

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rimtile.description import load_design
+from rimtile.design import load_design
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import pytest
 
-from rimtile import circuit
 from rimtile import tech
 from rimtile.blocks import scdac
 from rimtile.magic import tcl
@@ -36,7 +35,7 @@ def test_top_route_only_on_active_units_ties_only_on_dummies(design):
 def test_ports_labelled_in_order(design):
     cell = scdac.array_cell(design, scdac.unit_cell(design))
     ports = sorted((p, text) for text, _, _, p in cell.labels if p is not None)
-    assert [t for _, t in ports] == [n for n, _ in circuit.array_ports(design)]
+    assert [t for _, t in ports] == [n for n, _ in scdac.array_ports(design)]
 
 
 def test_bot_ports_leave_below_the_guard_ring(design):
@@ -54,7 +53,7 @@ def test_dummy_ring_count_follows_the_description(design):
 
 
 def test_schematic_devices(design):
-    c = circuit.array_circuit(design)
+    c = scdac.array_circuit(design)
     caps = [d for d in c.devices if d.pin("c0") == "TOP"]
     dummies = [d for d in c.devices if d.pin("c0") == "VSS"]
     assert len(caps) == design.units * design.split

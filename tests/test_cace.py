@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from rimtile import cace
-from rimtile.description import load_design
+from rimtile.design import load_design
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "cace"

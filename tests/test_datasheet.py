@@ -1,12 +1,14 @@
 import dataclasses
 import math
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from rimtile import datasheet, weights
-from rimtile.description import load_design
+from rimtile.design import load_design
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -309,3 +311,12 @@ def test_cace_section_stops_on_a_parameter_that_did_not_run(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="Error"):
         datasheet.cace_lines(SCDAC9, root, ROOT / "signoff" / "scdac9.limits.toml", ROOT / "signoff" / "scdac9.toml",
                              {})
+
+
+def test_a_limits_file_that_does_not_exist_fails_with_its_path(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "rimtile", "datasheet", "designs/scdac9.py", "--limits",
+                          "signoff/absent.limits.toml", "--out", str(tmp_path / "out")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert f"no limits file {ROOT / 'signoff' / 'absent.limits.toml'}" in run.stderr
+    assert not (tmp_path / "out" / "datasheet.md").exists()

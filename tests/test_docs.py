@@ -32,7 +32,8 @@ def test_review_tables_have_four_columns_and_every_finding():
     found = tables(parse(REVIEW.read_text()))
     expected = [[f"DR{n}" for n in range(1, 11)] + ["Second review, case 1"], [f"L{n}" for n in range(1, 6)],
                 [f"S{n}" for n in range(7)], [f"V{n}" for n in range(1, 12)], [f"C{n}" for n in range(1, 19)],
-                [f"R{n}" for n in range(1, 11)], ["CR3", "CR6"] + [f"B{n}" for n in range(1, 7)]]
+                [f"R{n}" for n in range(1, 11)], ["CR3", "CR6"] + [f"B{n}" for n in range(1, 7)],
+                ["CR1", "CR2", "CR4", "CR5", "CR7", "CR9"]]
     assert len(found) == len(expected)
     for rows, ids in zip(found, expected):
         header, body = rows[0], rows[1:]

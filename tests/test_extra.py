@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rimtile.description import load_design
+from rimtile.design import load_design
 from rimtile.dsm import extra, loop, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent

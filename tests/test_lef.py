@@ -4,7 +4,6 @@ import shutil
 
 import pytest
 
-from rimtile import circuit
 from rimtile.blocks import scdac
 from rimtile.magic import tcl
 from rimtile.primitives import switch_row as switch
@@ -17,7 +16,7 @@ def switch_lef(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("lef")
     cell = scdac.switch_cell(design)
     tcl.build(cell, folder, gds=False)
-    return lef.write_lef(cell.name, folder, ports=circuit.switch_circuit(design).ports), cell
+    return lef.write_lef(cell.name, folder, ports=scdac.switch_circuit(design).ports), cell
 
 
 def edited(path, tmp_path, edit):
@@ -67,7 +66,7 @@ def test_missing_layout_fails(tmp_path):
 @needs("magic")
 def test_ports_that_differ_from_the_labels_fail(design, switch_lef, tmp_path):
     shutil.copy(switch_lef[0].with_suffix(".mag"), tmp_path)
-    ports = circuit.switch_circuit(design).ports[:-1]
+    ports = scdac.switch_circuit(design).ports[:-1]
     with pytest.raises(lef.LefError, match="labels ports"):
         lef.write_lef("scdac9_switch", tmp_path, ports=ports)
 
@@ -89,7 +88,7 @@ def test_missing_subcell_fails(switch_lef, tmp_path):
 def test_a_missing_pin_fails_the_read_back(design, switch_lef, tmp_path):
     path = edited(switch_lef[0], tmp_path, lambda t: re.sub(r"  PIN PH1\n.*?END PH1\n", "", t, flags=re.S))
     with pytest.raises(lef.LefError, match=r"no PIN for \['PH1'\]"):
-        lef.check_lef(path, "scdac9_switch", [p for p, _ in circuit.switch_circuit(design).ports])
+        lef.check_lef(path, "scdac9_switch", [p for p, _ in scdac.switch_circuit(design).ports])
 
 
 @needs("magic")

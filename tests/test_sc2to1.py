@@ -8,7 +8,8 @@ from conftest import ROOT, needs, replace
 from layout_fixture import draw
 from rimtile import check_layout, tech
 from rimtile.blocks import sc2to1
-from rimtile.description import DescriptionError, Mos, load_design
+from rimtile.description import DescriptionError, Mos
+from rimtile.design import load_design
 from rimtile.magic import tcl
 from rimtile.primitives.cap_array import ArrayGeometry
 from rimtile.primitives.unit_cap import nominal_ff
@@ -48,7 +49,6 @@ def test_least_pitch_holds_the_plate_spacing(converter):
     ("s3.p.fingers", 0, "s3.p.fingers"),
     ("driver.second_n.w", 0.41, "driver.second_n.w"),
     ("guard_ring.width", 0.405, "guard_ring.width"),
-    ("phases.s1", "PH3", "phases.s1"),
     ("pitch", 23.68, "pitch"),               # one grid step under the least pitch
 ])
 def test_a_bad_field_is_named(converter, path, value, field):
@@ -62,9 +62,15 @@ def test_least_pitch_and_one_step_over_are_drawn(converter):
     assert replace(converter, "pitch", 23.7).pitch == 23.7
 
 
-def test_phase_swap_is_a_description(converter):
-    swapped = replace(converter, "phases.s1", "PH2")
-    assert swapped.phases.s1 == "PH2" and converter.phases.s1 == "PH1"
+def test_a_phase_assignment_is_refused_by_name(converter, tmp_path):
+    data = dict(sc2to1.as_dict(converter), phases={"s1": "PH2", "s2": "PH1", "s3": "PH2", "s4": "PH2"})
+    with pytest.raises(DescriptionError) as e:
+        sc2to1.Converter.from_dict(data)
+    assert e.value.field == "phases"
+    design = tmp_path / "phased.py"
+    design.write_text(DESIGN.read_text().replace("guard_ring=GuardRing(", 'phases={"s1": "PH2"}, guard_ring=GuardRing('))
+    with pytest.raises(TypeError, match="unexpected keyword argument 'phases'"):
+        load_design(design)
 
 
 def test_from_dict_round_trip(converter):

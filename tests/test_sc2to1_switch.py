@@ -1,4 +1,4 @@
-"""sc2to1's switch row: ports, phases, bodies and device sizes in the schematic and the layout."""
+"""sc2to1's switch row: ports, gate clocks, bodies and device sizes in the schematic and the layout."""
 import pytest
 
 from conftest import needs
@@ -8,14 +8,13 @@ from rimtile.magic.tcl import Cell
 from rimtile.primitives import tgate
 from rimtile.primitives.params import DescriptionError, Mos, TransmissionGate
 
-PH = {"s1": "PH1", "s2": "PH1", "s3": "PH2", "s4": "PH2"}
 NAMES = ["CT", "CB", "VMID", "PH1", "PH2", "VDD", "VSS"]
 
 
 def sizes(**change):
     args = dict(s1=Mos(4.0, 0.15, 2), s2=TransmissionGate(Mos(4.0, 0.15, 2), Mos(8.0, 0.15, 2)),
                 s3=TransmissionGate(Mos(4.0, 0.15, 2), Mos(8.0, 0.15, 2)), s4=Mos(2.0, 0.15),
-                inv_n=Mos(0.42, 0.15), inv_p=Mos(0.84, 0.15), phases=dict(PH),
+                inv_n=Mos(0.42, 0.15), inv_p=Mos(0.84, 0.15),
                 second_n=Mos(1.0, 0.15), second_p=Mos(2.0, 0.15))
     args.update(change)
     return args
@@ -41,33 +40,20 @@ def test_pads_at_the_top_clocks_at_the_left_vss_at_the_bottom():
     assert box.w <= 115_000
 
 
-@pytest.mark.parametrize("phases", [PH, dict(PH, s1="PH2"), {"s1": "PH2", "s2": "PH2", "s3": "PH1", "s4": "PH1"}])
-def test_each_gate_follows_its_phase_in_both_views(phases):
-    c = sw.switch_circuit("row", **sizes(phases=phases))
+def test_s1_and_s2_conduct_in_ph1_s3_and_s4_in_ph2_in_both_views():
+    c = sw.switch_circuit("row", **sizes())
     gates = {d.name: d.pin("G") for d in c.devices}
-    row = sw.row("row", **sizes(phases=phases))
+    row = sw.row("row", **sizes())
     via2 = {(r.x0 + r.w // 2, r.y0 + r.h // 2) for r in row.cell.shapes("via2")}
-    for switch, device, kind in (("s1", "MS1", "B"), ("s2.n", "MS2N", "D"), ("s2.p", "MS2P", "B"),
-                                 ("s3.n", "MS3N", "D"), ("s3.p", "MS3P", "B"), ("s4", "MS4", "D")):
-        net = phases[switch.split(".")[0]] + kind
+    for switch, device, net in (("s1", "MS1", "PH1B"), ("s2.n", "MS2N", "PH1D"), ("s2.p", "MS2P", "PH1B"),
+                                ("s3.n", "MS3N", "PH2D"), ("s3.p", "MS3P", "PH2B"), ("s4", "MS4", "PH2D")):
         assert gates[device] == net
         assert row.gates[switch][1] == row.tracks[net] and row.gates[switch] in via2
 
 
-def test_moving_s1_to_ph2_moves_only_its_gate():
-    base, fault = sw.row("row", **sizes()), sw.row("row", **sizes(phases=dict(PH, s1="PH2")))
-    assert fault.tracks == base.tracks
-    assert {k for k in base.gates if base.gates[k] != fault.gates[k]} == {"s1"}
-    assert fault.gates["s1"][0] == base.gates["s1"][0]
-
-
-@pytest.mark.parametrize("phases, field", [(dict(PH, s1="PH3"), "phases.s1"),
-                                           ({"s1": "PH1", "s2": "PH1", "s3": "PH2"}, "phases.s4"),
-                                           (dict(PH, s5="PH1"), "phases.s5"), (["PH1"] * 4, "phases")])
-def test_a_bad_phase_is_refused_by_name(phases, field):
-    for make in (sw.switch_circuit, sw.switch_cell):
-        with pytest.raises(DescriptionError, match=f"^{field}: "):
-            make("row", **sizes(phases=phases))
+def test_the_row_takes_no_phase_assignment():
+    with pytest.raises(TypeError, match="phases"):
+        sw.switch_circuit("row", **sizes(), phases={"s1": "PH2"})
 
 
 @pytest.mark.parametrize("body, field", [(tgate.Body("substrate"), "body.mode"),

@@ -4,9 +4,9 @@ signoff's drc, lvs and pex judge the default design's cell in CI; these tests ho
 generator to what the cell's docstring promises, for the default and for other sizes."""
 import pytest
 
-from rimtile import circuit, tech
-from rimtile.description import DescriptionError, Mos
+from rimtile import tech
 from rimtile.blocks import scdac
+from rimtile.description import DescriptionError, Mos
 from rimtile.magic import tcl
 from rimtile.primitives import switch_row as switch
 from conftest import needs, replace
@@ -22,7 +22,7 @@ def wide(design):
 def test_ports_labelled_in_the_circuits_order(design):
     cell = scdac.switch_cell(design)
     ports = sorted((p, text) for text, _, _, p in cell.labels if p is not None)
-    assert [t for _, t in ports] == [n for n, _ in circuit.switch_circuit(design).ports]
+    assert [t for _, t in ports] == [n for n, _ in scdac.switch_circuit(design).ports]
 
 
 def test_default_switch_fits_the_array_pitch(design):
@@ -87,7 +87,7 @@ def test_magic_draws_one_gate_per_finger(design, tmp_path, variant):
     tcl.build(scdac.switch_cell(d), tmp_path)
     gds = tmp_path / f"{d.name}_switch.gds"
     assert gds.is_file()
-    c = circuit.switch_circuit(d)
+    c = scdac.switch_circuit(d)
     fingers = {k: sum(int(dict(x.params)["mult"]) for x in c.devices if x.kind == k)
                for k in ("nfet_01v8", "pfet_01v8")}
     assert _gates(gds, f"{d.name}_switch") == (fingers["nfet_01v8"], fingers["pfet_01v8"])

@@ -9,8 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import needs
+
 from rimtile import variant
-from rimtile.description import load_design
+from rimtile.design import load_design
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "designs"
@@ -64,6 +66,7 @@ def _written(design, tmp_path, name=None):
     (root / "signoff").mkdir(parents=True)
     for f in (ROOT / "signoff").glob("*.limits.toml"):
         shutil.copy(f, root / "signoff")
+    shutil.copy(ROOT / "signoff" / "sc2to1.toml", root / "signoff")
     d = load_design(CASES / design)
     if name:
         d = dataclasses.replace(d, name=name)
@@ -120,12 +123,55 @@ def test_missing_locked_limits_fail(tmp_path):
         variant.write_config(d, "x.py", tmp_path, tmp_path / "build" / "c100")
 
 
-def test_written_configuration_is_valid_for_signoff(tmp_path):
+@pytest.mark.parametrize("design", ["c400.py", "cvt.py"])
+def test_written_configuration_is_valid_for_signoff(tmp_path, design):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    _, _, _, root = _written("c400.py", tmp_path)
-    run = subprocess.run(["signoff", "validate", "build/c400/c400.toml"], cwd=root, capture_output=True, text=True)
+    d, _, _, root = _written(design, tmp_path)
+    run = subprocess.run(["signoff", "validate", f"build/{d.name}/{d.name}.toml"], cwd=root, capture_output=True,
+                         text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_a_converter_takes_every_locked_converter_row(tmp_path):
+    d, config, limits, _ = _written("cvt.py", tmp_path)
+    assert (d.cfly, d.cout, d.rows) == (8, 16, 4)
+    assert config["include"] == "build/cvt/cvt.limits.toml"
+    assert [c["name"] for c in config["cell"]] == ["cvt"] and config["cell"][0]["parasitics"] == "c"
+    assert config["cell"][0]["layout"] == "build/cvt/cvt.mag"
+    locked = tomllib.loads((ROOT / "signoff" / "sc2to1.limits.toml").read_text())
+    rows = {r["name"]: r for r in limits["spec"]}
+    assert sorted(rows) == sorted(r["name"] for r in locked["spec"])
+    assert [c["name"] for c in limits["corner"]] == [c["name"] for c in locked["corner"]]
+    assert rows["area"]["figure"] == "cvt.area_um2" and rows["area"]["max"] == 25000
+    assert rows["efficiency"]["min"] == 55 and rows["vmid_droop"]["figure"] == "load.droop_mv"
+    assert all(r["cell"] == "cvt" for r in rows.values())
+    assert "(sc2to1's wording; this converter has Cfly of 8 and Cout of 16 units of 1 pF on 4 rows)" \
+        in rows["ripple"]["about"]
+
+
+def test_a_converters_benches_move_to_its_cell_and_design(tmp_path):
+    d, _, _, root = _written("cvt.py", tmp_path)
+    (root / "signoff" / "sc2to1.toml").write_text(
+        (ROOT / "signoff" / "sc2to1.toml").read_text()
+        + '\n[[bench]]\nname = "load"\ndeck = "benches/sc2to1_load.sp"\n'
+        + '\n[[bench]]\nname = "startup"\ncommand = "python3 benches/x.py designs/sc2to1.py"\ncell = "sc2to1"\n')
+    path = variant.write_config(d, "tests/cases/designs/cvt.py", root, root / "build" / "cvt")
+    benches = tomllib.loads(path.read_text())["bench"]
+    assert benches == [{"name": "load", "deck": "benches/sc2to1_load.sp"},
+                       {"name": "startup", "command": "python3 benches/x.py tests/cases/designs/cvt.py", "cell": "cvt"}]
+
+
+def test_make_builds_a_converter_of_ones_own_to_its_picture():
+    run = make("DESIGN=tests/cases/designs/cvt.py")
+    assert run.returncode == 0, run.stderr
+    for step in ("rimtile build tests/cases/designs/cvt.py --out build/cvt",
+                 "rimtile variant-config tests/cases/designs/cvt.py --out build/cvt",
+                 "extract build/cvt/cvt.toml cvt", "picture build/cvt/cvt.gds --out build/cvt/cvt.png"):
+        assert step in run.stdout
+    assert "veriloga" not in run.stdout and "datasheet" not in run.stdout
+    run = make("signoff", "DESIGN=tests/cases/designs/cvt.py")
+    assert run.returncode == 0 and "signoff run build/cvt/cvt.toml" in run.stdout
 
 
 def test_make_all_after_clean_keeps_the_name():
@@ -145,7 +191,7 @@ def test_a_design_that_prints_keeps_its_name(tmp_path):
     chatty = tmp_path / "chatty.py"
     chatty.write_text(f"""print("chatty: building a variant")
 import dataclasses
-from rimtile.description import load_design
+from rimtile.design import load_design
 DESIGN = dataclasses.replace(load_design("{ROOT}/designs/scdac9.py"), name="chatty")
 """)
     run = make("views", f"DESIGN={chatty}")
@@ -156,9 +202,30 @@ DESIGN = dataclasses.replace(load_design("{ROOT}/designs/scdac9.py"), name="chat
 def test_a_copy_that_keeps_the_projects_name_is_refused(tmp_path):
     forgot = tmp_path / "forgot.py"
     forgot.write_text(f"""import dataclasses
-from rimtile.description import load_design
+from rimtile.design import load_design
 DESIGN = dataclasses.replace(load_design("{ROOT}/designs/scdac9.py"), unit_cap=100.0, pitch=None)
 """)
     run = make("views", f"DESIGN={forgot}")
     assert run.returncode != 0
     assert "is named scdac9, the name of the project's design designs/scdac9.py" in run.stderr
+
+
+@needs("magic", "netgen", "xschem", "signoff")
+def test_a_converter_of_ones_own_reaches_its_verdict():
+    # The route a user takes with a copy of the converter, built into build/cvt by make itself
+    design = "DESIGN=tests/cases/designs/cvt.py"
+    run = subprocess.run(["make", design], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert (ROOT / "build" / "extracted" / "cvt.spice").is_file() and (ROOT / "build" / "cvt" / "cvt.png").is_file()
+    run = subprocess.run(["make", "signoff", design], cwd=ROOT, capture_output=True, text=True)
+    lines = run.stdout.strip().splitlines()
+    assert run.returncode != 0 and lines[-1].startswith("SIGNOFF FAIL cvt"), run.stdout[-3000:]
+    for check in ("drc", "lvs", "pex", "lef"):
+        assert any(line.startswith(f"PASS  {check}") for line in lines), check
+    bench = {"vmid_offset": "dc", "quiescent": "dc", "vmid_droop": "load", "ripple": "load", "efficiency": "load",
+             "startup": "startup"}
+    failed = {line.split()[1].rstrip(":") for line in lines if line.strip().startswith("fail ")}
+    assert failed == set(bench)
+    for row, name in bench.items():
+        assert f"fail {row}: there is no [[bench]] named {name} yet" in run.stdout
+    assert "figures: cvt.area_um2=" in run.stdout

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from rimtile import inl, weights
-from rimtile.description import load_design
+from rimtile.design import load_design
 from rimtile.views import veriloga
 
 ROOT = Path(__file__).resolve().parent.parent

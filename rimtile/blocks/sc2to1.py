@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import dataclasses
 from dataclasses import dataclass, fields
+from typing import Mapping
 
 from .. import tech
 from ..circuit import Circuit, Device, _fmt
@@ -25,25 +26,9 @@ from ..primitives.params import DescriptionError, GuardRing, Mos, TransmissionGa
 from ..primitives.unit_cap import UnitCap, side_for
 from . import sc2to1_switch
 
-PHASES = ("PH1", "PH2")
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("PH1", "in"), ("PH2", "in"), ("VMID", "inout")]
 CAPS_PORTS = [("CT", "inout"), ("CB", "inout"), ("VMID", "inout"), ("VSS", "inout")]
 CFLY, COUT = 0, 1
-
-
-@dataclass(frozen=True)
-class Phases:
-    """The clock that turns each switch on (S1 and S2 in PH1, S3 and S4 in PH2)."""
-
-    s1: str = "PH1"
-    s2: str = "PH1"
-    s3: str = "PH2"
-    s4: str = "PH2"
-
-    def check(self, name: str) -> None:
-        for f in fields(self):
-            if getattr(self, f.name) not in PHASES:
-                raise DescriptionError(f"{name}.{f.name}", f"must be PH1 or PH2, got {getattr(self, f.name)!r}")
 
 
 @dataclass(frozen=True)
@@ -77,7 +62,6 @@ class Converter:
     s4: Mos                     # nFET, CB to VSS
     driver: Inverters
     guard_ring: GuardRing
-    phases: Phases = Phases()
     pitch: float | None = None  # unit pitch, um; None takes the least that can be drawn
 
     def __post_init__(self):
@@ -89,13 +73,13 @@ class Converter:
         if side_for(self.unit_cap) < tech.UNIT_SIDE_MIN:
             raise DescriptionError("unit_cap", f"{self.unit_cap} fF is too small to draw with a via4 on its top plate")
         parts = {"s1": Mos, "s2": TransmissionGate, "s3": TransmissionGate, "s4": Mos, "driver": Inverters,
-                 "guard_ring": GuardRing, "phases": Phases}
+                 "guard_ring": GuardRing}
         for name, kind in parts.items():
             if not isinstance(getattr(self, name), kind):
                 raise DescriptionError(name, f"must be a {kind.__name__}, got {type(getattr(self, name)).__name__}")
         self.s1.check("s1", tech.PFET_MIN_W, tech.PFET_MIN_L)
         self.s4.check("s4", tech.NFET_MIN_W, tech.NFET_MIN_L)
-        for name in ("s2", "s3", "driver", "guard_ring", "phases"):
+        for name in ("s2", "s3", "driver", "guard_ring"):
             getattr(self, name).check(name)
         least = UnitCap(side_for(self.unit_cap), 10 ** 6, shield=False, plate="inset").least_pitch()
         if self.pitch is None:
@@ -128,12 +112,16 @@ class Converter:
     def from_dict(cls, data) -> "Converter":
         """Build from plain data (a TOML or JSON table); a missing, unknown or malformed field
         is an error that names it."""
+        if isinstance(data, Mapping) and "phases" in data:
+            raise DescriptionError("phases", "is not a field of Converter: which clock drives each switch is the "
+                                             "converter's topology, drawn by its switch row (S1 and S2 in PH1, S3 "
+                                             "and S4 in PH2)")
         return from_table(cls, data, "", _NESTED)
 
 
 _NESTED = {("Converter", "s1"): Mos, ("Converter", "s4"): Mos, ("Converter", "s2"): TransmissionGate,
            ("Converter", "s3"): TransmissionGate, ("Converter", "driver"): Inverters,
-           ("Converter", "guard_ring"): GuardRing, ("Converter", "phases"): Phases,
+           ("Converter", "guard_ring"): GuardRing,
            ("TransmissionGate", "n"): Mos, ("TransmissionGate", "p"): Mos,
            **{("Inverters", f.name): Mos for f in fields(Inverters)}}
 
@@ -208,7 +196,7 @@ STRAP_GAP = 1000        # strap to the switch row
 def switch_args(c: Converter) -> dict:
     d = c.driver
     return dict(s1=c.s1, s2=c.s2, s3=c.s3, s4=c.s4, inv_n=d.first_n, inv_p=d.first_p,
-                phases=dataclasses.asdict(c.phases), second_n=d.second_n, second_p=d.second_p)
+                second_n=d.second_n, second_p=d.second_p)
 
 
 def switch_cell(c: Converter) -> Cell:

@@ -1,9 +1,8 @@
 """The switch row of sc2to1: S1 to S4 and their clock drivers, under the capacitors."""
 from __future__ import annotations
 
-import dataclasses
 from dataclasses import dataclass
-from typing import Any, Mapping
+from typing import Any
 
 from .. import tech
 from ..circuit import Circuit, _mos
@@ -15,7 +14,9 @@ from ..primitives.tgate import Body
 PORTS = [("CT", "inout"), ("CB", "inout"), ("VMID", "inout"), ("PH1", "in"), ("PH2", "in"),
          ("VDD", "inout"), ("VSS", "inout")]
 PHASES = ("PH1", "PH2")
-SWITCHES = ("s1", "s2", "s3", "s4")
+# The driven clock at each gate: S1 and S2 conduct in PH1, S3 and S4 in PH2. nFET gates take
+# PHxD and pFET gates PHxB.
+GATES = {"s1": "PH1B", "s2.n": "PH1D", "s2.p": "PH1B", "s3.n": "PH2D", "s3.p": "PH2B", "s4": "PH2D"}
 # PHxB and PHxD swing in opposite directions on the same edge, so they are kept off
 # neighbouring tracks: their coupling, charged from VDD every cycle, cost about 1.5 points of
 # efficiency on the extracted converter when they were neighbours.
@@ -55,7 +56,7 @@ VIA_PAD = VIA1 + 60
 
 @dataclass(frozen=True)
 class Parts:
-    """The row's sizes and phases, checked; the second inverter defaults to the first."""
+    """The row's sizes, checked; the second inverter defaults to the first."""
 
     s1: Mos
     s2: TransmissionGate
@@ -65,11 +66,6 @@ class Parts:
     inv_p: Mos
     second_n: Mos
     second_p: Mos
-    phases: dict[str, str]
-
-    def gate(self, switch: str, kind: str) -> str:
-        """The driven phase at a switch's nFET ("n", PHxD) or pFET ("p", PHxB) gate."""
-        return self.phases[switch] + ("D" if kind == "n" else "B")
 
 
 def _kind(name: str, value: Any, cls: type) -> None:
@@ -77,7 +73,7 @@ def _kind(name: str, value: Any, cls: type) -> None:
         raise DescriptionError(name, f"must be a {cls.__name__}, got {type(value).__name__}")
 
 
-def parts(s1, s2, s3, s4, inv_n, inv_p, phases, second_n=None, second_p=None) -> Parts:
+def parts(s1, s2, s3, s4, inv_n, inv_p, second_n=None, second_p=None) -> Parts:
     second_n = inv_n if second_n is None else second_n
     second_p = inv_p if second_p is None else second_p
     for name, value, cls in (("s1", s1, Mos), ("s2", s2, TransmissionGate), ("s3", s3, TransmissionGate),
@@ -90,28 +86,14 @@ def parts(s1, s2, s3, s4, inv_n, inv_p, phases, second_n=None, second_p=None) ->
     s3.check("s3")
     driver.check(inv_n, inv_p, "inv_n", "inv_p")
     driver.check(second_n, second_p, "second_n", "second_p")
-
-    if dataclasses.is_dataclass(phases) and not isinstance(phases, type):
-        phases = dataclasses.asdict(phases)
-    if not isinstance(phases, Mapping):
-        raise DescriptionError("phases", f"must map each switch to PH1 or PH2, got {type(phases).__name__}")
-    extra = sorted(set(phases) - set(SWITCHES))
-    if extra:
-        raise DescriptionError(f"phases.{extra[0]}", f"is not a switch of the row ({', '.join(SWITCHES)})")
-    for switch in SWITCHES:
-        if switch not in phases:
-            raise DescriptionError(f"phases.{switch}", "is missing")
-        if phases[switch] not in PHASES:
-            raise DescriptionError(f"phases.{switch}", f"must be PH1 or PH2, got {phases[switch]!r}")
-    return Parts(s1, s2, s3, s4, inv_n, inv_p, second_n, second_p, {k: phases[k] for k in SWITCHES})
+    return Parts(s1, s2, s3, s4, inv_n, inv_p, second_n, second_p)
 
 
 # ---- circuit ------------------------------------------------------------------------------
 
 def switch_circuit(name: str, s1: Mos, s2: TransmissionGate, s3: TransmissionGate, s4: Mos, inv_n: Mos,
-                   inv_p: Mos, phases: dict[str, str], second_n: Mos | None = None,
-                   second_p: Mos | None = None) -> Circuit:
-    r = parts(s1, s2, s3, s4, inv_n, inv_p, phases, second_n, second_p)
+                   inv_p: Mos, second_n: Mos | None = None, second_p: Mos | None = None) -> Circuit:
+    r = parts(s1, s2, s3, s4, inv_n, inv_p, second_n, second_p)
     c = Circuit(name, list(PORTS))
     n, p = "nfet_01v8", "pfet_01v8"
     for ph in PHASES:
@@ -122,12 +104,12 @@ def switch_circuit(name: str, s1: Mos, s2: TransmissionGate, s3: TransmissionGat
             _mos(f"M{ph}DP", p, r.second_p, f"{ph}D", f"{ph}B", "VDD", "VDD"),
         ]
     c.devices += [
-        _mos("MS1", p, r.s1, "CT", r.gate("s1", "p"), "VDD", "VDD"),
-        _mos("MS2N", n, r.s2.n, "VMID", r.gate("s2", "n"), "CB", S2_BODY.n_body),
-        _mos("MS2P", p, r.s2.p, "VMID", r.gate("s2", "p"), "CB", S2_BODY.p_well),
-        _mos("MS3N", n, r.s3.n, "CT", r.gate("s3", "n"), "VMID", S3_BODY.n_body),
-        _mos("MS3P", p, r.s3.p, "CT", r.gate("s3", "p"), "VMID", S3_BODY.p_well),
-        _mos("MS4", n, r.s4, "CB", r.gate("s4", "n"), "VSS", "VSS"),
+        _mos("MS1", p, r.s1, "CT", GATES["s1"], "VDD", "VDD"),
+        _mos("MS2N", n, r.s2.n, "VMID", GATES["s2.n"], "CB", S2_BODY.n_body),
+        _mos("MS2P", p, r.s2.p, "VMID", GATES["s2.p"], "CB", S2_BODY.p_well),
+        _mos("MS3N", n, r.s3.n, "CT", GATES["s3.n"], "VMID", S3_BODY.n_body),
+        _mos("MS3P", p, r.s3.p, "CT", GATES["s3.p"], "VMID", S3_BODY.p_well),
+        _mos("MS4", n, r.s4, "CB", GATES["s4"], "VSS", "VSS"),
     ]
     return c
 
@@ -169,15 +151,14 @@ class Row:
 
 
 def switch_cell(name: str, s1: Mos, s2: TransmissionGate, s3: TransmissionGate, s4: Mos, inv_n: Mos,
-                inv_p: Mos, phases: dict[str, str], second_n: Mos | None = None,
-                second_p: Mos | None = None) -> Cell:
-    return row(name, s1, s2, s3, s4, inv_n, inv_p, phases, second_n, second_p).cell
+                inv_p: Mos, second_n: Mos | None = None, second_p: Mos | None = None) -> Cell:
+    return row(name, s1, s2, s3, s4, inv_n, inv_p, second_n, second_p).cell
 
 
 def row(name: str, s1: Mos, s2: TransmissionGate, s3: TransmissionGate, s4: Mos, inv_n: Mos, inv_p: Mos,
-        phases: dict[str, str], second_n: Mos | None = None, second_p: Mos | None = None) -> Row:
-    """The switch cell with the positions a test needs to follow the phases."""
-    r = parts(s1, s2, s3, s4, inv_n, inv_p, phases, second_n, second_p)
+        second_n: Mos | None = None, second_p: Mos | None = None) -> Row:
+    """The switch cell with the positions a test needs to follow each gate to its track."""
+    r = parts(s1, s2, s3, s4, inv_n, inv_p, second_n, second_p)
     cell = Cell(name)
     nm = tech.nm
 
@@ -255,9 +236,9 @@ def row(name: str, s1: Mos, s2: TransmissionGate, s3: TransmissionGate, s4: Mos,
     track_y = {net: y0 + k * TRACK_PITCH for k, net in enumerate(TRACKS)}
     for net, inv in inverters.items():
         _via_stack(cell, tech.mid(inv.out[0].x0, inv.out[0].x1), track_y[net])
-    gates = {"s1": (sw1.gate, r.gate("s1", "p")), "s3.n": (tg3.n.gate, r.gate("s3", "n")),
-             "s3.p": (tg3.p.gate, r.gate("s3", "p")), "s2.n": (tg2.n.gate, r.gate("s2", "n")),
-             "s2.p": (tg2.p.gate, r.gate("s2", "p")), "s4": (sw4.gate, r.gate("s4", "n"))}
+    gates = {"s1": (sw1.gate, GATES["s1"]), "s3.n": (tg3.n.gate, GATES["s3.n"]),
+             "s3.p": (tg3.p.gate, GATES["s3.p"]), "s2.n": (tg2.n.gate, GATES["s2.n"]),
+             "s2.p": (tg2.p.gate, GATES["s2.p"]), "s4": (sw4.gate, GATES["s4"])}
     stacks = {}
     for switch, ((xc, yc), net) in gates.items():
         pad = Rect(xc - mos.PAD // 2, yc - mos.PAD // 2, xc + mos.PAD // 2, yc + mos.PAD // 2)

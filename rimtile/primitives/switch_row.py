@@ -1,7 +1,7 @@
 """The reference-switch cell of one DAC element: two transmission gates and their
 break-before-make driver in one row tile under the array.
 
-rimtile.circuit.switch_circuit is the circuit that LVS holds this drawing to: TGP (BOT to
+rimtile.blocks.scdac.switch_circuit is the circuit that LVS holds this drawing to: TGP (BOT to
 VREFP), TGN (BOT to VREFN) and the driver.
 
 The cell is one CMOS row: the nMOS band above the VSS rail at the bottom edge, the pMOS band

@@ -2,7 +2,7 @@
 import dataclasses
 from pathlib import Path
 
-from rimtile.description import load_design
+from rimtile.design import load_design
 
 DESIGN = dataclasses.replace(load_design(Path(__file__).parents[3] / "designs" / "scdac9.py"),
                              name="c400", unit_cap=400.0, pitch=None)

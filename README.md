@@ -67,6 +67,22 @@ fail, and leave its verdict at SIGNOFF FAIL: a variant is not signed off until t
 take the cell from the description. A design file named like the project's own design
 (scdac9) is refused, because that configuration's benches read `designs/scdac9.py`.
 
+A converter of one's own takes the same route from a copy of `designs/sc2to1.py`, whose
+`DESIGN` is a `Converter`:
+
+    cp designs/sc2to1.py designs/mine.py        # set name="mine", then change what you need
+    make DESIGN=designs/mine.py                 # views into build/mine/, extraction, build/mine/mine.png
+    make check-layout DESIGN=designs/mine.py    # units and guard ring
+    make signoff DESIGN=designs/mine.py         # drc, lvs, pex, lef and the converter's rows
+
+Here `variant-config` writes `build/mine/mine.toml` with the converter's one cell and every
+bench of `signoff/sc2to1.toml` moved to that cell, and `build/mine/mine.limits.toml` with
+every row of the locked sc2to1 specification renamed to the cell, each row's words ending
+with whose wording they are and the variant's sizes. The converter's benches are not built
+yet, so its offset, quiescent, droop, ripple, efficiency and start-up rows fail for want of
+a bench and the verdict is SIGNOFF FAIL. `tests/cases/designs/cvt.py` (Cfly of 8 and Cout
+of 16 units on 4 rows) takes this route in every `make test`.
+
 ## The primitives
 
 Each primitive takes its own parameters, never a block's description, and a block's cells
@@ -85,7 +101,15 @@ compose them (`rimtile/blocks/scdac.py` for the DAC slice, `rimtile/blocks/sc2to
 
 scdac9's generated Magic Tcl, schematics and SPICE are byte-identical to those before the
 primitives took their own parameters: `tests/test_digest.py` compares their digests with
-those of commit e5e1fe4.
+those of commit e5e1fe4, and sc2to1's with those of commit 1192d84.
+
+Imports run one way. The primitives come first, then each block's description and cells
+(`rimtile/description.py` and `rimtile/blocks/scdac.py` for the DAC slice,
+`rimtile/blocks/sc2to1.py` for the converter), then `rimtile/design.py`, which loads a
+design file of either kind, then the tools (build, variant, datasheet, cace, cli). A name
+that two modules share sits below both, as the slice's pin meanings in `blocks/scdac.py` and
+the commit in `rimtile/revision.py`. `tests/test_imports.py` finds any module that reaches
+itself through others, imports inside functions included.
 
 ## Tools it needs
 
@@ -151,6 +175,10 @@ holds VMID (*Rimtile architecture*, section 7.3).
 | S3 | transmission gate, CT to VMID, on in PH2; nFET in an isolated p-well on VMID, pFET and deep n-well on CT | as S2 |
 | S4 | nFET, CB to VSS, on in PH2 | 1 um / 0.15 um |
 | drivers | two inverters a clock, PHx to PHxB to PHxD; pFET gates take PHxB, nFET gates PHxD of their switch's phase | nFET / pFET 0.42 / 0.84 and 0.5 / 1.0 um, 0.25 um long |
+
+Which clock drives each switch is the converter's topology, so it is drawn by the switch row
+(`rimtile/blocks/sc2to1_switch.py`, `GATES`) and the description has no field for it; a
+description that names `phases` is refused.
 | guard ring | closed p+ tap ring on VSS around both capacitors | 0.8 um, contacts at 0.5 um |
 
 Both capacitors sit on one grid of 1 pF units at 23.69 um pitch inside one guard ring, with
@@ -414,6 +442,7 @@ Each figure names the run that made it.
 | static endpoint INL from the one-hot bench (row `inl`, at most 0.05% of full scale), extracted | tt 0.001628%, ss_hot 0.001413%, ff_cold 0.001883%; 30 samples at tt 0.005403% (sample 15) to 0.021704% (sample 24) | `signoff run` in the `.ci/run` below, `spec/values.csv` |
 | checked codes against the composed table (project rows `inl_composition` and `inl_composition_mismatch`, at most 0.005% of full scale) | tt 0.000066%, ss_hot 0.000466%, ff_cold 0.000016%; 30 samples at most 0.000078% | same run |
 | `inl` bench against `inl_full`, its 83-cycle second simulation (tolerance 0.005% of full scale) | tt: INL 0.00163 against 0.00161%, codes within 0.00008%; ss_hot: 0.00141 against 0.00145%, codes within 0.00063%; samples 1 to 3 within 0.00007%; outside CI also ff_cold (within 0.00004%) and all 30 samples (within 0.0001%) | `make inl-compare` in the `.ci/run` below; the rest in `doc/budget.rst`, section *The INL bench from one-hot cycles* |
+| converter of one's own, `tests/cases/designs/cvt.py` (Cfly 8 and Cout 16 units on 4 rows) | `make` 8.0 s and `make signoff` 16.8 s on 2 cores; check-layout, drc, lvs, pex and lef pass, area 16,305 um2; SIGNOFF FAIL on offset, quiescent, droop, ripple, efficiency and start-up, which have no bench yet | `taskset -c 2,3`, working tree on commit 1192d84 with this change; `test_a_converter_of_ones_own_reaches_its_verdict` |
 | `.ci/run` on 2 cores, with the 14-cycle INL bench, its checked codes and CACE at tt and one sample | 639 s of `make test` (10 min 39 s wall), rc 0; 623 tests passed and 1 listed miss in 159.7 s; spec check 200 s (every row passes); faults check 16 s; `make inl-compare` 150 s, 5 of 5 runs agree; CACE 36 s, `rimtile cace-compare` 13 of 13 agree; SIGNOFF OPEN on the switch-width fault alone, and on sc2to1's pending rows | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit b167025 |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
@@ -421,9 +450,10 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 ## Layout of the project
 
     rimtile/            the library: primitives/ (unit_cap, cap_array, guard_ring, router, switch_row,
-                        mos, tgate, driver, params), blocks/ (scdac, sc2to1, sc2to1_switch), description,
-                        tech, magic/ (the Tcl writer), views/, dsm/, circuit, xschem, weights,
-                        check_layout, dwa, tones, build, variant, datasheet, cace, cli
+                        mos, tgate, driver, params), description (the DAC slice's), blocks/ (scdac,
+                        sc2to1, sc2to1_switch), design (loads a design file), tech, magic/ (the Tcl
+                        writer), views/, dsm/, circuit, xschem, weights, check_layout, dwa, tones,
+                        build, variant, revision, datasheet, cace, cli
     designs/            scdac9.py (the default design) and sc2to1.py
     rtl/                the DWA logic (dwa.v) and its Icarus bench
     benches/            ngspice decks and their generators
