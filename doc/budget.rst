@@ -45,8 +45,13 @@ block's issue times its own run on 2 cores against its share.
        about 7 s a corner for a steady-state run with its start set by ``.ic``, so about 3
        CPU-minutes for the extracted benches with a start-up of 100 periods, and as much
        again for the faults. An "rc" extraction of the converter takes 3.4 s on one core
-       against 2.0 s for "c" (``signoff extract -j 1``, two runs each, 2026-12-23). The
-       start-up transient on one core is timed with the converter's benches
+       against 2.0 s for "c" (``signoff extract -j 1``, two runs each, 2026-12-23). A
+       start-up transient of 100 periods at tt takes 28 s on one core with "c" and 58 s
+       with "rc" (a probe deck outside the project on the extracted converter: ideal clocks,
+       the specification's load with 1 kilohm switches, steps of at most 0.2 ns; VMID ends
+       at 0.886 V with both), so the five start-up runs alone are about 2.3 CPU-minutes. The
+       review's own probe deck with coarser steps took 7.2 s wall under ``signoff sim``, so
+       the bench's step limit decides most of this cost
    * - ``dwa_logic``
      - synthesis, placement and routing of about 400 cells in the flow, and the block
        sign-off (function bench of 20,000 cycles, mutants, gate-level runs, timing at three

@@ -769,12 +769,15 @@ with the benches, and ``brief:next:sc2to1`` stays in ``signoff/pending``.
        plan did not size: 15.0 mV with "c" and 32.1 mV with "rc" at a 100 ohm load switch,
        over the 25 mV row.
      - Blocks a row
-     - ``signoff/sc2to1.toml`` gives every converter bench the architecture's load, with
-       switches of 1 kilohm, the order of the modulator's own input switches, and
-       states that a miss of ripple under "rc" at 1 kilohm is mended in VMID's route from
-       Cout and never in the load.
-     - The ripple row at every corner and the ripple report's "rc" runs, both with the
-       converter's benches; nothing runs the load yet
+     - The load is one subcircuit, ``benches/sc2to1_load.sp``, with switches of 1 kilohm
+       (the order of the modulator's own input switches) unless a sweep sets ``rsw``.
+       ``signoff/sc2to1.toml`` says every converter bench takes it and that a miss of ripple
+       under "rc" at 1 kilohm is mended in VMID's route from Cout and never in the load. A
+       probe deck outside the project read 10.2 mV of ripple at tt with it on the "c"
+       netlist (``signoff sim``, 20 us from VMID = 0.9 V).
+     - ``test_spike_and_charge_of_the_switched_load`` (charge and spike against hand
+       figures at 100 ohm, 1 kilohm and 10 kilohm); the ripple row at every corner and the
+       ripple report's "rc" runs come with the converter's benches
    * - **CR4.** A converter of one's own stopped after its layout, because ``rimtile
        variant-config`` took only a DAC slice.
      - Process only
@@ -803,15 +806,92 @@ with the benches, and ``brief:next:sc2to1`` stays in ``signoff/pending``.
      - Process only
      - CI keeps the "c" netlist with the 1 kilohm load. The ripple report runs "rc" once
        outside CI at tt and ff_cold with the load switch from 100 ohm to 10 kilohm. An
-       "rc" extraction of the converter takes 3.4 s on one core against 2.0 s for "c"; the
-       start-up transient is timed with the start-up bench.
+       "rc" extraction of the converter takes 3.4 s on one core against 2.0 s for "c", and
+       a start-up transient of 100 periods at tt 58 s against 28 s (a probe deck outside
+       the project).
      - ``doc/budget.rst``, the sc2to1 row of *Shares of the release*; the ripple report
        comes with the converter's benches
    * - **CR9.** ff at 1.98 V and 125 C, where leakage at the highest supply sets the
        quiescent current and the offset (estimated 0.6 to 0.7 uA against 1 uA), was never
        run.
      - Degrades a margin
-     - None yet in the project. *Rimtile architecture*, section 7.3, lists the four
-       extremes that the five corners leave out. The converter's shortest bench runs at
-       them once outside CI when it exists.
-     - Nothing yet: the crossing run's report comes with the converter's benches
+     - ``signoff/sc2to1_cross.toml`` holds the four extremes that the five corners leave
+       out (ss at 1.98 V and 125 C, ff at 1.62 V and -40 C, ff at 1.98 V and 125 C, ss at
+       1.98 V and -40 C). The converter's shortest bench runs there once outside CI when it
+       exists. A probe deck outside the project (no load, 100 periods from VDD/2, "c")
+       read the most quiescent current and offset of six corners at ff, 1.98 V, 125 C:
+       0.528 uA and 1.96 mV, against 0.409 uA and 1.58 mV at ff_hot.
+     - ``test_crossing_configuration_names_the_four_extremes_and_is_valid``; the crossing
+       run's report comes with the converter's benches
+
+Review of the converter's repair
+--------------------------------
+
+The repair above (commit 7b5fd31) went to one reviewer who had no part in it, with the
+issue's text, sections 7.0 and 7.3 of *Rimtile architecture* and the plan's review. The
+reviewer ran the user's routes with converter copies of other sizes and names on a clone of
+its own, planted import circles and upward imports, and mutated the code to see which tests
+hold it. P1 to P8 are its findings, each fixed and checked here by the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **P1.** A copy of the converter named ``scdac8`` was held to the DAC's locked limits
+       (``make signoff`` failed on unit_weight_spread, settling_error, inl, sndr, current
+       and area at 15,000 um2) and never to the converter's rows; ``dwa_logic`` likewise.
+     - Blocks a row
+     - ``variant-config`` takes a locked limits file only for a design of the same kind
+       and otherwise refuses the name.
+     - ``test_a_locked_name_of_another_kind_is_refused`` (converter as scdac8 and
+       dwa_logic, slice as sc2to1 and dwa_logic)
+   * - **P2.** ``make check-layout`` failed the units line of every converter whose
+       capacitors do not fill whole columns (Cfly 12 on 5 rows: "3 grid positions
+       empty"), although the generator leaves those positions empty on purpose.
+     - Process only
+     - For a converter the check is given the positions its description leaves empty and
+       holds the GDS to exactly those, including top rows left bare.
+     - ``test_units_left_empty_are_held_to_the_description`` (seven cases either way);
+       ``test_a_converter_whose_capacitors_leave_a_column_short_passes_its_units``
+   * - **P3.** One start-up transient on one core was not timed.
+     - Process only
+     - Timed with a probe deck: 28 s with "c" and 58 s with "rc" at tt at steps of at most
+       0.2 ns, against 7.2 s wall for the reviewer's deck with coarser steps.
+     - ``doc/budget.rst``, the sc2to1 row of *Shares of the release*
+   * - **P4.** The new paragraph on the phase field split the README's table of the
+       converter's parts.
+     - Process only
+     - Moved below the table.
+     - None: the README was read again after the change
+   * - **P5.** The layer test missed an upward import to a module it did not list (a
+       function-level ``check_layout`` import in ``blocks/sc2to1.py``, ``weights`` in
+       ``primitives/unit_cap.py``) and calls of ``importlib.import_module``.
+     - Process only
+     - Every module of ``rimtile/`` has a layer, a module without one fails, and a call of
+       ``import_module`` with a module's name counts as an import.
+     - ``test_a_lower_layer_imports_no_upper_one``,
+       ``test_an_upward_import_anywhere_in_a_module_is_found``,
+       ``test_import_module_with_a_name_counts``
+   * - **P6.** The test of the refused phase field passed with the refusal's reason removed,
+       and a design file of the older form stopped with "cannot import name 'Phases'".
+     - Process only
+     - The test reads the reason ("topology"). ``Phases`` stays as a name whose use is
+       refused with the field and the reason.
+     - ``test_a_phase_assignment_is_refused_by_name``
+   * - **P7.** A deck bench of ``signoff/sc2to1.toml`` copied to a variant would still
+       instantiate ``sc2to1``, which the variant's library does not hold.
+     - Blocks a row
+     - ``variant-config`` writes a copy of each deck beside the variant's views with the
+       variant's cell in place of the word sc2to1, and points the bench at it.
+     - ``test_a_converters_benches_move_to_its_cell_and_design``
+   * - **P8.** The 1 kilohm load was only a comment, and no configuration named the four
+       extreme corners.
+     - Process only
+     - ``benches/sc2to1_load.sp`` and ``signoff/sc2to1_cross.toml`` (rows CR2 and CR9
+       above).
+     - ``test_spike_and_charge_of_the_switched_load``,
+       ``test_crossing_configuration_names_the_four_extremes_and_is_valid``

@@ -217,7 +217,9 @@ class Traced:
 
 # ---- 1. units ---------------------------------------------------------------------------
 
-def find_grid(t: Traced) -> tuple[Grid | None, Line]:
+def find_grid(t: Traced, gaps: Gaps | None = None) -> tuple[Grid | None, Line]:
+    """The grid of units. Without `gaps` every position must hold a unit; with them the empty
+    positions must be exactly those the description leaves."""
     capms = list(t.region("capm").merged().each())
     if not capms:
         return None, Line("units", False, "no capm shape in the GDS")
@@ -253,10 +255,47 @@ def find_grid(t: Traced) -> tuple[Grid | None, Line]:
     empty = [(r, c) for r in range(grid.rows) for c in range(grid.cols) if (r, c) not in grid.units]
     text = (f"{len(boxes)} capm shapes of {um(size[0])} x {um(size[1])} um on a {grid.rows} x {grid.cols} grid "
             f"at {um(pitch[0])} x {um(pitch[1])} um")
+    if gaps is not None:
+        return grid, gaps.judge(grid, set(empty), text)
     if empty:
         listed = ", ".join(f"({r}, {c})" for r, c in empty[:4])
         return grid, Line("units", False, f"{text}: {len(empty)} grid positions empty, {listed}")
     return grid, Line("units", True, f"{text}, full")
+
+
+@dataclass(frozen=True)
+class Gaps:
+    """The positions (row from the bottom, column from the left) that a description leaves
+    without a unit, on its grid of `rows` x `cols`."""
+
+    rows: int
+    cols: int
+    empty: frozenset
+
+    @classmethod
+    def of_core(cls, core) -> "Gaps":
+        """From a core map whose empty positions hold None or a negative element."""
+        empty = frozenset((r, c) for r, row in enumerate(core) for c, e in enumerate(row) if e is None or e < 0)
+        return cls(len(core), len(core[0]), empty)
+
+    def judge(self, grid: Grid, found: set, text: str) -> Line:
+        # rows that the description leaves wholly empty at the top are not in the GDS's grid
+        bare = [r for r in range(self.rows) if all((r, c) in self.empty for c in range(self.cols))]
+        rows = self.rows - sum(1 for r in bare if r >= grid.rows)
+        if (grid.rows, grid.cols) != (rows, self.cols):
+            return Line("units", False, f"{text}: the description's grid is {self.rows} x {self.cols}")
+        wanted = {(r, c) for r, c in self.empty if r < grid.rows}
+        if found != wanted:
+            extra, missing = sorted(found - wanted), sorted(wanted - found)
+            said = [f"empty where the description has a unit: {', '.join(map(str, extra[:4]))}" if extra else "",
+                    f"a unit where the description has none: {', '.join(map(str, missing[:4]))}" if missing else ""]
+            return Line("units", False, f"{text}: " + "; ".join(s for s in said if s))
+        said = [f"{len(found)} positions empty"] if found else []
+        if rows < self.rows:
+            said.append(f"the top {self.rows - rows} of its {self.rows} rows bare")
+        if not said:
+            return Line("units", True, f"{text}, full")
+        return Line("units", True, f"{text}, {' and '.join(said)} where the description leaves them")
 
 
 def classify(t: Traced, grid: Grid) -> None:
@@ -650,13 +689,13 @@ def check_labels(t: Traced) -> Line:
                                 "no two on one net")
 
 
-def check(path: Path, contact_pitch_nm=None, matched: bool = True) -> list[Line]:
+def check(path: Path, contact_pitch_nm=None, matched: bool = True, gaps: Gaps | None = None) -> list[Line]:
     try:
         t = Traced(Path(path))
     except CheckError as e:
         return [Line(name, False, f"not decided: {e}") for name in INVARIANTS]
     labels = check_labels(t)
-    grid, units = find_grid(t)
+    grid, units = find_grid(t, gaps)
     if grid is None:
         return [units] + [Line(name, False, "not decided: no grid of units") for name in INVARIANTS[1:-1]] + [labels]
     classify(t, grid)
@@ -672,8 +711,8 @@ def check(path: Path, contact_pitch_nm=None, matched: bool = True) -> list[Line]
     return [units] + [shorted(t, name) or run() for name, run in checks.items()] + [labels]
 
 
-def main(path: str, contact_pitch_nm=None, matched: bool = True) -> int:
-    lines = check(Path(path), contact_pitch_nm, matched)
+def main(path: str, contact_pitch_nm=None, matched: bool = True, gaps: Gaps | None = None) -> int:
+    lines = check(Path(path), contact_pitch_nm, matched, gaps)
     for line in lines:
         print(line)
     failed = [line.invariant for line in lines if line.ok is False]

@@ -115,9 +115,10 @@ def main(argv=None) -> int:
         return 2
     converter = d is not None and kind(d) == "converter"
     if args.cmd == "check-layout":
-        from .check_layout import main as check_main
+        from .check_layout import Gaps, main as check_main
         pitch = round(d.guard_ring.contact_pitch * 1000) if d else None
-        return check_main(args.gds, pitch, matched=not converter)
+        gaps = Gaps.of_core(d.array_params().core) if converter else None
+        return check_main(args.gds, pitch, matched=not converter, gaps=gaps)
     if args.cmd == "name":
         print(d.name)
         return 0

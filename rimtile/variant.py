@@ -10,15 +10,18 @@ instead.
 """
 from __future__ import annotations
 
+import re
 import tomllib
 from pathlib import Path
 
 from .blocks.sc2to1 import Converter
 from .description import Description
+from .design import kind
 from .dsm import loop
 
 LOCKED_BY_LEVELS = {9: "scdac9", 8: "scdac8"}
 CONVERTER = "sc2to1"
+LOCKED_KINDS = {"scdac9": "dac", "scdac8": "dac", CONVERTER: "converter"}
 
 
 def loop_serves(d: Description) -> bool:
@@ -78,15 +81,24 @@ def limits_for(d: Description | Converter, root: Path) -> tuple[str, dict]:
                                          "corner": locked["corner"], "spec": rows}
 
 
-def converter_benches(d: Converter, design: str, root: Path) -> list[dict]:
-    """The converter's benches from signoff/sc2to1.toml, each on the variant's cell and design."""
+def converter_benches(d: Converter, design: str, root: Path, out: Path) -> list[dict]:
+    """The converter's benches from signoff/sc2to1.toml, each on the variant's cell and design.
+    A deck names the cell it instantiates, so it is copied into `out` with the variant's name in
+    place of the word sc2to1."""
     path = root / "signoff" / f"{CONVERTER}.toml"
     benches = tomllib.loads(path.read_text()).get("bench", [])
     moved = []
     for bench in benches:
         bench = {k: v.replace(f"designs/{CONVERTER}.py", design) if isinstance(v, str) else v
                  for k, v in bench.items()}
-        moved.append({**bench, "cell": d.name} if "cell" in bench else bench)
+        if "cell" in bench:
+            bench["cell"] = d.name
+        if "deck" in bench:
+            deck = root / bench["deck"]
+            copy = out / f"{d.name}_{deck.name}"
+            copy.write_text(re.sub(rf"\b{CONVERTER}\b", d.name, deck.read_text()))
+            bench["deck"] = copy.relative_to(root).as_posix()
+        moved.append(bench)
     return moved
 
 
@@ -98,6 +110,9 @@ def write_config(d: Description | Converter, design: str, root: Path, out: Path)
     locked = root / "signoff" / f"{d.name}.limits.toml"
     lines = [f"# Sign-off configuration of {d.name}, written by `python -m rimtile variant-config {design}`",
              "# (rimtile/variant.py) because the project has no signoff/" + f"{d.name}.toml.", ""]
+    if locked.is_file() and LOCKED_KINDS.get(d.name) != kind(d):
+        raise ValueError(f"{d.name} is the name of the locked specification signoff/{d.name}.limits.toml, "
+                         f"which is not a {kind(d)}'s; give the design a name of its own")
     if locked.is_file():
         lines += [f'include = "signoff/{d.name}.limits.toml"', ""]
     else:
@@ -117,7 +132,7 @@ def write_config(d: Description | Converter, design: str, root: Path, out: Path)
                                   "lef": [f"{folder}/{{cell}}.lef"]})
     if isinstance(d, Converter):
         lines += _table("[[cell]]", {"name": d.name, "layout": f"{folder}/{d.name}.mag", "parasitics": "c"})
-        for bench in converter_benches(d, design, root):
+        for bench in converter_benches(d, design, root, out):
             lines += _table("[[bench]]", bench)
         path = out / f"{d.name}.toml"
         path.write_text("\n".join(lines))

@@ -8,13 +8,31 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# the lower layer never imports the upper one
+# Every module's layer, lowest first; a module imports only from its own layer or lower ones.
+# A new module must be given a layer here.
 LAYERS = [
-    ("rimtile.primitives", ["rimtile.description", "rimtile.blocks", "rimtile.design", "rimtile.cli"]),
-    ("rimtile.circuit", ["rimtile.description", "rimtile.blocks", "rimtile.design"]),
-    ("rimtile.description", ["rimtile.blocks", "rimtile.design", "rimtile.circuit"]),
-    ("rimtile.blocks", ["rimtile.design", "rimtile.build", "rimtile.cli", "rimtile.cace", "rimtile.datasheet"]),
+    ["rimtile.tech"],
+    ["rimtile.magic"],
+    ["rimtile.primitives"],
+    ["rimtile.circuit"],
+    ["rimtile.description"],
+    ["rimtile.blocks"],
+    ["rimtile.design"],
+    ["rimtile.build", "rimtile.variant", "rimtile.cace", "rimtile.datasheet", "rimtile.weights", "rimtile.inl",
+     "rimtile.dwa", "rimtile.dsm", "rimtile.views", "rimtile.xschem", "rimtile.check_layout", "rimtile.stimulus",
+     "rimtile.tones", "rimtile.revision"],
+    ["rimtile", "rimtile.cli", "rimtile.__main__"],
 ]
+
+
+def layer_of(module: str) -> int | None:
+    best = None
+    for rank, prefixes in enumerate(LAYERS):
+        for prefix in prefixes:
+            if module == prefix or module.startswith(prefix + ".") and prefix != "rimtile":
+                if best is None or len(prefix) > best[1]:
+                    best = (rank, len(prefix))
+    return best[0] if best else None
 
 
 def modules(package: Path) -> dict[str, Path]:
@@ -41,6 +59,9 @@ def graph(package: Path) -> dict[str, set[str]]:
                     deps.add(full if full in known else module)
             elif isinstance(node, ast.Import):
                 deps.update(alias.name for alias in node.names)
+            elif (isinstance(node, ast.Call) and getattr(node.func, "attr", getattr(node.func, "id", None))
+                  == "import_module" and node.args and isinstance(node.args[0], ast.Constant)):
+                deps.add(str(node.args[0].value))
         edges[name] = {d for d in deps if d in known and d != name}
     return edges
 
@@ -78,12 +99,29 @@ def test_no_import_circle_in_rimtile():
     assert circles(graph(ROOT / "rimtile")) == []
 
 
-@pytest.mark.parametrize("lower, uppers", LAYERS)
-def test_a_lower_layer_imports_no_upper_one(lower, uppers):
-    edges = graph(ROOT / "rimtile")
-    wrong = sorted((m, d) for m, deps in edges.items() if m == lower or m.startswith(lower + ".")
-                   for d in deps if any(d == u or d.startswith(u + ".") for u in uppers))
-    assert wrong == []
+def upward(edges: dict[str, set[str]]) -> list[tuple[str, str]]:
+    """(module, what it imports) wherever the import reaches a higher layer, or a module has none."""
+    found = [(m, "no layer") for m in sorted(edges) if layer_of(m) is None]
+    return found + sorted((m, d) for m, deps in edges.items() for d in deps
+                          if None not in (layer_of(m), layer_of(d)) and layer_of(d) > layer_of(m))
+
+
+def test_a_lower_layer_imports_no_upper_one():
+    assert upward(graph(ROOT / "rimtile")) == []
+
+
+def test_an_upward_import_anywhere_in_a_module_is_found():
+    edges = {"rimtile.blocks.sc2to1": {"rimtile.check_layout"}, "rimtile.primitives.unit_cap": {"rimtile.weights"},
+             "rimtile.check_layout": set(), "rimtile.weights": set(), "rimtile.cace": {"rimtile.design"},
+             "rimtile.design": set(), "rimtile.fresh": set()}
+    assert upward(edges) == [("rimtile.fresh", "no layer"), ("rimtile.blocks.sc2to1", "rimtile.check_layout"),
+                             ("rimtile.primitives.unit_cap", "rimtile.weights")]
+
+
+def test_import_module_with_a_name_counts(tmp_path):
+    package = _package(tmp_path, {"a.py": "import importlib\ndef f():\n    return importlib.import_module('pkg.b')\n",
+                                  "b.py": "from . import a\n"})
+    assert circles(graph(package)) == [["pkg.a", "pkg.b"]]
 
 
 def _package(tmp_path, files: dict[str, str]) -> Path:

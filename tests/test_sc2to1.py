@@ -66,11 +66,17 @@ def test_a_phase_assignment_is_refused_by_name(converter, tmp_path):
     data = dict(sc2to1.as_dict(converter), phases={"s1": "PH2", "s2": "PH1", "s3": "PH2", "s4": "PH2"})
     with pytest.raises(DescriptionError) as e:
         sc2to1.Converter.from_dict(data)
-    assert e.value.field == "phases"
+    assert e.value.field == "phases" and "topology" in str(e.value)
     design = tmp_path / "phased.py"
     design.write_text(DESIGN.read_text().replace("guard_ring=GuardRing(", 'phases={"s1": "PH2"}, guard_ring=GuardRing('))
     with pytest.raises(TypeError, match="unexpected keyword argument 'phases'"):
         load_design(design)
+    older = tmp_path / "older.py"
+    older.write_text(DESIGN.read_text().replace("import Converter, Inverters", "import Converter, Inverters, Phases")
+                     .replace("guard_ring=GuardRing(", 'phases=Phases(s1="PH2"), guard_ring=GuardRing('))
+    with pytest.raises(DescriptionError) as e:
+        load_design(older)
+    assert e.value.field == "phases" and "topology" in str(e.value)
 
 
 def test_from_dict_round_trip(converter):
@@ -217,3 +223,49 @@ def test_no_driven_track_beside_its_complement():
     assert sorted(tracks) == ["PH1B", "PH1D", "PH2B", "PH2D"]
     for a, b in zip(tracks, tracks[1:]):
         assert a[:3] != b[:3], (a, b)
+
+
+def _grid(rows, cols, empty=()):
+    grid = check_layout.Grid((1000, 1000), (2000, 2000), rows, cols, (0, 0))
+    grid.units.update({(r, c): None for r in range(rows) for c in range(cols) if (r, c) not in empty})
+    return grid
+
+
+@pytest.mark.parametrize("core, rows, cols, found, ok, says", [
+    ([[0, 1], [0, 1], [-1, 1]], 3, 2, {(2, 0)}, True, "1 positions empty where the description leaves them"),
+    ([[0, 1], [0, 1], [0, 1]], 3, 2, set(), True, "full"),
+    ([[0, 1], [0, 1], [-1, 1]], 3, 2, set(), False, "a unit where the description has none: (2, 0)"),
+    ([[0, 1], [0, 1], [0, 1]], 3, 2, {(1, 1)}, False, "empty where the description has a unit: (1, 1)"),
+    ([[0, 1], [0, 1], [-1, -1]], 2, 2, set(), True, "the top 1 of its 3 rows bare"),
+    ([[0, 1], [0, 1], [-1, 1]], 2, 2, set(), False, "the description's grid is 3 x 2"),
+    ([[0, 1, 1], [0, 1, 1]], 2, 2, set(), False, "the description's grid is 2 x 3"),
+])
+def test_units_left_empty_are_held_to_the_description(core, rows, cols, found, ok, says):
+    line = check_layout.Gaps.of_core(core).judge(_grid(rows, cols, found), found, "units")
+    assert line.ok is ok and says in line.text
+
+
+@needs("magic")
+def test_a_converter_whose_capacitors_leave_a_column_short_passes_its_units(converter, tmp_path):
+    twelve = replace(converter, "cfly", 12)
+    tcl.build(sc2to1.unit_cell(twelve), tmp_path)
+    tcl.build(sc2to1.caps_cell(twelve, sc2to1.unit_cell(twelve)), tmp_path)
+    gds = tmp_path / "sc2to1_caps.gds"
+    gaps = check_layout.Gaps.of_core(twelve.array_params().core)
+    found = {line.invariant: line for line in check_layout.check(gds, 500, matched=False, gaps=gaps)}
+    assert found["units"].ok and "32 capm shapes" in found["units"].text and "3 positions empty" in found["units"].text
+    assert found["guard ring"].ok
+    strict = {line.invariant: line for line in check_layout.check(gds, 500, matched=False)}
+    assert strict["units"].ok is False
+    fewer = check_layout.Gaps.of_core(replace(converter, "cfly", 13).array_params().core)
+    assert check_layout.check(gds, 500, matched=False, gaps=fewer)[0].ok is False
+
+
+@needs("signoff")
+def test_crossing_configuration_names_the_four_extremes_and_is_valid():
+    import tomllib
+    path = ROOT / "signoff" / "sc2to1_cross.toml"
+    corners = {(c["process"], c["vdd"], c["temp"]) for c in tomllib.loads(path.read_text())["corner"]}
+    assert corners == {("ss", 1.98, 125), ("ff", 1.62, -40), ("ff", 1.98, 125), ("ss", 1.98, -40)}
+    run = subprocess.run(["signoff", "validate", "signoff/sc2to1_cross.toml"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr

@@ -154,12 +154,17 @@ def test_a_converters_benches_move_to_its_cell_and_design(tmp_path):
     d, _, _, root = _written("cvt.py", tmp_path)
     (root / "signoff" / "sc2to1.toml").write_text(
         (ROOT / "signoff" / "sc2to1.toml").read_text()
-        + '\n[[bench]]\nname = "load"\ndeck = "benches/sc2to1_load.sp"\n'
+        + '\n[[bench]]\nname = "load"\ndeck = "benches/load.sp"\n'
         + '\n[[bench]]\nname = "startup"\ncommand = "python3 benches/x.py designs/sc2to1.py"\ncell = "sc2to1"\n')
+    (root / "benches").mkdir()
+    (root / "benches" / "load.sp").write_text("* sc2to1 load bench\n.include benches/sc2to1_load.sp\n"
+                                              "XDUT vdd 0 ph1 ph2 vmid sc2to1\n.end\n")
     path = variant.write_config(d, "tests/cases/designs/cvt.py", root, root / "build" / "cvt")
     benches = tomllib.loads(path.read_text())["bench"]
-    assert benches == [{"name": "load", "deck": "benches/sc2to1_load.sp"},
+    assert benches == [{"name": "load", "deck": "build/cvt/cvt_load.sp"},
                        {"name": "startup", "command": "python3 benches/x.py tests/cases/designs/cvt.py", "cell": "cvt"}]
+    assert (root / "build" / "cvt" / "cvt_load.sp").read_text() == \
+        "* cvt load bench\n.include benches/sc2to1_load.sp\nXDUT vdd 0 ph1 ph2 vmid cvt\n.end\n"
 
 
 def test_make_builds_a_converter_of_ones_own_to_its_picture():
@@ -219,7 +224,9 @@ def test_a_converter_of_ones_own_reaches_its_verdict():
     assert (ROOT / "build" / "extracted" / "cvt.spice").is_file() and (ROOT / "build" / "cvt" / "cvt.png").is_file()
     run = subprocess.run(["make", "signoff", design], cwd=ROOT, capture_output=True, text=True)
     lines = run.stdout.strip().splitlines()
-    assert run.returncode != 0 and lines[-1].startswith("SIGNOFF FAIL cvt"), run.stdout[-3000:]
+    verdicts = [line for line in lines if line.startswith("SIGNOFF ")]
+    assert run.returncode != 0 and verdicts == [verdicts[-1]] and verdicts[-1].startswith("SIGNOFF FAIL cvt"), \
+        run.stdout[-3000:]
     for check in ("drc", "lvs", "pex", "lef"):
         assert any(line.startswith(f"PASS  {check}") for line in lines), check
     bench = {"vmid_offset": "dc", "quiescent": "dc", "vmid_droop": "load", "ripple": "load", "efficiency": "load",
@@ -229,3 +236,10 @@ def test_a_converter_of_ones_own_reaches_its_verdict():
     for row, name in bench.items():
         assert f"fail {row}: there is no [[bench]] named {name} yet" in run.stdout
     assert "figures: cvt.area_um2=" in run.stdout
+
+
+@pytest.mark.parametrize("design, name", [("cvt.py", "scdac8"), ("cvt.py", "dwa_logic"), ("c100.py", "sc2to1"),
+                                          ("c100.py", "dwa_logic")])
+def test_a_locked_name_of_another_kind_is_refused(tmp_path, design, name):
+    with pytest.raises(ValueError, match=f"^{name} is the name of the locked specification signoff/{name}"):
+        _written(design, tmp_path, name=name)

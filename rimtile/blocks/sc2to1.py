@@ -29,6 +29,13 @@ from . import sc2to1_switch
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("PH1", "in"), ("PH2", "in"), ("VMID", "inout")]
 CAPS_PORTS = [("CT", "inout"), ("CB", "inout"), ("VMID", "inout"), ("VSS", "inout")]
 CFLY, COUT = 0, 1
+NO_PHASES = ("is not a field of Converter: which clock drives each switch is the converter's topology, drawn "
+             "by its switch row (S1 and S2 in PH1, S3 and S4 in PH2)")
+
+
+def Phases(*args, **kwargs):
+    """Older design files named each switch's clock; the topology fixes it now."""
+    raise DescriptionError("phases", NO_PHASES)
 
 
 @dataclass(frozen=True)
@@ -113,9 +120,7 @@ class Converter:
         """Build from plain data (a TOML or JSON table); a missing, unknown or malformed field
         is an error that names it."""
         if isinstance(data, Mapping) and "phases" in data:
-            raise DescriptionError("phases", "is not a field of Converter: which clock drives each switch is the "
-                                             "converter's topology, drawn by its switch row (S1 and S2 in PH1, S3 "
-                                             "and S4 in PH2)")
+            raise DescriptionError("phases", NO_PHASES)
         return from_table(cls, data, "", _NESTED)
 
 

@@ -76,9 +76,13 @@ A converter of one's own takes the same route from a copy of `designs/sc2to1.py`
     make signoff DESIGN=designs/mine.py         # drc, lvs, pex, lef and the converter's rows
 
 Here `variant-config` writes `build/mine/mine.toml` with the converter's one cell and every
-bench of `signoff/sc2to1.toml` moved to that cell, and `build/mine/mine.limits.toml` with
-every row of the locked sc2to1 specification renamed to the cell, each row's words ending
-with whose wording they are and the variant's sizes. The converter's benches are not built
+bench of `signoff/sc2to1.toml` moved to that cell (a deck is copied beside the views with the
+cell's name in place of sc2to1), and `build/mine/mine.limits.toml` with every row of the
+locked sc2to1 specification renamed to the cell, each row's words ending with whose wording
+they are and the variant's sizes. A name that belongs to a locked specification of another
+kind (scdac9, scdac8, dwa_logic for a converter) is refused. Every converter bench takes its
+load from `benches/sc2to1_load.sp`: iload, and cload switched between vload and VMID through
+switches of 1 kohm. The converter's benches are not built
 yet, so its offset, quiescent, droop, ripple, efficiency and start-up rows fail for want of
 a bench and the verdict is SIGNOFF FAIL. `tests/cases/designs/cvt.py` (Cfly of 8 and Cout
 of 16 units on 4 rows) takes this route in every `make test`.
@@ -175,11 +179,11 @@ holds VMID (*Rimtile architecture*, section 7.3).
 | S3 | transmission gate, CT to VMID, on in PH2; nFET in an isolated p-well on VMID, pFET and deep n-well on CT | as S2 |
 | S4 | nFET, CB to VSS, on in PH2 | 1 um / 0.15 um |
 | drivers | two inverters a clock, PHx to PHxB to PHxD; pFET gates take PHxB, nFET gates PHxD of their switch's phase | nFET / pFET 0.42 / 0.84 and 0.5 / 1.0 um, 0.25 um long |
+| guard ring | closed p+ tap ring on VSS around both capacitors | 0.8 um, contacts at 0.5 um |
 
 Which clock drives each switch is the converter's topology, so it is drawn by the switch row
 (`rimtile/blocks/sc2to1_switch.py`, `GATES`) and the description has no field for it; a
 description that names `phases` is refused.
-| guard ring | closed p+ tap ring on VSS around both capacitors | 0.8 um, contacts at 0.5 um |
 
 Both capacitors sit on one grid of 1 pF units at 23.69 um pitch inside one guard ring, with
 no dummies: no ratio of theirs enters a row, so the DAC's matching invariants do not bind
@@ -231,7 +235,7 @@ lines run as on the slice.
 
 | invariant | what is compared | default slice |
 |---|---|---|
-| units | every capm shape a rectangle of one size, together a full grid at one pitch | 64 capm shapes of 4.850 um on an 8 x 8 grid at 7.5 um |
+| units | every capm shape a rectangle of one size, together a full grid at one pitch (for a converter, empty exactly where its description leaves a capacitor's last column short) | 64 capm shapes of 4.850 um on an 8 x 8 grid at 7.5 um |
 | dummy ring | every position outside the core (the positions whose plates are on TOP and a BOTi) is a unit with both plates on VSS, in rings of equal width on all four sides | 28 positions in 1 ring around the 6 x 6 core |
 | common centroid | the core is full, each BOTi has as many units as the others, and each centroid is the core's centre exactly, in database units | 9 elements of 4 units at (30.000, 30.000) um |
 | guard ring | a p+ tap (tap and psdm) polygon with a hole that holds every capm shape, all of it on VSS; along each side (bottom and top the full width with the corner squares, left and right between them) the licon cuts from the tap to li and the mcon cuts from li to met1, counted only where that li and met1 reach the VSS label through metal alone, lie at most the description's contact pitch apart, each side's ends counted half the ring's width inside; a side without either kind of cut fails, and so do a run without a contact pitch and a VSS label on two nets that only the tap joins | 63.6 um outside, 62.0 um hole, 0.8 um wide; 126 licon and 126 mcon cuts on the bottom and top, 123 and 123 on the left and right, largest gap 0.500 um at the 0.500 um pitch |
@@ -459,7 +463,7 @@ The CI budget and the measured cost of each bench are in `doc/budget.rst`.
     benches/            ngspice decks and their generators
     signoff/            scdac9.toml (cells, benches, faults), sc2to1.toml, the locked limits of
                         scdac9, sc2to1, scdac8 and dwa_logic, pending,
-                        scdac9_study.toml (studies that gate nothing), scdac9_cross.toml (the
-                        crossings); neither of the last two runs in CI
+                        scdac9_study.toml (studies that gate nothing), scdac9_cross.toml and
+                        sc2to1_cross.toml (the crossings); none of the last three runs in CI
     tests/              pytest
     doc/                design_review.rst, budget.rst, misses.md, reports/
