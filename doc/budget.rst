@@ -41,7 +41,8 @@ block's issue times its own run on 2 cores against its share.
        netlist and two faults of one row each
      - 6
      - ``make test-sc2to1`` measured at about 20 s in the same run, and the copy's route at
-       23 s in pytest; the benches estimated from a schematic-level probe of the converter,
+       23 s and the load's test at 17 s in pytest (``make test`` took 698 s in the timed
+       2-core ``.ci/run`` of commit 792d5ca, pytest 212 s of it); the benches estimated from a schematic-level probe of the converter,
        about 7 s a corner for a steady-state run with its start set by ``.ic``, so about 3
        CPU-minutes for the extracted benches with a start-up of 100 periods, and as much
        again for the faults. An "rc" extraction of the converter takes 3.4 s on one core

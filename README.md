@@ -448,6 +448,7 @@ Each figure names the run that made it.
 | `inl` bench against `inl_full`, its 83-cycle second simulation (tolerance 0.005% of full scale) | tt: INL 0.00163 against 0.00161%, codes within 0.00008%; ss_hot: 0.00141 against 0.00145%, codes within 0.00063%; samples 1 to 3 within 0.00007%; outside CI also ff_cold (within 0.00004%) and all 30 samples (within 0.0001%) | `make inl-compare` in the `.ci/run` below; the rest in `doc/budget.rst`, section *The INL bench from one-hot cycles* |
 | converter of one's own, `tests/cases/designs/cvt.py` (Cfly 8 and Cout 16 units on 4 rows) | `make` 8.0 s and `make signoff` 16.8 s on 2 cores; check-layout, drc, lvs, pex and lef pass, area 16,305 um2; SIGNOFF FAIL on offset, quiescent, droop, ripple, efficiency and start-up, which have no bench yet | `taskset -c 2,3`, working tree on commit 1192d84 with this change; `test_a_converter_of_ones_own_reaches_its_verdict` |
 | `.ci/run` on 2 cores, with the 14-cycle INL bench, its checked codes and CACE at tt and one sample | 639 s of `make test` (10 min 39 s wall), rc 0; 623 tests passed and 1 listed miss in 159.7 s; spec check 200 s (every row passes); faults check 16 s; `make inl-compare` 150 s, 5 of 5 runs agree; CACE 36 s, `rimtile cace-compare` 13 of 13 agree; SIGNOFF OPEN on the switch-width fault alone, and on sc2to1's pending rows | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-23, commit b167025 |
+| `.ci/run` on 2 cores, with the converter repair (no phase field, the design loader, a converter of one's own in pytest, the load against hand figures) | 698 s of `make test` (11 min 39 s wall), rc 0; 648 tests passed and 1 listed miss in 211.8 s; spec check 203 s (every row passes); faults check 11 s; `make inl-compare` 5 of 5 runs agree; `rimtile cace-compare` 13 of 13 agree; SIGNOFF OPEN on the switch-width fault alone, and on sc2to1's pending rows | clean clone with an empty HOME under `taskset -c 0,1`, 2026-12-24, commit 792d5ca |
 
 The CI budget and the measured cost of each bench are in `doc/budget.rst`.
 
