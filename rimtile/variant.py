@@ -134,16 +134,14 @@ def write_config(d: Description | Converter, design: str, root: Path, out: Path)
         lines += _table("[[cell]]", {"name": d.name, "layout": f"{folder}/{d.name}.mag", "parasitics": "c"})
         for bench in converter_benches(d, design, root, out):
             lines += _table("[[bench]]", bench)
-        path = out / f"{d.name}.toml"
-        path.write_text("\n".join(lines))
-        return path
-    for cell in (d.name, f"{d.name}_array", f"{d.name}_switch"):
-        lines += _table("[[cell]]", {"name": cell, "layout": f"{folder}/{cell}.mag", "parasitics": "c"})
-    lines += _table("[[bench]]", {"name": "weights", "command": f".venv/bin/python -m rimtile weights {design}",
-                                  "cell": d.name, "minutes": 1})
-    if loop_serves(d):
-        lines += _table("[[bench]]", {"name": "loop", "command": f".venv/bin/python -m rimtile loop {design}",
-                                      "cell": d.name, "minutes": 2})
+    else:
+        for cell in (d.name, f"{d.name}_array", f"{d.name}_switch"):
+            lines += _table("[[cell]]", {"name": cell, "layout": f"{folder}/{cell}.mag", "parasitics": "c"})
+        lines += _table("[[bench]]", {"name": "weights", "command": f".venv/bin/python -m rimtile weights {design}",
+                                      "cell": d.name, "minutes": 1})
+        if loop_serves(d):
+            lines += _table("[[bench]]", {"name": "loop", "command": f".venv/bin/python -m rimtile loop {design}",
+                                          "cell": d.name, "minutes": 2})
     path = out / f"{d.name}.toml"
     path.write_text("\n".join(lines))
     return path
