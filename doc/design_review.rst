@@ -145,6 +145,11 @@ only a check, a fault or the budget of CI is at stake.
      - ``test_top_reset_level_cancels_the_pairs_common_mode_charge``, and the ``cm`` bench
        with the project's ``input_common_mode`` row in every ``signoff run``. Report
        *Common-mode case of the slice pair*.
+   * - **Issue 40.** An integrator switch opening after PH2 starts to fall takes turn-off
+       charge set by which elements are selected together (L4), unshaped by DWA.
+     - Blocks a row (sndr)
+     - The README and the datasheet's TOP pin state the order.
+     - None
 
 Review of the slice layout
 --------------------------

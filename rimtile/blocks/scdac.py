@@ -16,7 +16,8 @@ from ..primitives import cap_array, guard_ring, switch_row as switch, unit_cap
 from ..primitives.cap_array import ArrayGeometry
 
 PIN_MEANING = {
-    "TOP": "summing node, to the integrator's virtual ground",
+    "TOP": "summing node, to the integrator's virtual ground, whose switch must open before PH2 starts "
+           "to fall at this slice",
     "VREFP": "upper reference, 1.35 V",
     "VREFN": "lower reference, 0.45 V",
     "PH1": "reset phase: every BOTi to VREFN",

@@ -139,6 +139,11 @@ VREFN, PH1, PH2 and the VSS rail run to both side edges, so two slices placed si
 share them; VDD stays on the switch row's rail. The extracted netlist names the element
 nets in lower case (`bot0` .. `bot8`).
 
+The integrator's top-plate switch on TOP must open before PH2 starts to fall at the slice's
+PH2 pin (an advanced PH2), as every bench assumes, because the charge that the plates give up
+as their switches open depends on which elements are selected together and DWA does not
+shape it.
+
 ### The matched router
 
 Each unit leaves its plate by a met2 stub from the via2 in a lower corner and runs down the
