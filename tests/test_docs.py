@@ -30,7 +30,7 @@ def test_document_parses_without_a_warning(path):
 
 def test_review_tables_have_four_columns_and_every_finding():
     found = tables(parse(REVIEW.read_text()))
-    expected = [[f"DR{n}" for n in range(1, 11)] + ["Second review, case 1"], [f"L{n}" for n in range(1, 6)],
+    expected = [[f"DR{n}" for n in range(1, 11)] + ["Second review, case 1", "Issue 40"], [f"L{n}" for n in range(1, 6)],
                 [f"S{n}" for n in range(7)], [f"V{n}" for n in range(1, 12)], [f"C{n}" for n in range(1, 19)],
                 [f"R{n}" for n in range(1, 11)], ["CR3", "CR6"] + [f"B{n}" for n in range(1, 7)],
                 ["CR1", "CR2", "CR4", "CR5", "CR7", "CR9"], [f"P{n}" for n in range(1, 9)]]
@@ -38,7 +38,7 @@ def test_review_tables_have_four_columns_and_every_finding():
     for rows, ids in zip(found, expected):
         header, body = rows[0], rows[1:]
         assert header == ["Failing case", "Severity", "Fix, or reason for none", "Covered by"]
-        assert [re.match(r"(DR\d+|CR\d+|L\d+|S\d+|V\d+|C\d+|R\d+|B\d+|P\d+|Second review, case 1)\.", row[0]).group(1) for row in body] == ids
+        assert [re.match(r"(DR\d+|CR\d+|L\d+|S\d+|V\d+|C\d+|R\d+|B\d+|P\d+|Second review, case 1|Issue 40)\.", row[0]).group(1) for row in body] == ids
         for row in body:
             assert len(row) == 4 and all(cell.strip() for cell in row), row[0]
             assert row[1].startswith(SEVERITIES), row
